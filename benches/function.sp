@@ -1,0 +1,87 @@
+* ---------------------------------------------------------------------------
+* function.sp - whole macro from a supply ramp, eight held levels
+* ---------------------------------------------------------------------------
+
+.include ../cells/dolhold.spice
+
+* supplies ramp over 5 us with the clock running
+vdd      vdd     0       pwl(0 0 5u {vdd})
+vref     vref    0       {vdd}
+iref     vref    iref    dc 10u
+bcm      vcmsrc  0       v = v(vdd) / 2
+rcm      vcmsrc  vcm     1k
+
+* clock follows the supply
+vclkunit clkunit 0       pulse(0 1 0 2n 2n 498n 1u)
+bclk     clksrc  0       v = v(vdd) * v(clkunit)
+rclk     clksrc  clk     100
+
+* trim code 16
+btrim    trim_hi 0       v = v(vdd)
+rtrim4   trim_hi trim4   1k
+rtrim3   0       trim3   1k
+rtrim2   0       trim2   1k
+rtrim1   0       trim1   1k
+rtrim0   0       trim0   1k
+
+* eight levels in scrambled order, two clock cycles each, changed in mid-hold
+.param span = {vdd - 0.4}
+vinsrc   vinsrc  0       pwl(0 {0.2 + 0.5*span}
++                            5.75u {0.2 + 0.5*span}    5.752u {0.2 + 0.5*span}
++                            7.75u {0.2 + 0.5*span}    7.752u {0.2}
++                            9.75u {0.2}               9.752u {0.2 + span}
++                           11.75u {0.2 + span}       11.752u {0.2 + 0.25*span}
++                           13.75u {0.2 + 0.25*span}  13.752u {0.2 + 0.875*span}
++                           15.75u {0.2 + 0.875*span} 15.752u {0.2 + 0.125*span}
++                           17.75u {0.2 + 0.125*span} 17.752u {0.2 + 0.625*span}
++                           19.75u {0.2 + 0.625*span} 19.752u {0.2 + 0.375*span})
+rin      vinsrc  vin     500
+
+* macro and its load
+xdut     vin vout vcm iref clk trim4 trim3 trim2 trim1 trim0 vdd 0 dolhold
+cload    vout    0       2p
+
+.control
+set num_threads=1
+save vout vinsrc clk vdd xdut.phi1 xdut.phi1e xdut.phi1r xdut.phi2
+tran 1n 22u
+
+* held error of the second cycle of each level, 400 ns after the falling clock edge
+let worst = 0
+let cycle = 7
+while cycle < 22
+  let at = cycle*1u + 501n + 400n
+  meas tran held find v(vout) at=$&at
+  meas tran input find v(vinsrc) at=$&at
+  let error = abs(held - input) * 1000
+  if error > worst
+    let worst = error
+  end
+  let cycle = cycle + 2
+end
+echo "error_mv = $&worst"
+
+* phase gaps of a late cycle, at half supply
+let half = 1.65
+meas tran half_supply find v(vdd) at=20u
+let half = half_supply / 2
+meas tran e_fall  when v(xdut.phi1e)=$&half fall=1 from=20.4u
+meas tran p1_fall when v(xdut.phi1)=$&half  fall=1 from=20.4u
+meas tran p2_rise when v(xdut.phi2)=$&half  rise=1 from=20.4u
+meas tran p2_fall when v(xdut.phi2)=$&half  fall=1 from=20.9u
+meas tran e_rise  when v(xdut.phi1e)=$&half rise=1 from=20.9u
+meas tran p1_rise when v(xdut.phi1)=$&half  rise=1 from=20.9u
+meas tran r_fall  when v(xdut.phi1r)=$&half fall=1 from=20.0u
+let gap_sample = (p1_fall - e_fall) * 1e9
+let gap_hold   = (p2_rise - p1_fall) * 1e9
+let gap_track  = (e_rise - p2_fall) * 1e9
+let gap_switch = (p1_rise - p2_fall) * 1e9
+let gap_min = min(gap_sample, min(gap_hold, min(gap_track, gap_switch)))
+let reset_margin = (e_fall - r_fall) * 1e9
+echo "gap_min_ns = $&gap_min"
+echo "gap_sample_ns = $&gap_sample"
+echo "gap_hold_ns = $&gap_hold"
+echo "gap_track_ns = $&gap_track"
+echo "reset_margin_ns = $&reset_margin"
+.endc
+.end

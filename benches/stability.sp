@@ -1,0 +1,105 @@
+* ---------------------------------------------------------------------------
+* stability.sp - hold-loop and booster-loop margins by double injection
+* ---------------------------------------------------------------------------
+
+.param level = 1.65
+
+* supplies and reference
+vdd      vdd     0       {vdd}
+vref     vref    0       {vdd}
+iref     vref    iref    dc 10u
+vcmsrc   vcmsrc  0       {vdd/2}
+rcm      vcmsrc  vcm     1k
+
+* clock held low: hold phase
+vclk     clksrc  0       0
+rclk     clksrc  clk     100
+
+* input at mid-scale, trim code 16
+vinsrc   vinsrc  0       {vdd/2}
+rin      vinsrc  vin     500
+vtrim_hi trim_hi 0       {vdd}
+rtrim4   trim_hi trim4   1k
+rtrim3   0       trim3   1k
+rtrim2   0       trim2   1k
+rtrim1   0       trim1   1k
+rtrim0   0       trim0   1k
+
+* sampling network in hold
+xclock   clk phi1 phi1b phi1e phi1eb phi1r phi1rb phi2 phi2b vdd 0 clockgen
+xswitch  vin bot phi1 phi1b vdd 0 switch_boot
+xhold    xreturn bot out vcm phi1 phi1b phi1e phi1eb phi1r phi1rb phi2 phi2b vdd 0 hold
+cload    out     0       2p
+
+* buffer, wired as in its cell so that the booster loops can be opened
+xota     vcm inn out a b v1n v2n v1p v2p gn_fwd gp_fwd pbias vcasn vsplitn ncas vdd 0 ota
+xlower   v1n v2n gn_ret pbias nbias ncas vdd 0 booster_lower
+xupper   v1p v2p gp_ret nbias pbias pcas vdd 0 booster_upper
+xbias    iref pbias nbias vcasn vsplitn ncas pcas tunit vdd 0 bias
+xtrim    tunit a b trim4 trim3 trim2 trim1 trim0 vdd 0 trim_dac
+
+* injection probes: series source vz_*, shunt source iz_*, ammeter vm_*
+vz_hold  j_hold  xreturn dc 0 ac 0
+iz_hold  0       j_hold  dc 0 ac 0
+vm_hold  j_hold  inn     dc 0
+vz_low   j_low   gn_ret  dc 0 ac 0
+iz_low   0       j_low   dc 0 ac 0
+vm_low   j_low   gn_fwd  dc 0
+vz_up    j_up    gp_ret  dc 0 ac 0
+iz_up    0       j_up    dc 0 ac 0
+vm_up    j_up    gp_fwd  dc 0
+
+* DC servo: the floating top plate is pulled through a 1 TH choke so that out sits at level
+vlevel   levelsrc 0      {level}
+eservo   servo   vcm     out levelsrc 1
+lservo   servo   xreturn 1e12
+
+.control
+set num_threads=1
+op
+let supply = v(vdd)
+let level_high = supply - 0.2
+let level_mid = supply / 2
+set level_high = "$&level_high"
+set level_mid = "$&level_mid"
+
+set index = 0
+foreach level 0.2 $level_mid $level_high
+  alterparam level = $level
+  reset
+
+  * hold loop
+  alter @vz_hold[acmag] = 1
+  ac dec 20 1k 2g
+  wrdata loop_hold_{$index}_v.txt v(j_hold) v(xreturn) v(a) v(c)
+  alter @vz_hold[acmag] = 0
+  alter @iz_hold[acmag] = 1
+  ac dec 20 1k 2g
+  wrdata loop_hold_{$index}_i.txt i(vz_hold) i(vm_hold)
+  alter @iz_hold[acmag] = 0
+
+  * lower booster loop
+  alter @vz_low[acmag] = 1
+  ac dec 20 1k 2g
+  wrdata loop_lower_{$index}_v.txt v(j_low) v(gn_ret)
+  alter @vz_low[acmag] = 0
+  alter @iz_low[acmag] = 1
+  ac dec 20 1k 2g
+  wrdata loop_lower_{$index}_i.txt i(vz_low) i(vm_low)
+  alter @iz_low[acmag] = 0
+
+  * upper booster loop
+  alter @vz_up[acmag] = 1
+  ac dec 20 1k 2g
+  wrdata loop_upper_{$index}_v.txt v(j_up) v(gp_ret)
+  alter @vz_up[acmag] = 0
+  alter @iz_up[acmag] = 1
+  ac dec 20 1k 2g
+  wrdata loop_upper_{$index}_i.txt i(vz_up) i(vm_up)
+  alter @iz_up[acmag] = 0
+
+  let next = $index + 1
+  set index = "$&next"
+end
+.endc
+.end

@@ -1,0 +1,38 @@
+* ---------------------------------------------------------------------------
+* bias.spice - reference mirrors, cascode gates and trim replica
+* ---------------------------------------------------------------------------
+
+.subckt bias iref pbias nbias vcasn vsplitn ncas pcas tunit vdd vss
+
+* reference diode and trim step
+xstep    iref   nbias  vss   rppd w=1u l=8u b=0                               ; IREF across it is the trim step, about 22 mV
+xnref    nbias  nbias  vss   vss   sg13_hv_nmos w=5u   l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 10 uA
+
+* p bias
+xnpb     pbias  nbias  vss   vss   sg13_hv_nmos w=5u   l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 10 uA
+xppb     pbias  pbias  vdd   vdd   sg13_hv_pmos w=10u  l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 1 uA per um of tail width
+
+* cross cascode gate, two diodes above VSS
+xpcasn   vcasn  pbias  vdd   vdd   sg13_hv_pmos w=5u   l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 5 uA
+xncasn1  vcasn  vcasn  casnm vss   sg13_hv_nmos w=12u  l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xncasn2  casnm  casnm  vss   vss   sg13_hv_nmos w=6u   l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+
+* n splitting device gate, VDD - 1 V
+xnsplit  vsplitn nbias vss   vss   sg13_hv_nmos w=1u   l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2 uA
+xpsplit  vsplitn vsplitn vdd   vdd   sg13_hv_pmos w=2u   l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* booster cascode gates
+xpncas   ncas   pbias  vdd   vdd   sg13_hv_pmos w=2u   l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 uA
+xnncas   ncas   ncas   vss   vss   sg13_hv_nmos w=1u   l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 1 V
+xnpcas   pcas   nbias  vss   vss   sg13_hv_nmos w=1u   l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2 uA
+xppcas   pcas   pcas   vdd   vdd   sg13_hv_pmos w=1u   l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about VDD - 1.2 V
+
+* trim replica of the input pair
+xrtail   rtail  pbias  vdd   vdd   sg13_hv_pmos w=6u   l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; a quarter of the pair's tail
+xrin1    rd1    iref   rtail rtail sg13_hv_pmos w=12u  l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; a quarter of the pair, same density
+xrin2    tunit  nbias  rtail rtail sg13_hv_pmos w=12u  l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xrdiode  rd1    rd1    vss   vss   sg13_hv_nmos w=2u   l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrmirror tunit  rd1    vss   vss   sg13_hv_nmos w=2u   l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; leaves gm times the step for the unit diode
+xunit    tunit  tunit  vss   vss   sg13_hv_nmos w=16u  l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 16 trim units
+
+.ends bias

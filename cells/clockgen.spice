@@ -1,0 +1,152 @@
+* ---------------------------------------------------------------------------
+* clockgen.spice - non-overlapping switch phases from the clock pin
+* ---------------------------------------------------------------------------
+
+.subckt clockgen clk phi1 phi1b phi1e phi1eb phi1r phi1rb phi2 phi2b vdd vss
+
+* ---------------------------------------------------------------------------
+* Clock input
+* ---------------------------------------------------------------------------
+
+* Schmitt trigger
+xinp1   in_high   clk       vdd       vdd  sg13_hv_pmos w=2.5u l=0.45u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; two in series match the nmos stack
+xinp2   clock_n   clk       in_high   vdd  sg13_hv_pmos w=2.5u l=0.45u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; two in series match the nmos stack
+xinn2   clock_n   clk       in_low    vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small pin load
+xinn1   in_low    clk       vss       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small pin load
+xinfp   vss       clock_n   in_high   vdd  sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sets the falling threshold
+xinfn   vdd       clock_n   in_low    vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; sets the rising threshold
+
+* true clock
+xckp    clock_p   clock_n   vdd       vdd  sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives one nor input
+xckn    clock_p   clock_n   vss       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives one nor input
+
+* ---------------------------------------------------------------------------
+* Non-overlap latch
+* ---------------------------------------------------------------------------
+
+* track = nor(clock_n, hold_fb)
+xtrp1   track_mid clock_n   vdd       vdd  sg13_hv_pmos w=4u   l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series pair against one nmos
+xtrp2   track     hold_fb   track_mid vdd  sg13_hv_pmos w=4u   l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series pair against one nmos
+xtrn1   track     clock_n   vss       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum logic drive
+xtrn2   track     hold_fb   vss       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum logic drive
+
+* hold = nor(clock_p, track_fb)
+xhop1   hold_mid  clock_p   vdd       vdd  sg13_hv_pmos w=4u   l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series pair against one nmos
+xhop2   hold      track_fb  hold_mid  vdd  sg13_hv_pmos w=4u   l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series pair against one nmos
+xhon1   hold      clock_p   vss       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum logic drive
+xhon2   hold      track_fb  vss       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum logic drive
+
+* ---------------------------------------------------------------------------
+* Early phase phi1e
+* ---------------------------------------------------------------------------
+
+xtbp    track_n   track     vdd       vdd  sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; fans out to three gates
+xtbn    track_n   track     vss       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; fans out to three gates
+xtep    phi1e     track_n   vdd       vdd  sg13_hv_pmos w=3u   l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; s2 gate and wire
+xten    phi1e     track_n   vss       vss  sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; s2 gate and wire
+xtdp    track_d   track_n   vdd       vdd  sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; complement lags one stage
+xtdn    track_d   track_n   vss       vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; complement lags one stage
+xtfp    phi1eb    track_d   vdd       vdd  sg13_hv_pmos w=3u   l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; dummy gate and wire
+xtfn    phi1eb    track_d   vss       vss  sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; dummy gate and wire
+
+* ---------------------------------------------------------------------------
+* Main phase phi1, delayed from phi1e
+* ---------------------------------------------------------------------------
+
+* rc delay
+xm1p    main_r    phi1e     vdd       vdd  sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the delay resistor
+xm1n    main_r    phi1e     vss       vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives the delay resistor
+xm1r    main_r    main_c    vss       rppd w=0.5u l=78u b=0                                                   ; 40 kohm
+xm1c    main_c    vss       cap_cmim  w=8.2u l=8.2u                                                           ; 100 fF
+xm2p    main      main_c    vdd       vdd  sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; threshold near mid-supply
+xm2n    main      main_c    vss       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; threshold near mid-supply
+
+* drivers
+xm3p    main_n    main      vdd       vdd  sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; fans out to two drivers
+xm3n    main_n    main      vss       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; fans out to two drivers
+xm4p    phi1      main_n    vdd       vdd  sg13_hv_pmos w=6u   l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; input switch, s4 and wire
+xm4n    phi1      main_n    vss       vss  sg13_hv_nmos w=3u   l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; input switch, s4 and wire
+xm5p    main_d    main_n    vdd       vdd  sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; complement lags one stage
+xm5n    main_d    main_n    vss       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; complement lags one stage
+xm6p    phi1b     main_d    vdd       vdd  sg13_hv_pmos w=6u   l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; input switch, s4 and wire
+xm6n    phi1b     main_d    vss       vss  sg13_hv_nmos w=3u   l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; input switch, s4 and wire
+
+* feedback to the hold nor, taken from phi1b so that both edges are done
+xf1p    track_r   phi1b     vdd       vdd  sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the delay resistor
+xf1n    track_r   phi1b     vss       vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives the delay resistor
+xf1r    track_r   track_c   vss       rppd w=0.5u l=65u b=0                                                   ; 33 kohm
+xf1c    track_c   vss       cap_cmim  w=8.2u l=8.2u                                                           ; 100 fF
+xf2p    track_s   track_c   vdd       vdd  sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; threshold near mid-supply
+xf2n    track_s   track_c   vss       vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; threshold near mid-supply
+xf3p    track_fb  track_s   vdd       vdd  sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives one nor input
+xf3n    track_fb  track_s   vss       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives one nor input
+
+* ---------------------------------------------------------------------------
+* Hold phase phi2
+* ---------------------------------------------------------------------------
+
+xh1p    hold_n    hold      vdd       vdd  sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; fans out to two drivers
+xh1n    hold_n    hold      vss       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; fans out to two drivers
+xh2p    phi2      hold_n    vdd       vdd  sg13_hv_pmos w=4u   l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; s3 nmos and wire
+xh2n    phi2      hold_n    vss       vss  sg13_hv_nmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; s3 nmos and wire
+xh3p    hold_d    hold_n    vdd       vdd  sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; complement lags one stage
+xh3n    hold_d    hold_n    vss       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; complement lags one stage
+xh4p    phi2b     hold_d    vdd       vdd  sg13_hv_pmos w=6u   l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; s3 pmos and wire
+xh4n    phi2b     hold_d    vss       vss  sg13_hv_nmos w=3u   l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; s3 pmos and wire
+
+* feedback to the track nor, taken from phi2b so that both edges are done
+xg1p    hold_r    phi2b     vdd       vdd  sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the delay resistor
+xg1n    hold_r    phi2b     vss       vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives the delay resistor
+xg1r    hold_r    hold_c    vss       rppd w=0.5u l=65u b=0                                                   ; 33 kohm
+xg1c    hold_c    vss       cap_cmim  w=8.2u l=8.2u                                                           ; 100 fF
+xg2p    hold_s    hold_c    vdd       vdd  sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; threshold near mid-supply
+xg2n    hold_s    hold_c    vss       vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; threshold near mid-supply
+xg3p    hold_fb   hold_s    vdd       vdd  sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives one nor input
+xg3n    hold_fb   hold_s    vss       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives one nor input
+
+* ---------------------------------------------------------------------------
+* Reset pulse phi1r
+* ---------------------------------------------------------------------------
+
+* ramp, slow up through the resistor and fast down
+xr1p    ramp_r    track_n   vdd       vdd  sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small against the resistor
+xr1r    ramp_r    ramp      vss       rppd w=0.5u l=49u b=15                                                  ; 400 kohm
+xr1n    ramp      track_n   vss       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; clears the ramp within a few ns
+xr1c    ramp      vss       cap_cmim  w=15.3u l=15.3u                                                         ; 350 fF, 100 ns with the resistor
+
+* Long channels keep the crossbar current small on the slow ramp.
+xr2p    ramp_n    ramp      vdd       vdd  sg13_hv_pmos w=1u   l=2u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; low crossbar current
+xr2n    ramp_n    ramp      vss       vss  sg13_hv_nmos w=0.5u l=2u    ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; low crossbar current
+xr3p    ramp_s    ramp_n    vdd       vdd  sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sharpens the edge
+xr3n    ramp_s    ramp_n    vss       vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; sharpens the edge
+xr4p    ramp_b    ramp_s    vdd       vdd  sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives one nand input
+xr4n    ramp_b    ramp_s    vss       vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives one nand input
+
+* pulse_n = nand(track, ramp_b)
+xp1p    pulse_n   track     vdd       vdd  sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; minimum logic drive
+xp2p    pulse_n   ramp_b    vdd       vdd  sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; minimum logic drive
+xp1n    pulse_n   track     pulse_mid vss  sg13_hv_nmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; series pair against one pmos
+xp2n    pulse_mid ramp_b    vss       vss  sg13_hv_nmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; series pair against one pmos
+
+* drivers
+xp3p    phi1r     pulse_n   vdd       vdd  sg13_hv_pmos w=6u   l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; s5 nmos and wire
+xp3n    phi1r     pulse_n   vss       vss  sg13_hv_nmos w=3u   l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; s5 nmos and wire
+xp4p    pulse_d   pulse_n   vdd       vdd  sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; complement lags one stage
+xp4n    pulse_d   pulse_n   vss       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; complement lags one stage
+xp5p    phi1rb    pulse_d   vdd       vdd  sg13_hv_pmos w=6u   l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; s5 pmos and wire
+xp5n    phi1rb    pulse_d   vss       vss  sg13_hv_nmos w=3u   l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; s5 pmos and wire
+
+* ---------------------------------------------------------------------------
+* Output wire loads
+* ---------------------------------------------------------------------------
+
+xw1     phi1      vss       cparasitic c=20f
+xw2     phi1b     vss       cparasitic c=20f
+xw3     phi1e     vss       cparasitic c=20f
+xw4     phi1eb    vss       cparasitic c=20f
+xw5     phi1r     vss       cparasitic c=20f
+xw6     phi1rb    vss       cparasitic c=20f
+xw7     phi2      vss       cparasitic c=20f
+xw8     phi2b     vss       cparasitic c=20f
+
+.ends clockgen

@@ -1,0 +1,57 @@
+* ---------------------------------------------------------------------------
+* hold.spice - sampling capacitor and its switches
+* ---------------------------------------------------------------------------
+
+.subckt hold x bot vout vcm phi1 phi1b phi1e phi1eb phi1r phi1rb phi2 phi2b vdd vss
+
+* ---------------------------------------------------------------------------
+* Sampling capacitor
+* ---------------------------------------------------------------------------
+
+xcs     x         bot       cap_cmim  w=36.5u l=36.5u                                                         ; 2 pF
+xwbot   bot       vss       cparasitic c=30f                                                                  ; bottom plate
+xwx     x         vss       cparasitic c=20f                                                                  ; top plate and route to the buffer
+
+* ---------------------------------------------------------------------------
+* Top-plate switches
+* ---------------------------------------------------------------------------
+
+* s2, opens first
+xs2     x         phi1e     vcm       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small charge, settles x in 25 ns
+xs2d    x         phi1eb    x         vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half of s2
+
+* s5, clamps x while the input switch lifts the bottom plate
+xs5n    x         phi1r     vcm       vss  sg13_hv_nmos w=40u  l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; pulls x up
+xs5p    x         phi1rb    vcm       vdd  sg13_hv_pmos w=40u  l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; pulls x down
+
+* ---------------------------------------------------------------------------
+* Output switches
+* ---------------------------------------------------------------------------
+
+* s3, closes the hold loop
+xs3n    bot       phi2      vout      vss  sg13_hv_nmos w=20u  l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; low half of the range
+xs3p    bot       phi2b     vout      vdd  sg13_hv_pmos w=60u  l=0.45u ng=8 as=13.65p ad=11.4p ps=78.64u pd=63.04u ; high half of the range
+
+* s4, parks vout on the divider in track
+xs4n    vout      phi1      park      vss  sg13_hv_nmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; small against 20 kohm
+xs4p    vout      phi1b     park      vdd  sg13_hv_pmos w=6u   l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; small against 20 kohm
+
+* ---------------------------------------------------------------------------
+* Park divider
+* ---------------------------------------------------------------------------
+
+xrpu    vdd       park      vss       rhigh w=1u l=26.8u b=0                                                  ; 40 kohm
+xrpd    park      vss       vss       rhigh w=1u l=26.8u b=0                                                  ; 40 kohm
+xcpark  park      vss       cap_cmim  w=25.8u l=25.8u                                                         ; 1 pF
+
+* ---------------------------------------------------------------------------
+* VCM decoupling
+* ---------------------------------------------------------------------------
+
+* Four plates of 2.9 pF keep 10 pF at the low capacitance corner.
+xcvcm1  vcm       vss       cap_cmim  w=44u l=44u
+xcvcm2  vcm       vss       cap_cmim  w=44u l=44u
+xcvcm3  vcm       vss       cap_cmim  w=44u l=44u
+xcvcm4  vcm       vss       cap_cmim  w=44u l=44u
+
+.ends hold

@@ -1,0 +1,122 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# loop_gain.py - loop margins from double-injection AC runs
+# ---------------------------------------------------------------------------
+import os
+import sys
+
+import numpy as np
+
+LOOPS = ("hold", "lower", "upper")
+LEVELS = 3
+
+
+class LoopError(Exception):
+    pass
+
+
+def read_columns(path, vectors):
+    if not os.path.isfile(path):
+        raise LoopError(f"missing {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise LoopError(f"unreadable {path}: {error}") from None
+    if data.shape[1] != 3 * vectors or data.shape[0] < 10:
+        raise LoopError(f"{path}: expected {vectors} complex vectors, got shape {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise LoopError(f"{path}: non-finite values")
+    frequency = data[:, 0]
+    if np.any(np.diff(frequency) <= 0):
+        raise LoopError(f"{path}: frequency is not increasing")
+    values = [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(vectors)]
+    return frequency, values
+
+
+def loop_gain(v_junction, v_return, i_return, i_forward):
+    # Middlebrook double injection: voltage and current ratios combined
+    t_voltage = -v_return / v_junction
+    t_current = i_return / i_forward
+    return (t_voltage * t_current - 1) / (t_voltage + t_current + 2)
+
+
+def margin(frequency, gain):
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise LoopError("loop gain is below one at the lowest frequency")
+    below = np.nonzero(magnitude < 1)[0]
+    if len(below) == 0:
+        raise LoopError("loop gain never falls below one")
+    k = below[0]
+    phase = np.unwrap(np.angle(gain))
+    phase -= 2 * np.pi * np.round(phase[0] / (2 * np.pi))
+    # a negative-feedback loop starts between an integrator (-90) and flat (0)
+    if not -0.75 * np.pi < phase[0] < 0.25 * np.pi:
+        raise LoopError("loop is not negative feedback at the lowest frequency")
+    x0, x1 = np.log(frequency[k - 1]), np.log(frequency[k])
+    y0, y1 = np.log(magnitude[k - 1]), np.log(magnitude[k])
+    share = y0 / (y0 - y1)
+    crossover = np.exp(x0 + share * (x1 - x0))
+    phase_at = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    return crossover, 180.0 + np.degrees(phase_at)
+
+
+def pole(frequency, response):
+    magnitude = np.abs(response)
+    target = magnitude[0] / np.sqrt(2)
+    below = np.nonzero(magnitude < target)[0]
+    if len(below) == 0:
+        raise LoopError("response has no -3 dB point in range")
+    k = below[0]
+    x0, x1 = np.log(frequency[k - 1]), np.log(frequency[k])
+    y0, y1 = np.log(magnitude[k - 1]), np.log(magnitude[k])
+    share = (y0 - np.log(target)) / (y0 - y1)
+    return np.exp(x0 + share * (x1 - x0))
+
+
+def analyse(folder):
+    results = {}
+    for loop in LOOPS:
+        for level in range(LEVELS):
+            stem = os.path.join(folder, f"loop_{loop}_{level}")
+            voltage_vectors = 4 if loop == "hold" else 2
+            frequency, voltages = read_columns(stem + "_v.txt", voltage_vectors)
+            frequency_i, currents = read_columns(stem + "_i.txt", 2)
+            if len(frequency_i) != len(frequency) or np.any(frequency_i != frequency):
+                raise LoopError(f"{stem}: voltage and current runs differ in frequency")
+            gain = loop_gain(voltages[0], voltages[1], currents[0], currents[1])
+            crossover, phase_margin = margin(frequency, gain)
+            entry = {"crossover": crossover, "margin": phase_margin}
+            if loop == "hold":
+                entry["mirror_pole"] = pole(frequency, voltages[2] / voltages[0])
+                entry["cross_pole"] = pole(frequency, voltages[3] / voltages[0])
+            results[(loop, level)] = entry
+    return results
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        results = analyse(folder)
+    except LoopError as error:
+        print(f"loop_gain: {error}", file=sys.stderr)
+        return 1
+
+    hold = [results[("hold", level)] for level in range(LEVELS)]
+    boosters = [results[(loop, level)] for loop in ("lower", "upper") for level in range(LEVELS)]
+    figures = {
+        "phase_margin_deg": min(entry["margin"] for entry in hold),
+        "booster_margin_deg": min(entry["margin"] for entry in boosters),
+        "crossover_min_mhz": min(entry["crossover"] for entry in hold) / 1e6,
+        "crossover_max_mhz": max(entry["crossover"] for entry in hold) / 1e6,
+        "mirror_pole_mhz": min(entry["mirror_pole"] for entry in hold) / 1e6,
+        "cross_pole_mhz": min(entry["cross_pole"] for entry in hold) / 1e6,
+        "booster_ugf_min_mhz": min(entry["crossover"] for entry in boosters) / 1e6,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
