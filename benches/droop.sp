@@ -12,7 +12,7 @@ vcmsrc   vcmsrc  0       {vdd/2}
 rcm      vcmsrc  vcm     1k
 
 * clock: per level two normal cycles, a track and a 2 us hold
-vclk     clksrc  0       pwl(0 {vdd} 0.5u {vdd} 0.502u 0 1u 0 1.002u {vdd} 1.5u {vdd} 1.502u 0
+vclk     clksrc  0       pwl(0 0 2n {vdd} 0.5u {vdd} 0.502u 0 1u 0 1.002u {vdd} 1.5u {vdd} 1.502u 0
 +                            2u 0 2.002u {vdd} 2.5u {vdd} 2.502u 0
 +                            4.5u 0 4.502u {vdd} 5u {vdd} 5.002u 0 5.5u 0 5.502u {vdd} 6u {vdd} 6.002u 0
 +                            6.5u 0 6.502u {vdd} 7u {vdd} 7.002u 0
@@ -38,8 +38,9 @@ cload    vout    0       2p
 
 .control
 set num_threads=1
+* every node starts at zero with the supply on; the first cycles are warm-up
 save vout
-tran 1n 13.6u
+tran 1n 13.6u uic
 
 * change from 0.5 us to 1.5 us into each lengthened hold
 meas tran low_start  find v(vout) at=3.0u

@@ -46,13 +46,15 @@ set num_threads=1
 save vout vinsrc clk vdd xdut.phi1 xdut.phi1e xdut.phi1r xdut.phi2
 tran 1n 22u
 
-* held error of the second cycle of each level, 400 ns after the falling clock edge
+* held error of the second cycle of each level, 400 ns after the falling clock edge,
+* against the input at the end of its track
 let worst = 0
 let cycle = 7
 while cycle < 22
-  let at = cycle*1u + 501n + 400n
+  let at = cycle*1e-6 + 901e-9
+  let sampled = cycle*1e-6 + 490e-9
   meas tran held find v(vout) at=$&at
-  meas tran input find v(vinsrc) at=$&at
+  meas tran input find v(vinsrc) at=$&sampled
   let error = abs(held - input) * 1000
   if error > worst
     let worst = error

@@ -12,7 +12,7 @@ vcmsrc   vcmsrc  0       {vdd/2}
 rcm      vcmsrc  vcm     1k
 
 * clock: two normal cycles, then three tracks each followed by a 2.5 us hold
-vclk     clksrc  0       pwl(0 {vdd} 0.5u {vdd} 0.502u 0 1u 0 1.002u {vdd} 1.5u {vdd} 1.502u 0
+vclk     clksrc  0       pwl(0 0 2n {vdd} 0.5u {vdd} 0.502u 0 1u 0 1.002u {vdd} 1.5u {vdd} 1.502u 0
 +                            2u 0 2.002u {vdd} 2.5u {vdd} 2.502u 0
 +                            5u 0 5.002u {vdd} 5.5u {vdd} 5.502u 0
 +                            8u 0 8.002u {vdd} 8.5u {vdd} 8.502u 0)
@@ -29,9 +29,9 @@ rtrim0   0       trim0   1k
 * rising step, falling step, then a sine moving fast at the sampling instant
 .param span = {vdd - 0.4}
 .param frequency = 453.125k
-.param phase = {asin(0.8) - 2*pi*frequency*0.5u}
+.param phase = {asin(0.8) - 2*3.14159265*frequency*0.5e-6}
 vsteps   steps   0       pwl(0 0.2 1.75u 0.2 1.752u {vdd - 0.2} 4.75u {vdd - 0.2} 4.752u 0.2)
-bvin     vinsrc  0       v = time < 7.9u ? v(steps) : {vdd/2} + {span/2} * sin(2*pi*{frequency}*(time - 8u) + {phase})
+bvin     vinsrc  0       v = time < 7.9e-6 ? v(steps) : {vdd/2} + {span/2} * sin(2*3.14159265*{frequency}*(time - 8e-6) + {phase})
 rin      vinsrc  vin     500
 
 * macro and its load
@@ -40,8 +40,9 @@ cload    vout    0       2p
 
 .control
 set num_threads=1
+* every node starts at zero with the supply on; the first cycles are warm-up
 save vout
-tran 1n 11u
+tran 1n 11u uic
 
 * each hold starts at the falling clock edge, 501 ns after its track began
 meas tran rise_early find v(vout) at=2.901u

@@ -34,8 +34,9 @@ cload    vout    0       2p
 .options reltol=1e-5
 .control
 set num_threads=1
+* every node starts at zero with the supply on; the first cycles are warm-up
 save vout
-tran 1n 68u
+tran 1n 68u uic
 
 * four cycles to settle, then one sample 400 ns into each hold, on a 1 ns grid
 linearize v(vout)

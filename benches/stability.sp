@@ -2,6 +2,13 @@
 * stability.sp - hold-loop and booster-loop margins by double injection
 * ---------------------------------------------------------------------------
 
+* the buffer's blocks are placed one by one so that the booster loops can be opened
+.include ../cells/ota.spice
+.include ../cells/booster_lower.spice
+.include ../cells/booster_upper.spice
+.include ../cells/bias.spice
+.include ../cells/trim_dac.spice
+
 .param level = 1.65
 
 * supplies and reference
@@ -31,7 +38,7 @@ xswitch  vin bot phi1 phi1b vdd 0 switch_boot
 xhold    xreturn bot out vcm phi1 phi1b phi1e phi1eb phi1r phi1rb phi2 phi2b vdd 0 hold
 cload    out     0       2p
 
-* buffer, wired as in its cell so that the booster loops can be opened
+* buffer, wired as in its cell
 xota     vcm inn out a b v1n v2n v1p v2p gn_fwd gp_fwd pbias vcasn vsplitn ncas vdd 0 ota
 xlower   v1n v2n gn_ret pbias nbias ncas vdd 0 booster_lower
 xupper   v1p v2p gp_ret nbias pbias pcas vdd 0 booster_upper
@@ -71,7 +78,7 @@ foreach level 0.2 $level_mid $level_high
   * hold loop
   alter @vz_hold[acmag] = 1
   ac dec 20 1k 2g
-  wrdata loop_hold_{$index}_v.txt v(j_hold) v(xreturn) v(a) v(c)
+  wrdata loop_hold_{$index}_v.txt v(j_hold) v(xreturn) v(a) v(xota.c)
   alter @vz_hold[acmag] = 0
   alter @iz_hold[acmag] = 1
   ac dec 20 1k 2g

@@ -33,8 +33,9 @@ cload    vout    0       2p
 
 .control
 set num_threads=1
+* every node starts at zero with the supply on; the first cycles are warm-up
 save i(vdd) i(vref)
-tran 1n 18u
+tran 1n 18u uic
 meas tran supply_mean avg i(vdd) from=2u to=18u
 meas tran reference_mean avg i(vref) from=2u to=18u
 let idd = -supply_mean * 1e6

@@ -8,13 +8,9 @@
 * Clock input
 * ---------------------------------------------------------------------------
 
-* Schmitt trigger
-xinp1   in_high   clk       vdd       vdd  sg13_hv_pmos w=2.5u l=0.45u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; two in series match the nmos stack
-xinp2   clock_n   clk       in_high   vdd  sg13_hv_pmos w=2.5u l=0.45u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; two in series match the nmos stack
-xinn2   clock_n   clk       in_low    vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small pin load
-xinn1   in_low    clk       vss       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small pin load
-xinfp   vss       clock_n   in_high   vdd  sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sets the falling threshold
-xinfn   vdd       clock_n   in_low    vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; sets the rising threshold
+* input inverter
+xinp    clock_n   clk       vdd       vdd  sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; threshold near mid-supply
+xinn    clock_n   clk       vss       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small pin load
 
 * true clock
 xckp    clock_p   clock_n   vdd       vdd  sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives one nor input

@@ -6,8 +6,8 @@
 
 * tail and input pair
 xtail      tail  pbias  vdd   vdd   sg13_hv_pmos w=24u  l=2u   ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u ; 24 uA, 0.45 V left across it at ss_cold
-xin1       a     inp    tail  tail  sg13_hv_pmos w=48u  l=2u   ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u ; gm/I near 9 sets the crossover near 10 MHz
-xin2       b     inn    tail  tail  sg13_hv_pmos w=48u  l=2u   ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u ; bulk on the tail keeps both gates free of body effect
+xin1       a     inp    tail  tail  sg13_hv_pmos w=12u  l=2u   ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u ; gm/I near 5 holds the crossover below 9 MHz at ff_cold
+xin2       b     inn    tail  tail  sg13_hv_pmos w=12u  l=2u   ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u ; bulk on the tail keeps both gates free of body effect
 
 * self-cascode reference, pull-down side
 xrefa_top  a     a      v1n   vss   sg13_hv_nmos w=12u  l=1u   ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; twice the triode width

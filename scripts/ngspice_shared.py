@@ -131,6 +131,8 @@ class Session:
     # Callbacks
 
     def _on_print(self, text, ident, user):
+        if text is None:
+            return 0
         stream, line = split_stream(text.decode("utf-8", "replace"))
         with self._lock:
             self._lines.append(line)
