@@ -6,18 +6,20 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH   ?= function
 CORNER  ?= tt
 
+PYTHON_PACKAGES := build/.python-packages
+
 .PHONY: all signoff test sim pending
 
 all: signoff
 
 # every configuration, each to its verdict line
-signoff: | build
+signoff: $(PYTHON_PACKAGES)
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config | tee build/$$(basename $$config .toml).log || status=1; \
 	  tail -n 1 build/$$(basename $$config .toml).log | grep -q -E '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; exit $$status
 
-test:
+test: $(PYTHON_PACKAGES)
 	python3 -m pytest -q tests
 
 sim:
@@ -26,5 +28,7 @@ sim:
 pending:
 	@cat signoff/pending
 
-build:
+$(PYTHON_PACKAGES): requirements.txt
 	mkdir -p build
+	PIP_DISABLE_PIP_VERSION_CHECK=1 python3 -m pip install -q -r requirements.txt
+	touch $@

@@ -20,6 +20,9 @@ xckn    clock_p   clock_n   vss       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0
 * Non-overlap latch
 * ---------------------------------------------------------------------------
 
+* One input of each nor is the clock, so the pair holds no state of its own and
+* comes up from the pin level while the supply ramps.
+
 * track = nor(clock_n, hold_fb)
 xtrp1   track_mid clock_n   vdd       vdd  sg13_hv_pmos w=4u   l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series pair against one nmos
 xtrp2   track     hold_fb   track_mid vdd  sg13_hv_pmos w=4u   l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series pair against one nmos
@@ -67,7 +70,9 @@ xm5n    main_d    main_n    vss       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0
 xm6p    phi1b     main_d    vdd       vdd  sg13_hv_pmos w=6u   l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; input switch, s4 and wire
 xm6n    phi1b     main_d    vss       vss  sg13_hv_nmos w=3u   l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; input switch, s4 and wire
 
-* feedback to the hold nor, taken from phi1b so that both edges are done
+* feedback to the hold nor
+* It is taken from phi1b, which switches one stage after phi1, so that the gap
+* covers both gates of each transmission gate.
 xf1p    track_r   phi1b     vdd       vdd  sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the delay resistor
 xf1n    track_r   phi1b     vss       vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives the delay resistor
 xf1r    track_r   track_c   vss       rppd w=0.5u l=65u b=0                                                   ; 33 kohm
@@ -90,7 +95,7 @@ xh3n    hold_d    hold_n    vss       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0
 xh4p    phi2b     hold_d    vdd       vdd  sg13_hv_pmos w=6u   l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; s3 pmos and wire
 xh4n    phi2b     hold_d    vss       vss  sg13_hv_nmos w=3u   l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; s3 pmos and wire
 
-* feedback to the track nor, taken from phi2b so that both edges are done
+* feedback to the track nor, from phi2b for the same reason
 xg1p    hold_r    phi2b     vdd       vdd  sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the delay resistor
 xg1n    hold_r    phi2b     vss       vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives the delay resistor
 xg1r    hold_r    hold_c    vss       rppd w=0.5u l=65u b=0                                                   ; 33 kohm
@@ -104,7 +109,9 @@ xg3n    hold_fb   hold_s    vss       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0
 * Reset pulse phi1r
 * ---------------------------------------------------------------------------
 
-* ramp, slow up through the resistor and fast down
+* delay ramp
+* It charges through the resistor and is cleared at once when track falls, so
+* each pulse starts from an empty capacitor.
 xr1p    ramp_r    track_n   vdd       vdd  sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small against the resistor
 xr1r    ramp_r    ramp      vss       rppd w=0.5u l=49u b=15                                                  ; 400 kohm
 xr1n    ramp      track_n   vss       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; clears the ramp within a few ns

@@ -17,20 +17,22 @@ xwx     x         vss       cparasitic c=20f                                    
 * ---------------------------------------------------------------------------
 
 * s2, opens first
+* The dummy takes its gate from phi1eb, one stage after phi1e, so it soaks up
+* the channel charge only once s2 is open.
 xs2     x         phi1e     vcm       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small charge, settles x in 25 ns
 xs2d    x         phi1eb    x         vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half of s2
 
 * s5, clamps x while the input switch lifts the bottom plate
-xs5n    x         phi1r     vcm       vss  sg13_hv_nmos w=40u  l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; pulls x up
-xs5p    x         phi1rb    vcm       vdd  sg13_hv_pmos w=40u  l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; pulls x down
+xs5n    x         phi1r     vcm       vss  sg13_hv_nmos w=40u  l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; with the pmos, x stays within 0.7 V of vcm on a full-scale step
+xs5p    x         phi1rb    vcm       vdd  sg13_hv_pmos w=40u  l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; takes the current while x sits above vcm
 
 * ---------------------------------------------------------------------------
 * Output switches
 * ---------------------------------------------------------------------------
 
 * s3, closes the hold loop
-xs3n    bot       phi2      vout      vss  sg13_hv_nmos w=20u  l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; low half of the range
-xs3p    bot       phi2b     vout      vdd  sg13_hv_pmos w=60u  l=0.45u ng=8 as=13.65p ad=11.4p ps=78.64u pd=63.04u ; high half of the range
+xs3n    bot       phi2      vout      vss  sg13_hv_nmos w=20u  l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; 50 to 330 ohm over the range with the pmos
+xs3p    bot       phi2b     vout      vdd  sg13_hv_pmos w=60u  l=0.45u ng=8 as=13.65p ad=11.4p ps=78.64u pd=63.04u ; three times the nmos for the weaker pmos
 
 * s4, parks vout on the divider in track
 xs4n    vout      phi1      park      vss  sg13_hv_nmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; small against 20 kohm
@@ -40,8 +42,8 @@ xs4p    vout      phi1b     park      vdd  sg13_hv_pmos w=6u   l=0.45u ng=1 as=2
 * Park divider
 * ---------------------------------------------------------------------------
 
-xrpu    vdd       park      vss       rhigh w=1u l=26.8u b=0                                                  ; 40 kohm
-xrpd    park      vss       vss       rhigh w=1u l=26.8u b=0                                                  ; 40 kohm
+xrpu    vdd       park      vss       rppd w=0.5u l=78.5u b=0                                                 ; 40 kohm
+xrpd    park      vss       vss       rppd w=0.5u l=78.5u b=0                                                 ; 40 kohm
 xcpark  park      vss       cap_cmim  w=25.8u l=25.8u                                                         ; 1 pF
 
 * ---------------------------------------------------------------------------
@@ -49,9 +51,9 @@ xcpark  park      vss       cap_cmim  w=25.8u l=25.8u                           
 * ---------------------------------------------------------------------------
 
 * Four plates of 2.9 pF keep 10 pF at the low capacitance corner.
-xcvcm1  vcm       vss       cap_cmim  w=44u l=44u
-xcvcm2  vcm       vss       cap_cmim  w=44u l=44u
-xcvcm3  vcm       vss       cap_cmim  w=44u l=44u
-xcvcm4  vcm       vss       cap_cmim  w=44u l=44u
+xcvcm1  vcm       vss       cap_cmim  w=44u l=44u                                                             ; 2.9 pF
+xcvcm2  vcm       vss       cap_cmim  w=44u l=44u                                                             ; 2.9 pF
+xcvcm3  vcm       vss       cap_cmim  w=44u l=44u                                                             ; 2.9 pF
+xcvcm4  vcm       vss       cap_cmim  w=44u l=44u                                                             ; 2.9 pF
 
 .ends hold

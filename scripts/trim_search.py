@@ -180,7 +180,9 @@ def ngspice_folder(header_text: str) -> Path:
         path = Path(match.group(1).strip("'\""))
         if path.parent.name == "models" and path.parent.parent.name == "ngspice":
             return path.parent.parent
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SetupError("the header names no kit model folder and PDK_ROOT is not set")
     return Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 
@@ -192,11 +194,12 @@ class HeldErrorBench:
     """Codes, supply and temperature change inside one loaded circuit."""
 
     def __init__(self, session, deck: Path, cycles: int, step: str,
-                 timeout_s: float, log=None):
+                 timeout_s: float, log=None, operating_point: bool = False):
         self.session = session
         self.deck = deck
         self.cycles = cycles
         self.step = step
+        self.operating_point = operating_point
         self.timeout_s = timeout_s
         self.log = log
         self.runs = 0
@@ -237,8 +240,12 @@ class HeldErrorBench:
         # Transient
         stop = stop_time(used, self.cycles)
         started = time.process_time()
-        lines = session.background(f"tran {self.step} {nanoseconds(stop)}",
-                                   self.timeout_s)
+        # By default the first cycles power the macro up from zero node
+        # voltages, so an operating point that does not converge stops nothing.
+        analysis = f"tran {self.step} {nanoseconds(stop)}"
+        if not self.operating_point:
+            analysis += " uic"
+        lines = session.background(analysis, self.timeout_s)
         temps = analysis_temperatures(lines)
         if len(temps) != 1 or abs(temps[0] - temp) > 1e-6:
             raise MeasurementError(f"run {tag}: analysis temperatures {temps}, "
@@ -323,6 +330,9 @@ def arguments(argv: Optional[Sequence[str]]) -> argparse.Namespace:
     parser.add_argument("--threshold", type=float,
                         default=trim_fit.NEIGHBOUR_THRESHOLD_MV,
                         help="|error| in mV above which the neighbours are tried")
+    parser.add_argument("--operating-point", action="store_true",
+                        help="start each transient from an operating point, "
+                             "not from zero node voltages")
     parser.add_argument("--macro", type=Path, default=ROOT / "cells" / "dolhold.spice")
     options = parser.parse_args(argv)
     if options.cycles < 2:
@@ -382,7 +392,7 @@ def run(options: argparse.Namespace, environment: Mapping[str, str],
                   f"reltol {options.reltol:g} cycles {options.cycles}\n")
         session = session_factory(transcript=transcript, workdir=str(folder))
         bench = HeldErrorBench(session, deck, options.cycles, options.step,
-                               options.timeout, log)
+                               options.timeout, log, options.operating_point)
         bench.start(osdi)
 
         # Search at the trim point

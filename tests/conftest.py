@@ -15,7 +15,8 @@ sys.path.insert(0, str(SCRIPTS))
 
 
 def kit_ngspice() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    # without PDK_ROOT the kit tests fail rather than skip
+    return Path(os.environ.get("PDK_ROOT", "PDK_ROOT-is-not-set")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 
 @pytest.fixture

@@ -386,7 +386,7 @@ def test_script_prints_three_figures(tmp_path, fake_kit, capsys):
     assert "option temp=27" in library.commands
     assert "option temp=125" in library.commands
     assert "alterparam vdd=2.7" in library.commands
-    assert "bg_tran 2n 5910n" in library.commands
+    assert "bg_tran 2n 5910n uic" in library.commands
 
 
 def test_script_orders_first_codes_either_way(tmp_path, fake_kit, capsys):
@@ -397,6 +397,13 @@ def test_script_orders_first_codes_either_way(tmp_path, fake_kit, capsys):
         printed.append(capsys.readouterr().out)
     assert printed[0] == printed[1]
     assert printed[0].splitlines()[-1] == "trim_code = 12"
+
+
+def test_operating_point_start_is_an_option(tmp_path, fake_kit, capsys):
+    library = FakeLibrary(planted(1.0))
+    assert run_script(tmp_path, fake_kit, library, ["--operating-point"]) == 0
+    transients = [c for c in library.commands if c.startswith("bg_tran")]
+    assert transients and not any(c.endswith("uic") for c in transients)
 
 
 def test_reltol_is_an_option(tmp_path, fake_kit, capsys):
@@ -454,8 +461,13 @@ def have_ngspice():
     return (kit_ngspice() / "models" / "cornerMOShv.lib").is_file()
 
 
-needs_ngspice = pytest.mark.skipif(not have_ngspice(),
-                                   reason="libngspice or the IHP kit is not installed")
+def needs_ngspice(test):
+    # a missing simulator or kit fails these tests; it never skips them
+    return test
+
+
+def test_ngspice_and_kit_are_installed():
+    assert have_ngspice(), "libngspice or the IHP kit under PDK_ROOT is missing"
 
 PROBE = """
 import json, sys

@@ -1,0 +1,83 @@
+=======================
+dolhold design failures
+=======================
+
+Each entry is a failure met while the first cut was simulated, with its
+cause and the fix that was made. Figures name the bench and corner that
+showed them; all are schematic simulations.
+
+1. Output gain lost near the upper rail
+=======================================
+
+The buffer's open-loop gain with the output at VDD - 0.2 V was 51 dB (ota
+bench, tt), against 98 dB at mid-scale, and widening or lengthening the
+NMOS cascode did not move it. The cause is impact ionisation in the NMOS
+cascode, which then holds 3 V from drain to source. Its hole current flows
+to the substrate and bypasses the boosted source, so the booster cannot
+correct it (18 nA at 2.5 V, 185 nA at 3.1 V, about 4 Mohm at the output).
+The PMOS cascode shows the same effect, weaker, with the output near VSS.
+
+Fix: a splitting device of each type sits between the boosted cascode and
+the output, with its gate at a fixed bias (NMOS at about VDD - 1 V, PMOS at
+about 1 V). It takes the large drain voltage and leaves the boosted cascode
+near 1.5 V. The edge gain rose to 90 dB at tt and 75 dB at ff_hot.
+
+2. Cross mirror copy error
+==========================
+
+The self-cascode cross mirror copied its reference with a 4.5 % error,
+which gave 7.7 mV of systematic input offset, because its output sits at
+about VDD - 0.9 V while the reference sits near 0.85 V.
+
+Fix: a cascode device above the cross mirror holds its drain near the
+reference level. The systematic offset fell to 2.7 mV with ideal boosters.
+
+3. Booster systematic offset
+============================
+
+The lower booster had 9 mV of systematic input offset, so the NMOS triode
+copy ran at V2 = V1 + 9 mV and the buffer's input offset was 4.9 mV. The
+booster's output device ran at 0.26 V from drain to source while its diode
+reference ran at 0.73 V.
+
+Fix: cascoded diode loads in both boosters, so that reference and output
+devices see the same drain voltage. The buffer's systematic offset fell to
+0.35 mV (ota bench operating point, tt).
+
+4. Booster loops and hold loop unstable
+=======================================
+
+The first stability run gave the booster loops -5 degrees of margin at
+17 to 37 MHz and the hold loop 45 degrees at 15 MHz (stability bench, tt).
+The boosters' internal mirror nodes carried large, long devices, and the
+input pair ran at a gm/I near 9.
+
+Fix: the booster loads and mirrors were shortened to 1 um at the same
+W/L, a compensation capacitor of 0.3 pF (lower) and 0.2 pF (upper) was
+added at each booster output, and the input pair was narrowed from 48 um
+to 12 um, which lowers its gm/I to about 5. The margins became 62.6 degrees
+(hold loop) and 50.9 degrees (boosters) at tt.
+
+5. Silent operating-point failures
+==================================
+
+The DC servo of the ota bench reported a gain of 0.2 dB at ff_cold with
+the output at VDD - 0.2 V. The operating point had failed through gmin and
+source stepping on a singular matrix and had fallen back to a transient
+operating point, in which the servo's 1 F capacitor held the loop open.
+
+Fix: the configuration sets rshunt = 1e12 ohm on every node, which gives
+floating gates and off-switch nodes a DC path. Its current is below 4 pA.
+The transient benches of the whole macro (settle, droop, supply, sfdr)
+still failed to find an operating point with the clock at a fixed level,
+so they start from zero with the supply on (uic) and spend their first
+cycles as warm-up. The function bench ramps its supply instead.
+
+6. Bench faults
+===============
+
+Three faults of the benches themselves were found and mended: the ota
+bench first applied its stimulus to both inputs, so it read the
+common-mode gain; the function bench compared each held sample with the
+input after the next level change; and a time written as 1u inside a
+.control expression was not read as a microsecond.
