@@ -44,7 +44,11 @@ cload    vout    0       2p
 .control
 set num_threads=1
 save vout vinsrc clk vdd xdut.phi1 xdut.phi1e xdut.phi1r xdut.phi2
-tran 1n 22u
+tran 0.5n 22u 0 0.5n
+
+* an aborted transient fails every figure below
+let stop = time[length(time) - 1]
+let complete = stop > 21.99e-6
 
 * held error of the second cycle of each level, 400 ns after the falling clock edge,
 * against the input at the end of its track
@@ -60,6 +64,9 @@ while cycle < 22
     let worst = error
   end
   let cycle = cycle + 2
+end
+if complete = 0
+  let worst = 1e6
 end
 echo "error_mv = $&worst"
 
@@ -80,6 +87,10 @@ let gap_track  = (e_rise - p2_fall) * 1e9
 let gap_switch = (p1_rise - p2_fall) * 1e9
 let gap_min = min(gap_sample, min(gap_hold, min(gap_track, gap_switch)))
 let reset_margin = (e_fall - r_fall) * 1e9
+if complete = 0
+  let gap_min = -1e6
+  let reset_margin = -1e6
+end
 echo "gap_min_ns = $&gap_min"
 echo "gap_sample_ns = $&gap_sample"
 echo "gap_hold_ns = $&gap_hold"

@@ -17,7 +17,7 @@ xckp    clock_p   clock_n   vdd       vdd  sg13_hv_pmos w=2u   l=0.45u ng=1 as=0
 xckn    clock_p   clock_n   vss       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives one nor input
 
 * ---------------------------------------------------------------------------
-* Non-overlap latch
+* Cross-coupled nor pair
 * ---------------------------------------------------------------------------
 
 * One input of each nor is the clock, so the pair holds no state of its own and
@@ -55,7 +55,7 @@ xtfn    phi1eb    track_d   vss       vss  sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0
 * rc delay
 xm1p    main_r    phi1e     vdd       vdd  sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the delay resistor
 xm1n    main_r    phi1e     vss       vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives the delay resistor
-xm1r    main_r    main_c    vss       rppd w=0.5u l=78u b=0                                                   ; 40 kohm
+xm1r    main_r    main_c    vss       rppd w=0.5u l=78u b=0                                                   ; 40 kohm, 4 ns from phi1e to phi1 at tt
 xm1c    main_c    vss       cap_cmim  w=8.2u l=8.2u                                                           ; 100 fF
 xm2p    main      main_c    vdd       vdd  sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; threshold near mid-supply
 xm2n    main      main_c    vss       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; threshold near mid-supply
@@ -75,7 +75,7 @@ xm6n    phi1b     main_d    vss       vss  sg13_hv_nmos w=3u   l=0.45u ng=1 as=1
 * covers both gates of each transmission gate.
 xf1p    track_r   phi1b     vdd       vdd  sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the delay resistor
 xf1n    track_r   phi1b     vss       vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives the delay resistor
-xf1r    track_r   track_c   vss       rppd w=0.5u l=65u b=0                                                   ; 33 kohm
+xf1r    track_r   track_c   vss       rppd w=0.5u l=65u b=0                                                   ; 33 kohm, 4 ns from phi1 to phi2 at tt
 xf1c    track_c   vss       cap_cmim  w=8.2u l=8.2u                                                           ; 100 fF
 xf2p    track_s   track_c   vdd       vdd  sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; threshold near mid-supply
 xf2n    track_s   track_c   vss       vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; threshold near mid-supply
@@ -98,7 +98,7 @@ xh4n    phi2b     hold_d    vss       vss  sg13_hv_nmos w=3u   l=0.45u ng=1 as=1
 * feedback to the track nor, from phi2b for the same reason
 xg1p    hold_r    phi2b     vdd       vdd  sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the delay resistor
 xg1n    hold_r    phi2b     vss       vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives the delay resistor
-xg1r    hold_r    hold_c    vss       rppd w=0.5u l=65u b=0                                                   ; 33 kohm
+xg1r    hold_r    hold_c    vss       rppd w=0.5u l=65u b=0                                                   ; 33 kohm, 4 ns from phi2 to phi1e at tt
 xg1c    hold_c    vss       cap_cmim  w=8.2u l=8.2u                                                           ; 100 fF
 xg2p    hold_s    hold_c    vdd       vdd  sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; threshold near mid-supply
 xg2n    hold_s    hold_c    vss       vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; threshold near mid-supply

@@ -19,8 +19,8 @@ xwx     x         vss       cparasitic c=20f                                    
 * s2, opens first
 * The dummy takes its gate from phi1eb, one stage after phi1e, so it soaks up
 * the channel charge only once s2 is open.
-xs2     x         phi1e     vcm       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small charge, settles x in 25 ns
-xs2d    x         phi1eb    x         vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half of s2
+xs2     x         phi1e     vcm       vss  sg13_hv_nmos w=4u   l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1.3 kohm keeps the input slope off x at the sampling instant
+xs2d    x         phi1eb    x         vss  sg13_hv_nmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half of s2
 
 * s5, clamps x while the input switch lifts the bottom plate
 xs5n    x         phi1r     vcm       vss  sg13_hv_nmos w=40u  l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; with the pmos, x stays within 0.7 V of vcm on a full-scale step

@@ -81,3 +81,20 @@ bench first applied its stimulus to both inputs, so it read the
 common-mode gain; the function bench compared each held sample with the
 input after the next level change; and a time written as 1u inside a
 .control expression was not read as a microsecond.
+
+7. Second harmonic of the sampled sine
+======================================
+
+The first sfdr run with the bootstrapped switch gave 68.5 dB at tt, set by
+the second harmonic. The error of each held sample was an even function of
+the input slope at the sampling instant (0.5 mV at the ends of the range
+against -0.55 mV at mid-scale), while a slow sine of the same amplitude
+gave -93.7 dBc, so the cause was dynamic. The current through Cs crossed
+S2 (1 um wide, about 5 kohm) and moved x by up to 40 mV at the sampling
+instant. A run with an ideal VCM source gave -72 dBc.
+
+Fix: S2 was widened to 4 um with a 2 um dummy. The second harmonic fell
+to -83.4 dBc in the same run.
+
+A run with S4 removed gave 21 dB, which confirms that the floating output
+is dragged away during track when it is not parked.
