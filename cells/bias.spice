@@ -15,7 +15,7 @@ xppb     pbias  pbias  vdd   vdd   sg13_hv_pmos w=10u  l=2u ng=1 as=3.4p ad=3.4p
 * cross cascode gate, two diodes above VSS
 xpcasn   vcasn  pbias  vdd   vdd   sg13_hv_pmos w=5u   l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 5 uA
 xncasn1  vcasn  vcasn  casnm vss   sg13_hv_nmos w=12u  l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xncasn2  casnm  casnm  vss   vss   sg13_hv_nmos w=6u   l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xncasn2  casnm  casnm  vss   vss   sg13_hv_nmos w=1u   l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; lifts vcasn so that crossc sits near the level of b
 
 * n splitting device gate, VDD - 1 V
 xnsplit  vsplitn nbias vss   vss   sg13_hv_nmos w=1u   l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2 uA
@@ -29,8 +29,8 @@ xppcas   pcas   pcas   vdd   vdd   sg13_hv_pmos w=1u   l=4u ng=1 as=0.34p ad=0.3
 
 * trim replica of the input pair
 xrtail   rtail  pbias  vdd   vdd   sg13_hv_pmos w=6u   l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; a quarter of the pair's tail
-xrin1    rd1    iref   rtail rtail sg13_hv_pmos w=12u  l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; a quarter of the pair, same density
-xrin2    tunit  nbias  rtail rtail sg13_hv_pmos w=12u  l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xrin1    rd1    iref   rtail rtail sg13_hv_pmos w=6u   l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; a quarter of the input pair at its current density
+xrin2    tunit  nbias  rtail rtail sg13_hv_pmos w=6u   l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xrdiode  rd1    rd1    vss   vss   sg13_hv_nmos w=2u   l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrmirror tunit  rd1    vss   vss   sg13_hv_nmos w=2u   l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; leaves gm times the step for the unit diode
 xunit    tunit  tunit  vss   vss   sg13_hv_nmos w=16u  l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 16 trim units

@@ -5,32 +5,32 @@
 .subckt booster_upper inp inn out nbias pbias pcas vdd vss
 
 * tail and input pair
-xtail    tail  nbias  vss   vss   sg13_hv_nmos w=4u   l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 8 uA
-xin1     d1    inp    tail  vss   sg13_hv_nmos w=40u  l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 0.7 mV sigma; bulk at vss keeps the pair saturated with inputs at VDD - 0.1 V
-xin2     d2    inn    tail  vss   sg13_hv_nmos w=40u  l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xtail    tail  nbias  vss   vss   sg13_hv_nmos w=8u   l=2u   ng=1 as=2.72p  ad=2.72p  ps=16.68u pd=16.68u ; 16 uA, more pair gm for the same node capacitance
+xin1     d1    inp    tail  vss   sg13_hv_nmos w=40u  l=4u   ng=4 as=10.6p  ad=7.6p   ps=62.12u pd=41.52u ; 0.55 mV sigma each; bulk at vss keeps the pair saturated with inputs at VDD - 0.1 V
+xin2     d2    inn    tail  vss   sg13_hv_nmos w=40u  l=4u   ng=4 as=10.6p  ad=7.6p   ps=62.12u pd=41.52u ; larger pairs load V2p and cost booster margin
 
 * cascoded diode loads
-xload1   lsrc1 d1     vdd   vdd   sg13_hv_pmos w=8u  l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; low Vsg for the pair's headroom
-xlcas1   d1    pcas   lsrc1 vdd   sg13_hv_pmos w=16u  l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; same drain voltage as the output device
-xload2   lsrc2 d2     vdd   vdd   sg13_hv_pmos w=8u  l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xlcas2   d2    pcas   lsrc2 vdd   sg13_hv_pmos w=16u  l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xload1   lsrc1 d1     vdd   vdd   sg13_hv_pmos w=8u   l=1u   ng=1 as=2.72p  ad=2.72p  ps=16.68u pd=16.68u ; low Vsg for the pair's headroom at ss_cold; longer loads cost booster margin
+xlcas1   d1    pcas   lsrc1 vdd   sg13_hv_pmos w=16u  l=1u   ng=2 as=5.44p  ad=3.04p  ps=33.36u pd=16.76u ; same drain voltage as the output device
+xload2   lsrc2 d2     vdd   vdd   sg13_hv_pmos w=8u   l=1u   ng=1 as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
+xlcas2   d2    pcas   lsrc2 vdd   sg13_hv_pmos w=16u  l=1u   ng=2 as=5.44p  ad=3.04p  ps=33.36u pd=16.76u
 
 * cross mirror
-xcross   csrc  d2     vdd   vdd   sg13_hv_pmos w=8u  l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xccas    cross pcas   csrc  vdd   sg13_hv_pmos w=16u  l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xnref    cross cross  vss   vss   sg13_hv_nmos w=2u   l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcross   csrc  d2     vdd   vdd   sg13_hv_pmos w=8u   l=1u   ng=1 as=2.72p  ad=2.72p  ps=16.68u pd=16.68u ; matches xload2
+xccas    cross pcas   csrc  vdd   sg13_hv_pmos w=16u  l=1u   ng=2 as=5.44p  ad=3.04p  ps=33.36u pd=16.76u
+xnref    cross cross  vss   vss   sg13_hv_nmos w=4u   l=3u   ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u  ; gm/I near 5 and 12 um2 keep its share of the booster offset small
 
 * pull-down, regulated cascode
-xnout    nsrc  cross  vss   vss   sg13_hv_nmos w=2u   l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 4 uA
-xncas    out   nreg   nsrc  vss   sg13_hv_nmos w=4u   l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xnboost  nreg  nsrc   vss   vss   sg13_hv_nmos w=2u   l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; single-transistor booster
-xnload   nreg  pbias  vdd   vdd   sg13_hv_pmos w=1u   l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1 uA
+xnout    nsrc  cross  vss   vss   sg13_hv_nmos w=4u   l=3u   ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u  ; 8 uA, matches xnref
+xncas    out   nreg   nsrc  vss   sg13_hv_nmos w=8u   l=1u   ng=1 as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
+xnboost  nreg  nsrc   vss   vss   sg13_hv_nmos w=2u   l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  ; single-transistor booster
+xnload   nreg  pbias  vdd   vdd   sg13_hv_pmos w=1u   l=2u   ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; 1 uA
 
 * pull-up, plain cascode
-xpout    psrc  d1     vdd   vdd   sg13_hv_pmos w=8u  l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 4 uA
-xpcas    out   pcas   psrc  vdd   sg13_hv_pmos w=16u  l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; no room above VDD - 0.75 V for a regulated cascode
+xpout    psrc  d1     vdd   vdd   sg13_hv_pmos w=8u   l=1u   ng=1 as=2.72p  ad=2.72p  ps=16.68u pd=16.68u ; 8 uA, matches xload1
+xpcas    out   pcas   psrc  vdd   sg13_hv_pmos w=16u  l=1u   ng=2 as=5.44p  ad=3.04p  ps=33.36u pd=16.76u ; no room above VDD - 0.75 V for a regulated cascode
 
 * compensation
-xcomp    out   vss    cap_cmim w=11.5u l=11.5u                               ; 0.2 pF puts the loop near 13 MHz, 1.5 times the hold loop
+xcomp    out   vss    cap_cmim w=15u l=15u                                          ; 0.34 pF puts the loop near 13 MHz at tt, twice the hold loop
 
 .ends booster_upper
