@@ -9,7 +9,6 @@
 .include ../cells/bias.spice
 .include ../cells/trim_dac.spice
 
-.param level = 1.65
 
 * supplies and reference
 vdd      vdd     0       {vdd}
@@ -57,9 +56,12 @@ iz_up    0       j_up    dc 0 ac 0
 vm_up    j_up    gp_fwd  dc 0
 
 * DC servo: the floating top plate is pulled through a 1 TH choke so that out sits at level
-vlevel   levelsrc 0      {level}
+vlevel   levelsrc 0      {vdd/2}
 eservo   servo   vcm     out levelsrc 1
 lservo   servo   xreturn 1e12
+
+* the iref node went to nan in gmin stepping at the cold corners; a start near the solution avoids it
+.nodeset v(iref)=0.9 v(nbias)=0.88
 
 .control
 set num_threads=1
@@ -72,8 +74,7 @@ set level_mid = "$&level_mid"
 
 set index = 0
 foreach level 0.2 $level_mid $level_high
-  alterparam level = $level
-  reset
+  alter vlevel dc = $level
 
   * hold loop
   alter @vz_hold[acmag] = 1

@@ -53,7 +53,18 @@ and VDD.
 
 ## 3. Results
 
+The table below lists every row of the specification and of the project's
+configuration with its worst figure over the corners and samples of the
+last whole sign-off run (RUN_NAME). Every figure comes from the schematic
+with estimated wire loads: no block is drawn yet, so none is extracted, and
+the real-number model does not exist yet. Rows that are not met stand in
+`signoff/pending`.
+
 RESULTS_TABLE
+
+The hold-loop and booster figures of the stability bench at each corner
+are kept in the design review document, table 2, together with the CPU
+time of each bench.
 
 ## 4. Sign-off and tests
 
