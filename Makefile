@@ -8,7 +8,7 @@ CORNER  ?= tt
 
 PYTHON_PACKAGES := build/.python-packages
 
-.PHONY: all signoff test sim pending
+.PHONY: all signoff test sim pending plots
 
 all: signoff
 
@@ -32,3 +32,8 @@ $(PYTHON_PACKAGES): requirements.txt
 	mkdir -p build
 	PIP_DISABLE_PIP_VERSION_CHECK=1 python3 -m pip install -q -r requirements.txt
 	touch $@
+
+# datasheet plots from the last sign-off run
+plots: $(PYTHON_PACKAGES)
+	PIP_DISABLE_PIP_VERSION_CHECK=1 python3 -m pip install -q matplotlib
+	python3 scripts/plot_results.py build/signoff/dolhold/spec

@@ -90,3 +90,164 @@ The findings are listed in the order they were raised.
        and opens early in track.
      - stress bench on the whole macro with samples alternating between
        0.2 V and VDD - 0.2 V (stress.x_excursion_v, switch_stress).
+
+2. Stability record
+===================
+
+The stability bench opens the hold loop at the buffer's inverting input
+and each booster loop at the booster output, and combines voltage and
+current injection (the double-injection method) into the loop gain at
+three output levels. The table gives, for each corner, the worst margins
+and the frequencies that the first finding asked to be recorded. The
+figures come from the schematic, in the sign-off run the clean-clone sign-off run of commit 1db30d9 on 25 December 2026.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Hold-loop margin (deg)
+     - Crossover (MHz)
+     - Mirror pole (MHz)
+     - Cross-path pole (MHz)
+     - Booster margin (deg)
+     - Booster unity gain, lowest (MHz)
+   * - tt
+     - 61.9
+     - 5.3 to 6.8
+     - 63.4
+     - 37.1
+     - 50.9
+     - 11.8
+   * - ss_cold
+     - 60.5
+     - 6.3 to 7.4
+     - 77.5
+     - 39.3
+     - 51.7
+     - 14.0
+   * - ss_hot
+     - 61.3
+     - 3.4 to 5.3
+     - 60.5
+     - 30.3
+     - 54.5
+     - 6.0
+   * - ff_cold
+     - 62.0
+     - 6.7 to 8.0
+     - 69.5
+     - 40.9
+     - 46.5
+     - 16.0
+   * - ff_hot
+     - 63.8
+     - 3.8 to 5.5
+     - 53.0
+     - 31.9
+     - 50.6
+     - 7.9
+
+The mirror pole is the -3 dB point of the pull-down mirror node against
+the loop input, and the cross-path pole is that of the pull-up mirror
+node, which carries two poles in series.
+
+The hold-loop crossover came out between about 4 and 8 MHz, below the
+planned 8 to 12 MHz. The input pair was narrowed to reach 60 degrees with
+boosters compensated above the crossover, and settling still meets its row
+(settle bench). The booster unity-gain frequency at ss_hot is close to the
+hold-loop crossover, so the doublet lies near the crossover at that
+corner.
+
+3. CPU time and tolerance
+=========================
+
+The table below gives the run time of each bench in the sign-off run
+the clean-clone sign-off run of commit 1db30d9 on 25 December 2026, in which eight runs shared eight cores, so the time of a run is
+close to its CPU time. The whole run took 14 minutes of wall-clock time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes in all
+     - Longest run (s)
+     - reltol
+   * - function
+     - 5
+     - 14.4
+     - 181
+     - 1e-4, 0.5 ns step
+   * - stability
+     - 5
+     - 7.4
+     - 124
+     - 1e-4
+   * - settle
+     - 5
+     - 3.0
+     - 39
+     - 1e-4
+   * - sfdr
+     - 1
+     - 8.5
+     - 509
+     - 1e-5
+   * - ota
+     - 5
+     - 0.2
+     - 3
+     - 1e-4
+   * - droop
+     - 1
+     - 0.7
+     - 43
+     - 1e-4
+   * - supply
+     - 1
+     - 1.4
+     - 84
+     - 1e-4
+   * - stress
+     - 5
+     - 9.7
+     - 123
+     - 1e-4
+   * - trim
+     - 30
+     - 53.4
+     - 142
+     - 1e-5
+
+Each bench that judges fractions of a millivolt was run once more with its
+reltol divided by ten, on the schematic, outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - reltol
+     - Figure
+     - reltol / 10
+     - Moved by
+     - Tenth of the margin
+   * - settle, ff_hot
+     - 1e-4
+     - 0.360 mV
+     - 0.361 mV
+     - 0.001 mV
+     - 0.014 mV
+   * - sfdr, tt
+     - 1e-5
+     - 88.174 dB
+     - 88.196 dB
+     - 0.022 dB
+     - 1.8 dB
+   * - trim, tt (no mismatch), error after trim
+     - 1e-5
+     - 0.1556 mV
+     - 0.1557 mV
+     - 0.0001 mV
+     - 0.13 mV
+
+The sfdr run took 13.2 CPU minutes at reltol 1e-6.

@@ -98,3 +98,29 @@ to -83.4 dBc in the same run.
 
 A run with S4 removed gave 21 dB, which confirms that the floating output
 is dragged away during track when it is not parked.
+
+8. Stability bench operating point at the cold corners
+======================================================
+
+In the first whole sign-off run the stability bench gave no figure at
+ss_cold and ff_cold: the operating point failed, with the iref node at nan
+during gmin stepping. KLU mended one corner and broke the other, and more
+gmin and source steps made both worse.
+
+Fix: the bench starts the operating point near the solution (nodeset on
+iref and nbias) and moves the output level by altering the servo source,
+so that each level starts from the last solution. ss_cold still reaches
+its operating point through ngspice's transient fallback, which signoff
+notes.
+
+9. Switch stress over the limit
+===============================
+
+The stress bench on the whole macro reads 6.56 V at ff_cold and 5.02 V at
+ss_cold between the boosted gate of S1 and its bulk, which sits at VSS.
+The gate-to-channel voltage stays near the supply. With gate-to-bulk pairs
+left out, the largest voltage is 3.98 V at ff_cold, across S3's PMOS, set
+by the bottom plate, which floats for a few nanoseconds between S3 opening
+and S1 closing and is pushed 0.39 V outside the rails by channel charge.
+The row stays open: the grounded bulk needs an isolated well for S1, and
+the floating bottom plate needs a defined level in that gap.
