@@ -80,7 +80,8 @@ The findings are listed in the order they were raised.
      - S4 closes to an internal divider of about 40 uA for the whole track
        phase.
      - settle bench, third case with the input moving fast at the sampling
-       instant (settle.moving_error_mv), at every corner.
+       instant (settle.moving_error_mv, part of the settling row), at every
+       corner. A sfdr run with S4 removed gave 21 dB (failure note 7).
    * - S2
      - A full-scale change between samples lifts the bottom plate by
        3.2 V while the small S2 holds the top plate, so X leaves the
@@ -89,7 +90,9 @@ The findings are listed in the order they were raised.
      - A wide clamp S5 from X to VCM closes with phi1r, before S1 closes,
        and opens early in track.
      - stress bench on the whole macro with samples alternating between
-       0.2 V and VDD - 0.2 V (stress.x_excursion_v, switch_stress).
+       0.2 V and VDD - 0.2 V: the project's row top_plate_excursion
+       (stress.x_excursion_v at most 0.1 V, 0 V at every corner) and
+       switch_stress.
 
 2. Stability record
 ===================

@@ -53,14 +53,18 @@ class SetupError(RuntimeError):
 # Output parsing
 # ---------------------------------------------------------------------------
 
-def parse_number(text: str, what: str) -> float:
+def finite_number(text: str, what: str, error: type) -> float:
     try:
         value = float(text)
     except ValueError:
-        raise MeasurementError(f"{what}: '{text}' is not a number") from None
+        raise error(f"{what}: '{text}' is not a number") from None
     if not math.isfinite(value):
-        raise MeasurementError(f"{what}: value is {text}")
+        raise error(f"{what}: value is {text}")
     return value
+
+
+def parse_number(text: str, what: str) -> float:
+    return finite_number(text, what, MeasurementError)
 
 
 def parse_records(lines: Sequence[str], word: str, tag: str, count: int,
@@ -343,14 +347,7 @@ def arguments(argv: Optional[Sequence[str]]) -> argparse.Namespace:
 
 
 def environment_number(environment: Mapping[str, str], name: str) -> float:
-    text = environment.get(name, "")
-    try:
-        value = float(text)
-    except ValueError:
-        raise SetupError(f"{name} is '{text}', not a number") from None
-    if not math.isfinite(value):
-        raise SetupError(f"{name} is {text}")
-    return value
+    return finite_number(environment.get(name, ""), name, SetupError)
 
 
 def environment_file(environment: Mapping[str, str], name: str) -> Path:

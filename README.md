@@ -78,16 +78,15 @@ the real-number model does not exist yet. Rows that are not met stand in
 | sfdr_model (stretch) | model | at least 74 dB | none | | no model yet | pending |
 | clock_gap (own) | function | at least 2 ns | 2.90 ns | ff_cold | schematic | met |
 | switch_stress (own) | stress | at most 3.6 V | 6.56 V | ff_cold | schematic | missed at every corner, pending |
+| top_plate_excursion (own) | stress | at most 0.1 V | 0 V | every corner | schematic | met |
 
 The figures of the rows that the specification sets on an extracted
 layout (settling, midscale_trimmed, ota_gain_edge, ota_gain_mid) are
 schematic figures here, since the buffer core is not drawn yet. Other
 figures printed by the same run, for reference: the function bench's
 reset_margin_ns (end of phi1r before the fall of phi1e) is 362 ns at
-ss_hot and at least that elsewhere, the settle bench's case with the input
-moving fast at the sampling instant gives at most 0.171 mV (ff_hot), and
-the stress bench's top-plate excursion outside the supplies is 0 V at
-every corner.
+ss_hot and at least that elsewhere, and the settle bench's case with the input
+moving fast at the sampling instant gives at most 0.171 mV (ff_hot).
 
 The hold-loop and booster figures of the stability bench at each corner
 are kept in the design review document, table 2, together with the CPU
