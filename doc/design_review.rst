@@ -102,7 +102,7 @@ and each booster loop at the booster output, and combines voltage and
 current injection (the double-injection method) into the loop gain at
 three output levels. The table gives, for each corner, the worst margins
 and the frequencies that the first finding asked to be recorded. The
-figures come from the schematic, in the sign-off run the clean-clone sign-off run of commit 1db30d9 on 25 December 2026.
+figures come from the schematic, in the sign-off run the clean-clone sign-off run of commit caa2c46 on 25 December 2026.
 
 .. list-table::
    :header-rows: 1
@@ -165,7 +165,7 @@ corner.
 =========================
 
 The table below gives the run time of each bench in the sign-off run
-the clean-clone sign-off run of commit 1db30d9 on 25 December 2026, in which eight runs shared eight cores, so the time of a run is
+the clean-clone sign-off run of commit caa2c46 on 25 December 2026, in which eight runs shared eight cores, so the time of a run is
 close to its CPU time. The whole run took 14 minutes of wall-clock time.
 
 .. list-table::

@@ -55,7 +55,7 @@ and VDD.
 
 The table below lists every row of the specification and of the project's
 configuration with its worst figure over the corners and samples of the
-last whole sign-off run (the clean-clone sign-off run of commit 1db30d9 on 25 December 2026). Every figure comes from the schematic
+last whole sign-off run (the clean-clone sign-off run of commit caa2c46 on 25 December 2026). Every figure comes from the schematic
 with estimated wire loads: no block is drawn yet, so none is extracted, and
 the real-number model does not exist yet. Rows that are not met stand in
 `signoff/pending`.
