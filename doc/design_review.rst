@@ -166,7 +166,7 @@ corner.
 
 The table below gives the run time of each bench in the sign-off run
 the clean-clone sign-off run of commit caa2c46 on 25 December 2026, in which eight runs shared eight cores, so the time of a run is
-close to its CPU time. The whole run took 14 minutes of wall-clock time.
+close to its CPU time. The sign-off part of that run took 13 minutes of wall-clock time.
 
 .. list-table::
    :header-rows: 1
@@ -178,23 +178,23 @@ close to its CPU time. The whole run took 14 minutes of wall-clock time.
      - reltol
    * - function
      - 5
-     - 14.4
-     - 181
+     - 11.0
+     - 139
      - 1e-4, 0.5 ns step
    * - stability
      - 5
-     - 7.4
-     - 124
+     - 5.6
+     - 83
      - 1e-4
    * - settle
      - 5
-     - 3.0
-     - 39
+     - 2.7
+     - 34
      - 1e-4
    * - sfdr
      - 1
      - 8.5
-     - 509
+     - 510
      - 1e-5
    * - ota
      - 5
@@ -203,8 +203,8 @@ close to its CPU time. The whole run took 14 minutes of wall-clock time.
      - 1e-4
    * - droop
      - 1
-     - 0.7
-     - 43
+     - 0.8
+     - 51
      - 1e-4
    * - supply
      - 1
@@ -213,13 +213,13 @@ close to its CPU time. The whole run took 14 minutes of wall-clock time.
      - 1e-4
    * - stress
      - 5
-     - 9.7
+     - 9.8
      - 123
      - 1e-4
    * - trim
      - 30
-     - 53.4
-     - 142
+     - 55.0
+     - 154
      - 1e-5
 
 Each bench that judges fractions of a millivolt was run once more with its
