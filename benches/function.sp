@@ -71,7 +71,6 @@ end
 echo "error_mv = $&worst"
 
 * phase gaps of a late cycle, at half supply
-let half = 1.65
 meas tran half_supply find v(vdd) at=20u
 let half = half_supply / 2
 meas tran e_fall  when v(xdut.phi1e)=$&half fall=1 from=20.4u

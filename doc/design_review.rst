@@ -27,7 +27,7 @@ The findings are listed in the order they were raised.
        the planned slew put the hold-loop crossover at 25 to 32 MHz, close
        to the mirror pole, with boosters straddling it.
      - Breaks stability
-     - Input pair gm/I lowered to about 5 (12 um / 2 um at 12 uA a side),
+     - Input pair gm/I lowered to about 5 (24 um / 4 um at 12 uA a side),
        booster outputs compensated to sit above the hold-loop crossover.
      - stability bench at every corner: phase_margin_deg,
        booster_margin_deg, and the recorded crossover, mirror pole and
@@ -41,7 +41,8 @@ The findings are listed in the order they were raised.
        driven by IREF across an rppd resistor, so one code is a fixed input
        voltage at every temperature.
      - trim command bench, midscale_trimmed at five corners with six
-       samples, on the hold network with its 1 kohm VCM source.
+       samples, on the hold network with its 1 kohm VCM source. Not yet
+       met: 10 of 30 runs exceed 1.5 mV (pending).
    * - R3
      - With S4 closed to VCM through track, the buffer pushed Gm times its
        offset into the VCM source and shifted VCM at the sampling instant.
@@ -62,7 +63,9 @@ The findings are listed in the order they were raised.
      - In the usual bootstrap topology a device holds 4.2 to 4.4 V at
        3.6 V with VIN near VDD, and no bench printed device voltages.
      - Risks function through stress
-     - Charge pump arranged so that no device sees more than 3.6 V.
+     - The gate pull-down returns to the bottom plate, so its cascode holds
+       at most the boost voltage (3.37 to 3.6 V). Not yet met: the boosted
+       gate of S1 still reaches 6.56 V above its grounded bulk (pending).
      - stress bench on the whole macro, switch_stress
        (stress.max_device_v at most 3.6 V) at every corner.
    * - R6

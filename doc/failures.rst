@@ -124,3 +124,23 @@ by the bottom plate, which floats for a few nanoseconds between S3 opening
 and S1 closing and is pushed 0.39 V outside the rails by channel charge.
 The row stays open: the grounded bulk needs an isolated well for S1, and
 the floating bottom plate needs a defined level in that gap.
+
+10. Offset spread beyond the trim range
+=======================================
+
+Three mismatch samples of the whole macro at tt gave untrimmed mid-scale
+errors up to 13.4 mV, and a breakdown of the buffer by device group (each
+device's threshold and current factor shifted by its kit sigma in the ota
+bench's servo) gave 11.6 mV sigma at the input. The booster load mirrors
+dominated: a booster offset reaches the buffer input at 1.15 to 1.33 mV
+per mV, because the triode copies run at only 0.09 V with an input pair at
+a gm/I near 5.
+
+Fix so far: longer and wider booster loads and mirrors, NMOS mirrors of the
+buffer at L = 1.5 um, and the input pair at 24 um / 4 um, within the
+stability rows. The spread fell to 6.2 mV sigma (27 samples at tt). The
+longer mirrors left 2.3 mV of systematic offset, because the cross-mirror
+cascode then held its source 0.22 V below the reference; a higher vcasn
+brought it to 0.9 mV. The trim replica was also resized to a quarter of
+the new pair. midscale_trimmed still misses in 10 of 30 runs and stays
+pending.

@@ -23,7 +23,7 @@ subcircuit in `cells/`.
                     │                              │
   vcm ──┬── S2/S5 ─ x ───────────── inn ┐          │
         │   (phi1e, phi1r)              │ buffer ──┘
-      10 pF                   vcm ── inp┘  (OTA, A_UPPER, A_LOWER,
+     11.6 pF                  vcm ── inp┘  (OTA, A_UPPER, A_LOWER,
                                             bias, trim_dac)
   clk ── clockgen ── phi1, phi1e, phi1r, phi2 and complements
 ```
@@ -45,7 +45,7 @@ and VDD.
 |---|---|---|
 | vin | analog in | signal, 0.2 V to VDD - 0.2 V, from a 500 ohm source |
 | vout | analog out | held output into the 2 pF DAC load |
-| vcm | analog in | VDD/2 reference, decoupled inside by 10 pF |
+| vcm | analog in | VDD/2 reference, decoupled inside by 11.6 pF (10.5 pF at the low-capacitance corner) |
 | iref | current in | 10 uA sunk into the pin, flat over temperature |
 | clk | digital in | 1 MHz, high = track, low = hold |
 | trim4..trim0 | digital in | trim code, 16 = no correction |
