@@ -38,10 +38,10 @@ xhold    xreturn bot out vcm phi1 phi1b phi1e phi1eb phi1r phi1rb phi2 phi2b vdd
 cload    out     0       2p
 
 * buffer, wired as in its cell
-xota     vcm inn out a b v1n v2n v1p v2p gn_fwd gp_fwd pbias vcasn vsplitn ncas vdd 0 ota
+xota     vcm inn out a b v1n v2n v1p v2p gn_fwd gp_fwd pbias nsink nclamp vcasn vsplitn ncas vdd 0 ota
 xlower   v1n v2n gn_ret pbias nbias ncas vdd 0 booster_lower
 xupper   v1p v2p gp_ret nbias pbias pcas vdd 0 booster_upper
-xbias    iref pbias nbias vcasn vsplitn ncas pcas tunit vdd 0 bias
+xbias    iref pbias nbias nsink nclamp vcasn vsplitn ncas pcas tunit vdd 0 bias
 xtrim    tunit a b trim4 trim3 trim2 trim1 trim0 vdd 0 trim_dac
 
 * injection probes: series source vz_*, shunt source iz_*, ammeter vm_*
@@ -60,7 +60,11 @@ vlevel   levelsrc 0      {vdd/2}
 eservo   servo   vcm     out levelsrc 1
 lservo   servo   xreturn 1e12
 
-* the iref node went to nan in gmin stepping at the cold corners; a start near the solution avoids it
+* Newton start in the hold state
+* Without it the latches of clockgen stop gmin and source stepping, and the
+* transient fallback leaves the 1 TH choke open, so the servo never acts.
+* The iref node went to nan in gmin stepping at the cold corners.
+.nodeset v(phi1)=0 v(phi1b)={vdd} v(phi1e)=0 v(phi1eb)={vdd} v(phi1r)=0 v(phi1rb)={vdd} v(phi2)={vdd} v(phi2b)=0
 .nodeset v(iref)=0.9 v(nbias)=0.88
 
 .control

@@ -2,7 +2,7 @@
 * bias.spice - reference mirrors, cascode gates and trim replica
 * ---------------------------------------------------------------------------
 
-.subckt bias iref pbias nbias vcasn vsplitn ncas pcas tunit vdd vss
+.subckt bias iref pbias nbias nsink nclamp vcasn vsplitn ncas pcas tunit vdd vss
 
 * reference diode and trim step
 xstep    iref   nbias  vss   rppd w=1u l=8u b=0                               ; IREF across it is the trim step, about 22 mV
@@ -27,12 +27,21 @@ xnncas   ncas   ncas   vss   vss   sg13_hv_nmos w=1u   l=4u ng=1 as=0.34p ad=0.3
 xnpcas   pcas   nbias  vss   vss   sg13_hv_nmos w=1u   l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2 uA
 xppcas   pcas   pcas   vdd   vdd   sg13_hv_pmos w=1u   l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about VDD - 1.2 V
 
+* sink gate
+xpsink   nsink  pbias  vdd   vdd   sg13_hv_pmos w=6u   l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; 6 uA
+xnsink   nsink  nsink  vss   vss   sg13_hv_nmos w=8u   l=16u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; a third of one sink
+
+* starve clamp gate, one mirror diode at a sixth of its current above a clamp replica
+xpcl     nclamp pbias  vdd   vdd   sg13_hv_pmos w=1u   l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1 uA
+xcl1     nclamp nclamp clm   vss   sg13_hv_nmos w=10u  l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; same as the clamps
+xcl2     clm    clm    vss   vss   sg13_hv_nmos w=3u   l=1.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; tracks the mirror nodes over the corners
+
 * trim replica of the input pair
-xrtail   rtail  pbias  vdd   vdd   sg13_hv_pmos w=6u   l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; a quarter of the pair's tail
-xrin1    rd1    iref   rtail rtail sg13_hv_pmos w=6u   l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; a quarter of the input pair at its current density
-xrin2    tunit  nbias  rtail rtail sg13_hv_pmos w=6u   l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xrdiode  rd1    rd1    vss   vss   sg13_hv_nmos w=2u   l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrmirror tunit  rd1    vss   vss   sg13_hv_nmos w=2u   l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; leaves gm times the step for the unit diode
+xrtail   rtail  pbias  vdd   vdd   sg13_hv_pmos w=12u  l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; an eighth of the pair's tail
+xrin1    rd1    iref   rtail rtail sg13_hv_pmos w=12u  l=4u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; a quarter of the input pair at its current density
+xrin2    tunit  nbias  rtail rtail sg13_hv_pmos w=12u  l=4u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xrdiode  rd1    rd1    vss   vss   sg13_hv_nmos w=4u   l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrmirror tunit  rd1    vss   vss   sg13_hv_nmos w=4u   l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; leaves gm times the step for the unit diode
 xunit    tunit  tunit  vss   vss   sg13_hv_nmos w=16u  l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 16 trim units
 
 .ends bias

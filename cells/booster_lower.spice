@@ -6,8 +6,8 @@
 
 * tail and input pair
 xtail    tail  pbias  vdd   vdd   sg13_hv_pmos w=16u  l=2u   ng=2 as=5.44p  ad=3.04p  ps=33.36u pd=16.76u ; 16 uA, more pair gm for the same node capacitance
-xin1     d1    inp    tail  vdd   sg13_hv_pmos w=64u  l=2u   ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u ; 0.4 mV sigma each; bulk at vdd raises Vth so the pair stays saturated with inputs at 0.1 V
-xin2     d2    inn    tail  vdd   sg13_hv_pmos w=64u  l=2u   ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u ; wider would load V2n, the cascode source
+xin1     d1    inp    tail  vdd   sg13_hv_pmos w=32u  l=2u   ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u ; bulk at vdd raises Vth so the pair stays saturated with inputs at 0.1 V
+xin2     d2    inn    tail  vdd   sg13_hv_pmos w=32u  l=2u   ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u ; its gate sets the pole at V2n, the cascode source
 
 * cascoded diode loads
 xload1   lsrc1 d1     vss   vss   sg13_hv_nmos w=5u   l=2u   ng=1 as=1.7p   ad=1.7p   ps=10.68u pd=10.68u ; gm/I near 7 against the pair's 12 shrinks its share of the offset; narrower leaves xnout in triode at 125 C
@@ -31,6 +31,6 @@ xnout    nsrc  d1     vss   vss   sg13_hv_nmos w=5u   l=2u   ng=1 as=1.7p   ad=1
 xncas    out   ncas   nsrc  vss   sg13_hv_nmos w=24u  l=1u   ng=2 as=8.16p  ad=4.56p  ps=49.36u pd=24.76u ; no room below 0.75 V for a regulated cascode
 
 * compensation
-xcomp    out   vss    cap_cmim w=18u l=18u                                          ; 0.49 pF puts the loop at 13 to 16 MHz at tt, twice the hold loop
+xcomp    out   vss    cap_cmim w=18u l=18u                                      ; 0.57 pF puts the loop near 11 MHz at tt, twice the hold loop
 
 .ends booster_lower

@@ -6,8 +6,8 @@
 
 * tail and input pair
 xtail    tail  nbias  vss   vss   sg13_hv_nmos w=8u   l=2u   ng=1 as=2.72p  ad=2.72p  ps=16.68u pd=16.68u ; 16 uA, more pair gm for the same node capacitance
-xin1     d1    inp    tail  vss   sg13_hv_nmos w=40u  l=4u   ng=4 as=10.6p  ad=7.6p   ps=62.12u pd=41.52u ; 0.55 mV sigma each; bulk at vss keeps the pair saturated with inputs at VDD - 0.1 V
-xin2     d2    inn    tail  vss   sg13_hv_nmos w=40u  l=4u   ng=4 as=10.6p  ad=7.6p   ps=62.12u pd=41.52u ; larger pairs load V2p and cost booster margin
+xin1     d1    inp    tail  vss   sg13_hv_nmos w=20u  l=4u   ng=2 as=6.8p   ad=3.8p   ps=41.36u pd=20.76u ; bulk at vss keeps the pair saturated with inputs at VDD - 0.1 V
+xin2     d2    inn    tail  vss   sg13_hv_nmos w=20u  l=4u   ng=2 as=6.8p   ad=3.8p   ps=41.36u pd=20.76u ; its gate sets the pole at V2p, the cascode source
 
 * cascoded diode loads
 xload1   lsrc1 d1     vdd   vdd   sg13_hv_pmos w=8u   l=1u   ng=1 as=2.72p  ad=2.72p  ps=16.68u pd=16.68u ; low Vsg for the pair's headroom at ss_cold; longer loads cost booster margin
@@ -31,6 +31,6 @@ xpout    psrc  d1     vdd   vdd   sg13_hv_pmos w=8u   l=1u   ng=1 as=2.72p  ad=2
 xpcas    out   pcas   psrc  vdd   sg13_hv_pmos w=16u  l=1u   ng=2 as=5.44p  ad=3.04p  ps=33.36u pd=16.76u ; no room above VDD - 0.75 V for a regulated cascode
 
 * compensation
-xcomp    out   vss    cap_cmim w=15u l=15u                                          ; 0.34 pF puts the loop near 13 MHz at tt, twice the hold loop
+xcomp    out   vss    cap_cmim w=15u l=15u                                      ; 0.41 pF puts the loop near 11 MHz at tt, twice the hold loop
 
 .ends booster_upper

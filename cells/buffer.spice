@@ -10,10 +10,10 @@
 
 .subckt buffer inp inn out iref trim4 trim3 trim2 trim1 trim0 vdd vss
 
-xota     inp inn out a b v1n v2n v1p v2p gn gp pbias vcasn vsplitn ncas vdd vss ota
+xota     inp inn out a b v1n v2n v1p v2p gn gp pbias nsink nclamp vcasn vsplitn ncas vdd vss ota
 xlower   v1n v2n gn pbias nbias ncas vdd vss                                 booster_lower
 xupper   v1p v2p gp nbias pbias pcas vdd vss                                 booster_upper
-xbias    iref pbias nbias vcasn vsplitn ncas pcas tunit vdd vss              bias
+xbias    iref pbias nbias nsink nclamp vcasn vsplitn ncas pcas tunit vdd vss        bias
 xtrim    tunit a b trim4 trim3 trim2 trim1 trim0 vdd vss                     trim_dac
 
 .ends buffer
