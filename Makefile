@@ -8,12 +8,14 @@ CORNER  ?= tt
 
 PYTHON_PACKAGES := build/.python-packages
 
-.PHONY: all signoff test sim pending plots
+.PHONY: all signoff test sim pending plots layout layout-plot
 
 all: signoff
 
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
 # every configuration, each to its verdict line
-signoff: $(PYTHON_PACKAGES)
+signoff: $(PYTHON_PACKAGES) build/gds/buffer.gds
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config | tee build/$$(basename $$config .toml).log || status=1; \
 	  tail -n 1 build/$$(basename $$config .toml).log | grep -q -E '^SIGNOFF (PASS|OPEN)' || status=1; \
@@ -37,3 +39,18 @@ $(PYTHON_PACKAGES): requirements.txt
 plots: $(PYTHON_PACKAGES)
 	PIP_DISABLE_PIP_VERSION_CHECK=1 python3 -m pip install -q matplotlib
 	python3 scripts/plot_results.py build/signoff/dolhold/spec
+
+# buffer core from its Magic script; Magic leaves EXTBlock off the rppd
+layout: build/gds/buffer.gds
+
+build/gds/buffer.gds: layout/buffer.tcl scripts/add_extblock.py
+	rm -f $@
+	mkdir -p build/layout build/gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/buffer.tcl > magic.log 2>&1 \
+	  || { tail -n 20 magic.log; exit 1; }
+	@grep -q '^buffer:' build/layout/magic.log || { tail -n 20 build/layout/magic.log; exit 1; }
+	python3 scripts/add_extblock.py $@
+
+layout-plot: build/gds/buffer.gds
+	mkdir -p doc/plots
+	klayout -zz -rd gds=build/gds/buffer.gds -rd png=doc/plots/buffer_layout.png -r scripts/plot_layout.py

@@ -1,0 +1,479 @@
+# ---------------------------------------------------------------------------
+# buffer.tcl - buffer core placed and wired in Magic
+# ---------------------------------------------------------------------------
+
+# ---------------------------------------------------------------------------
+# Devices
+# ---------------------------------------------------------------------------
+# Types: p and n are sg13_hv_pmos and sg13_hv_nmos (terminals drain gate
+# source), r is rppd (both ends, body in the substrate), c is cap_cmim (top
+# plate, bottom plate). Local nets carry a prefix per subcircuit.
+
+#   device            type  w     l     nf   drain     gate      source
+set devices {
+    ota.xtail         p     24    2     2    tail      pbias     vdd
+    ota.xin1          p     24    4     4    a         inp       tail
+    ota.xin2          p     24    4     4    b         inn       tail
+    ota.xrefa_top     n     12    1.5   1    a         a         v1n
+    ota.xrefa_bot     n     6     1.5   1    v1n       a         vss
+    ota.xrefb_top     n     12    1.5   1    b         b         o_v1nb
+    ota.xrefb_bot     n     6     1.5   1    o_v1nb    b         vss
+    ota.xcross_top    n     12    1.5   1    o_crossc  b         o_vxn
+    ota.xcross_bot    n     6     1.5   1    o_vxn     b         vss
+    ota.xcross_cas    n     12    1     1    o_c       vcasn     o_crossc
+    ota.xrefp_top     p     24    1     2    o_c       o_c       v1p
+    ota.xrefp_bot     p     12    1     1    v1p       o_c       vdd
+    ota.xoutp_tri     p     24    1     2    v2p       o_c       vdd
+    ota.xoutp_cas     p     120   0.8   6    o_psplit  gp        v2p
+    ota.xoutp_spl     p     120   0.8   6    out       ncas      o_psplit
+    ota.xoutn_spl     n     60    0.8   4    out       vsplitn   o_nsplit
+    ota.xoutn_cas     n     60    0.8   4    o_nsplit  gn        v2n
+    ota.xoutn_tri     n     12    1.5   1    v2n       a         vss
+
+    upper.xtail       n     8     2     1    u_tail    nbias     vss
+    upper.xin1        n     40    4     4    u_d1      v1p       u_tail
+    upper.xin2        n     40    4     4    u_d2      v2p       u_tail
+    upper.xload1      p     8     1     1    u_lsrc1   u_d1      vdd
+    upper.xlcas1      p     16    1     2    u_d1      pcas      u_lsrc1
+    upper.xload2      p     8     1     1    u_lsrc2   u_d2      vdd
+    upper.xlcas2      p     16    1     2    u_d2      pcas      u_lsrc2
+    upper.xcross      p     8     1     1    u_csrc    u_d2      vdd
+    upper.xccas       p     16    1     2    u_cross   pcas      u_csrc
+    upper.xnref       n     4     3     1    u_cross   u_cross   vss
+    upper.xnout       n     4     3     1    u_nsrc    u_cross   vss
+    upper.xncas       n     8     1     1    gp        u_nreg    u_nsrc
+    upper.xnboost     n     2     1     1    u_nreg    u_nsrc    vss
+    upper.xnload      p     1     2     1    u_nreg    pbias     vdd
+    upper.xpout       p     8     1     1    u_psrc    u_d1      vdd
+    upper.xpcas       p     16    1     2    gp        pcas      u_psrc
+    upper.xcomp       c     15    15    -    gp        vss       -
+
+    lower.xtail       p     16    2     2    l_tail    pbias     vdd
+    lower.xin1        p     64    2     4    l_d1      v1n       l_tail
+    lower.xin2        p     64    2     4    l_d2      v2n       l_tail
+    lower.xload1      n     5     2     1    l_lsrc1   l_d1      vss
+    lower.xlcas1      n     24    1     2    l_d1      ncas      l_lsrc1
+    lower.xload2      n     5     2     1    l_lsrc2   l_d2      vss
+    lower.xlcas2      n     24    1     2    l_d2      ncas      l_lsrc2
+    lower.xcross      n     5     2     1    l_csrc    l_d2      vss
+    lower.xccas       n     24    1     2    l_cross   ncas      l_csrc
+    lower.xpref       p     6     1.5   1    l_cross   l_cross   vdd
+    lower.xpout       p     6     1.5   1    l_psrc    l_cross   vdd
+    lower.xpcas       p     16    1     2    gn        l_preg    l_psrc
+    lower.xpboost     p     4     1     1    l_preg    l_psrc    vdd
+    lower.xpload      n     0.5   2     1    l_preg    nbias     vss
+    lower.xnout       n     5     2     1    l_nsrc    l_d1      vss
+    lower.xncas       n     24    1     2    gn        ncas      l_nsrc
+    lower.xcomp       c     18    18    -    gn        vss       -
+
+    bias.xstep        r     1     8     -    iref      nbias     vss
+    bias.xnref        n     5     2     1    nbias     nbias     vss
+    bias.xnpb         n     5     2     1    pbias     nbias     vss
+    bias.xppb         p     10    2     1    pbias     pbias     vdd
+    bias.xpcasn       p     5     2     1    vcasn     pbias     vdd
+    bias.xncasn1      n     12    1     1    vcasn     vcasn     b_casnm
+    bias.xncasn2      n     1     2     1    b_casnm   b_casnm   vss
+    bias.xnsplit      n     1     2     1    vsplitn   nbias     vss
+    bias.xpsplit      p     2     2     1    vsplitn   vsplitn   vdd
+    bias.xpncas       p     2     2     1    ncas      pbias     vdd
+    bias.xnncas       n     1     4     1    ncas      ncas      vss
+    bias.xnpcas       n     1     2     1    pcas      nbias     vss
+    bias.xppcas       p     1     4     1    pcas      pcas      vdd
+    bias.xrtail       p     6     2     1    b_rtail   pbias     vdd
+    bias.xrin1        p     6     4     1    b_rd1     iref      b_rtail
+    bias.xrin2        p     6     4     1    tunit     nbias     b_rtail
+    bias.xrdiode      n     2     2     1    b_rd1     b_rd1     vss
+    bias.xrmirror     n     2     2     1    tunit     b_rd1     vss
+    bias.xunit        n     16    4     2    tunit     tunit     vss
+
+    trim.xunit0       n     1     4     1    t_src0    tunit     vss
+    trim.xunit1       n     2     4     1    t_src1    tunit     vss
+    trim.xunit2       n     4     4     1    t_src2    tunit     vss
+    trim.xunit3       n     8     4     1    t_src3    tunit     vss
+    trim.xunit4       n     16    4     2    t_src4    tunit     vss
+    trim.xswitch0     n     1     0.45  1    a         trim0     t_src0
+    trim.xswitch1     n     1     0.45  1    a         trim1     t_src1
+    trim.xswitch2     n     1     0.45  1    a         trim2     t_src2
+    trim.xswitch3     n     1     0.45  1    a         trim3     t_src3
+    trim.xswitch4     n     1     0.45  1    a         trim4     t_src4
+    trim.xfixed       n     16    4     2    t_srcf    tunit     vss
+    trim.xswitchf     n     1     0.45  1    b         vdd       t_srcf
+}
+
+# ---------------------------------------------------------------------------
+# Rows
+# ---------------------------------------------------------------------------
+# Rows are drawn top to bottom. DEV/2 is one half of a split device,
+# dummy:DEV a one-finger copy of a finger of DEV with every terminal on the
+# row's bulk net. The pairs are cross-quads over two rows.
+
+#   row          type  bulk     tracks
+set rows {
+    ota_pair1    p     tail     {tail a b inp inn}
+    ota_pair2    p     tail     {tail a b inp inn}
+    ota_p        p     vdd      {vdd o_c v1p v2p tail pbias gp o_psplit out ncas}
+    ota_n        n     vss      {vss a v1n v2n b o_v1nb o_vxn o_crossc o_c vcasn gn o_nsplit out vsplitn}
+    upper_p      p     vdd      {vdd u_lsrc1 u_lsrc2 u_csrc u_psrc u_d1 u_d2 pcas u_cross gp u_nreg pbias}
+    upper_n      n     vss      {vss u_tail u_d1 u_d2 v1p v2p nbias u_cross u_nsrc u_nreg gp}
+    lower_p      p     vdd      {vdd l_tail l_d1 l_d2 v1n v2n pbias l_cross l_psrc l_preg gn}
+    lower_n      n     vss      {vss l_lsrc1 l_lsrc2 l_csrc l_nsrc l_d1 l_d2 ncas l_cross gn l_preg nbias}
+    bias_p       p     vdd      {vdd pbias vcasn vsplitn ncas pcas b_rtail}
+    bias_pair1   p     b_rtail  {b_rtail b_rd1 tunit iref nbias}
+    bias_pair2   p     b_rtail  {b_rtail b_rd1 tunit iref nbias}
+    bias_n       n     vss      {vss nbias pbias vsplitn pcas vcasn b_casnm ncas b_rd1 tunit iref}
+    trim_n       n     vss      {vss tunit t_src0 t_src1 t_src2 t_src3 t_src4 t_srcf a b trim0 trim1 trim2 trim3 trim4 vdd}
+}
+
+set placement {
+    ota_pair1  {dummy:ota.xin1/2 ota.xin1/2 ota.xin2/2 dummy:ota.xin1/2}
+    ota_pair2  {dummy:ota.xin1/2 ota.xin2/2 ota.xin1/2 dummy:ota.xin1/2}
+    ota_p      {dummy:ota.xrefp_bot ota.xrefp_top ota.xrefp_bot ota.xoutp_tri dummy:ota.xrefp_bot
+                dummy:ota.xtail ota.xtail dummy:ota.xtail
+                dummy:ota.xoutp_cas ota.xoutp_cas ota.xoutp_spl dummy:ota.xoutp_spl}
+    ota_n      {dummy:ota.xrefa_bot ota.xrefa_top ota.xrefa_bot ota.xoutn_tri ota.xrefb_bot
+                ota.xcross_bot ota.xrefb_top ota.xcross_top dummy:ota.xrefa_bot
+                ota.xcross_cas dummy:ota.xoutn_cas ota.xoutn_cas ota.xoutn_spl dummy:ota.xoutn_spl}
+    upper_p    {dummy:upper.xload1 upper.xload1 upper.xpout upper.xload2 upper.xcross dummy:upper.xload1
+                dummy:upper.xlcas1 upper.xlcas1 upper.xpcas upper.xlcas2 upper.xccas dummy:upper.xlcas1
+                upper.xnload}
+    upper_n    {dummy:upper.xin1/2 upper.xin1/2 upper.xin2/2 upper.xin2/2 upper.xin1/2 dummy:upper.xin1/2
+                dummy:upper.xnref upper.xnref upper.xnout dummy:upper.xnref
+                upper.xtail upper.xncas upper.xnboost}
+    lower_p    {dummy:lower.xin1/2 lower.xin1/2 lower.xin2/2 lower.xin2/2 lower.xin1/2 dummy:lower.xin1/2
+                lower.xtail dummy:lower.xpref lower.xpref lower.xpout dummy:lower.xpref
+                lower.xpcas lower.xpboost}
+    lower_n    {dummy:lower.xload1 lower.xload1 lower.xnout lower.xload2 lower.xcross dummy:lower.xload1
+                dummy:lower.xlcas1 lower.xlcas1 lower.xncas lower.xlcas2 lower.xccas dummy:lower.xlcas1
+                lower.xpload}
+    bias_p     {dummy:bias.xppb bias.xppb bias.xpcasn bias.xpsplit bias.xpncas bias.xrtail dummy:bias.xrtail
+                bias.xppcas}
+    bias_pair1 {dummy:bias.xrin1/2 bias.xrin1/2 bias.xrin2/2 dummy:bias.xrin1/2}
+    bias_pair2 {dummy:bias.xrin1/2 bias.xrin2/2 bias.xrin1/2 dummy:bias.xrin1/2}
+    bias_n     {dummy:bias.xnref bias.xnref bias.xnpb bias.xnsplit bias.xnpcas dummy:bias.xnref
+                bias.xncasn1 bias.xncasn2 bias.xnncas
+                dummy:bias.xrdiode bias.xrdiode bias.xrmirror dummy:bias.xrdiode
+                bias.xunit bias.xstep}
+    trim_n     {dummy:trim.xunit0 trim.xunit0 trim.xunit1 trim.xunit2 trim.xunit3 trim.xunit4 trim.xfixed
+                dummy:trim.xfixed
+                trim.xswitch0 trim.xswitch1 trim.xswitch2 trim.xswitch3 trim.xswitch4 trim.xswitchf}
+}
+
+# ---------------------------------------------------------------------------
+# Trunks
+# ---------------------------------------------------------------------------
+# Vertical Metal4 columns right of the rows, one net at a time in y; every
+# net on more than one row, and every port, has one.
+
+set trunks {
+    {vdd}
+    {vss}
+    {a}
+    {b}
+    {inp u_d1 l_d1 b_rtail trim0}
+    {inn u_d2 l_d2 b_rd1 trim1}
+    {tail u_cross l_cross iref trim2}
+    {out u_nreg l_preg tunit}
+    {o_c nbias trim3}
+    {v1p trim4}
+    {v2p}
+    {v1n}
+    {v2n}
+    {gp}
+    {gn}
+    {pbias}
+    {vcasn}
+    {vsplitn}
+    {ncas}
+    {pcas}
+}
+
+set ports {inp inn out iref trim4 trim3 trim2 trim1 trim0 vdd vss}
+
+# caps right of the trunks, level with their booster
+set caps {
+    upper.xcomp  upper_p
+    lower.xcomp  lower_p
+}
+
+# ---------------------------------------------------------------------------
+# Geometry
+# ---------------------------------------------------------------------------
+# Distances follow the generators' own drawing: source and drain columns at
+# l + 0.38 pitch, Metal1 from 0.07 above the diffusion edge, the gate contact
+# 0.22 below it.
+
+set grid       0.005
+set gap        2.0
+set tap_height 1.0
+set tap_space  1.2
+set pitch      0.8
+set trunk_pitch 1.2
+
+proc on_grid {value} {
+    return [format %.3f [expr {round($value / $::grid) * $::grid}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    paint $layer
+}
+
+proc via {layer lower upper x y {size 0.3} {pad 0.4}} {
+    set h [expr {$pad / 2.0}]
+    rect $lower [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    rect $upper [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc tap {type x1 y1 x2 y2} {
+    if {$type eq "n"} {
+        set diff hvpsd; set cont hvpsc
+    } else {
+        set diff hvnsd; set cont hvnsc
+    }
+    set yc [expr {($y1 + $y2) / 2.0}]
+    rect $diff $x1 $y1 $x2 $y2
+    rect $cont [expr {$x1 + 0.2}] [expr {$yc - 0.15}] [expr {$x2 - 0.2}] [expr {$yc + 0.15}]
+    rect m1 [expr {$x1 + 0.1}] [expr {$yc - 0.25}] [expr {$x2 - 0.1}] [expr {$yc + 0.25}]
+}
+
+# ---------------------------------------------------------------------------
+# Tables
+# ---------------------------------------------------------------------------
+
+foreach {name type w l nf drain gate source} $devices {
+    set device($name) [list $type $w $l $nf $drain $gate $source]
+}
+
+# one placed device: name type w_finger l nf drain gate source
+proc expand {token bulk} {
+    set dummy [string match dummy:* $token]
+    if {$dummy} {set token [string range $token 6 end]}
+    set half [string match */2 $token]
+    if {$half} {set token [string range $token 0 end-2]}
+    lassign $::device($token) type w l nf drain gate source
+    if {$type eq "p" || $type eq "n"} {
+        set finger [expr {double($w) / $nf}]
+        if {$half} {set nf [expr {max(1, $nf / 2)}]}
+        if {$half && $nf == 1 && $finger > double($w) / 2} {
+            set finger [expr {double($w) / 2}]
+        }
+        if {$dummy} {
+            set nf 1
+            set drain $bulk; set gate $bulk; set source $bulk
+        }
+        set w $finger
+    }
+    return [list $token $type $w $l $nf $drain $gate $source]
+}
+
+# ---------------------------------------------------------------------------
+# Rows
+# ---------------------------------------------------------------------------
+
+drc off
+snap internal
+load buffer
+box 0 0 0 0
+
+set stubs {}
+set track_y [dict create]
+set row_end 0
+set y_top 0
+set count 0
+
+foreach {row type bulk tracks} $rows {
+    set members {}
+    set height 0
+    foreach token [dict get $placement $row] {
+        set member [expand $token $bulk]
+        lappend members $member
+        if {[lindex $member 1] ne "r"} {
+            set height [expr {max($height, [lindex $member 2])}]
+        }
+    }
+
+    # rows: top tap, devices from yb up, gate contacts, bottom tap, tracks
+    set yb [expr {$y_top - $tap_height - $tap_space - $height}]
+    set x [expr {2.3}]
+    set columns {}
+    foreach member $members {
+        lassign $member token kind w l nf drain gate source
+        incr count
+        set name "[string map {. _} $token]_$count"
+
+        if {$kind eq "r"} {
+            box [on_grid $x]um [on_grid [expr {$yb - 0.37}]]um [on_grid $x]um [on_grid [expr {$yb - 0.37}]]um
+            magic::gencell sg13g2::rppd $name w $w l $l bar 0 guard 0
+            set cx [expr {$x + $w / 2.0}]
+            set top [expr {$yb - 0.37 + $l + 0.71}]
+            set bottom [expr {$yb - 0.37 + 0.15}]
+            rect m2 [expr {$cx - 0.15}] [expr {$top - 0.15}] [expr {$cx + 1.15}] [expr {$top + 0.15}]
+            lappend columns [list [expr {$cx + 1.0}] $drain [expr {$top + 0.15}]]
+            lappend columns [list $cx $gate $bottom]
+            set x [expr {$cx + 1.0 + $gap}]
+            continue
+        }
+
+        set step [expr {$l + 0.38}]
+        set cx [expr {$x + $nf * $step / 2.0}]
+        set width [expr {$nf * $step + 0.3 + ($kind eq "p" ? 1.24 : 0)}]
+        set below [expr {$kind eq "p" ? 0.62 : 0.37}]
+        box [on_grid [expr {$cx - $width / 2.0}]]um [on_grid [expr {$yb - $below}]]um \
+            [on_grid [expr {$cx - $width / 2.0}]]um [on_grid [expr {$yb - $below}]]um
+        set generator [expr {$kind eq "p" ? "sg13g2::sg13_hv_pmos" : "sg13g2::sg13_hv_nmos"}]
+        set args [list w $w l $l nf $nf topc 0 botc 1 viagate 0]
+        if {$nf > 1} {lappend args conn_gates 1}
+        magic::gencell $generator $name {*}$args
+
+        # gate: Metal1 bar to a via left of the first column
+        set yg [expr {$yb - 0.22}]
+        set xg [expr {$x - 0.8}]
+        rect m1 [expr {$xg - 0.2}] [expr {$yb - 0.30}] [expr {$nf == 1 ? $cx : $x}] [expr {$yb - 0.14}]
+        via via1 m1 m2 $xg $yg
+        lappend columns [list $xg $gate [expr {$yg + 0.2}]]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set net [expr {$k % 2 == 0 ? $drain : $source}]
+            lappend columns [list [expr {$x + $k * $step}] $net [expr {$yb + 0.5}]]
+        }
+        set x [expr {$x + $nf * $step + $gap}]
+    }
+    set x_end [expr {$x - $gap + 1.0}]
+
+    # taps, tied by a stub at the left end
+    set top_tap [list [expr {$y_top - $tap_height}] $y_top]
+    set bottom_tap [list [expr {$yb - 1.2 - $tap_height}] [expr {$yb - 1.2}]]
+    foreach span [list $top_tap $bottom_tap] {
+        lassign $span y1 y2
+        tap $type 0 $y1 $x_end $y2
+        via via1 m1 m2 0.5 [expr {($y1 + $y2) / 2.0}]
+    }
+    lappend columns [list 0.5 $bulk [expr {$y_top - $tap_height / 2.0 + 0.2}]]
+    if {$type eq "p"} {
+        rect nwell -0.62 [expr {[lindex $bottom_tap 0] - 0.62}] [expr {$x_end + 0.62}] [expr {$y_top + 0.62}]
+    }
+
+    # tracks, one per net
+    set index 0
+    foreach net $tracks {
+        dict set track_y $row $net [expr {$yb - 3.0 - $index * $pitch}]
+        incr index
+    }
+    foreach column $columns {
+        lassign $column cx net ytop
+        if {![dict exists $track_y $row $net]} {
+            error "row $row has no track for $net"
+        }
+        set yt [dict get $track_y $row $net]
+        rect m2 [expr {$cx - 0.15}] [expr {$yt - 0.2}] [expr {$cx + 0.15}] $ytop
+        via via2 m2 m3 $cx $yt
+        lappend stubs [list $row $net $cx]
+    }
+    set row_end [expr {max($row_end, $x_end)}]
+    set row_bottom($row) [expr {$yb - 3.0 - ($index - 1) * $pitch - 0.7}]
+    set row_top($row) $y_top
+    set y_top $row_bottom($row)
+}
+
+# ---------------------------------------------------------------------------
+# Trunks and tracks
+# ---------------------------------------------------------------------------
+
+set x_spine [expr {$row_end + 2.0}]
+set column 0
+foreach group $trunks {
+    set xt [expr {$x_spine + $column * $trunk_pitch}]
+    set last ""
+    foreach net $group {
+        set trunk_x($net) $xt
+        set ys {}
+        dict for {row nets} $track_y {
+            if {[dict exists $nets $net]} {lappend ys [dict get $nets $net]}
+        }
+        if {$ys eq ""} {error "trunk $net is on no row"}
+        set high [tcl::mathfunc::max {*}$ys]
+        set low [tcl::mathfunc::min {*}$ys]
+        if {$last ne "" && $high + 1.0 > $last} {error "trunk $net overlaps in column $column"}
+        set last $low
+        set extent($net) [list $low $high]
+        rect m4 [expr {$xt - 0.25}] [expr {$low - 0.2}] [expr {$xt + 0.25}] [expr {$high + 0.2}]
+    }
+    incr column
+}
+set x_caps [expr {$x_spine + $column * $trunk_pitch + 3.0}]
+
+dict for {row nets} $track_y {
+    dict for {net yt} $nets {
+        set xs {}
+        foreach stub $stubs {
+            lassign $stub stub_row stub_net cx
+            if {$stub_row eq $row && $stub_net eq $net} {lappend xs $cx}
+        }
+        if {[info exists trunk_x($net)]} {
+            lappend xs $trunk_x($net)
+            via via3 m3 m4 $trunk_x($net) $yt
+        } else {
+            set rows_with 0
+            dict for {other other_nets} $track_y {
+                if {[dict exists $other_nets $net]} {incr rows_with}
+            }
+            if {$rows_with > 1} {error "net $net spans rows without a trunk"}
+        }
+        if {[llength $xs] < 2} {error "track $net of $row connects nothing"}
+        rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$yt - 0.15}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$yt + 0.15}]
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Compensation caps
+# ---------------------------------------------------------------------------
+# Top plate by a TopMetal1 strap and bottom plate by a Metal5 strap, each
+# dropped to its trunk.
+
+foreach {token row} $caps {
+    lassign $device($token) kind w l nf top bottom
+    set name "[string map {. _} $token]"
+    set size [expr {$w + 1.2}]
+    set y1 [expr {$row_top($row) - $size - 2.0}]
+    box [on_grid $x_caps]um [on_grid $y1]um [on_grid $x_caps]um [on_grid $y1]um
+    magic::gencell sg13g2::cap_cmim $name w $w l $l
+    set yc [expr {$y1 + $size / 2.0}]
+
+    set ys [expr {$y1 + $size + 2.5}]
+    rect m6 [expr {$trunk_x($top) - 1.0}] [expr {$ys - 1.0}] [expr {$x_caps + $size / 2.0 + 1.0}] [expr {$ys + 1.0}]
+    rect m6 [expr {$x_caps + $size / 2.0 - 1.0}] $yc [expr {$x_caps + $size / 2.0 + 1.0}] [expr {$ys + 1.0}]
+    via via5 m5 m6 $trunk_x($top) $ys 0.62 1.3
+    via via4 m4 m5 $trunk_x($top) $ys
+    rect m4 [expr {$trunk_x($top) - 0.25}] [lindex $extent($top) 1] [expr {$trunk_x($top) + 0.25}] $ys
+
+    set yb [expr {$y1 + 1.0}]
+    rect m5 [expr {$trunk_x($bottom) - 0.5}] [expr {$yb - 0.5}] [expr {$x_caps + 1.0}] [expr {$yb + 0.5}]
+    via via4 m4 m5 $trunk_x($bottom) $yb
+}
+
+# ---------------------------------------------------------------------------
+# Ports
+# ---------------------------------------------------------------------------
+
+set order 0
+foreach net $ports {
+    lassign $extent($net) low high
+    set xt $trunk_x($net)
+    box [on_grid [expr {$xt - 0.25}]]um [on_grid [expr {$high - 0.2}]]um [on_grid [expr {$xt + 0.25}]]um [on_grid [expr {$high + 0.2}]]um
+    label $net c m4
+    select area label
+    port make [incr order]
+}
+
+# ---------------------------------------------------------------------------
+# Output
+# ---------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+file mkdir [file join $root build gds]
+select top cell
+puts "buffer: [box values]"
+gds write [file join $root build gds buffer.gds]
+quit -noprompt
