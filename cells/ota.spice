@@ -34,12 +34,4 @@ xoutn_spl  out    vsplitn nsplit vss  sg13_hv_nmos w=60u  l=0.8u ng=4 as=15.9p a
 xoutn_cas  nsplit gn      v2n    vss  sg13_hv_nmos w=60u  l=0.8u ng=4 as=15.9p ad=11.4p ps=92.12u pd=61.52u ; weak inversion, saturated with 0.1 V across
 xoutn_tri  v2n    a       vss    vss  sg13_hv_nmos w=12u  l=1.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; B = 2, triode at V1n, same L as its reference
 
-* wire loads
-xwire_out  out    vss     cparasitic c=30f
-xwire_a    a      vss     cparasitic c=10f
-xwire_b    b      vss     cparasitic c=10f
-xwire_c    c      vss     cparasitic c=10f
-xwire_gn   gn     vss     cparasitic c=5f
-xwire_gp   gp     vss     cparasitic c=5f
-
 .ends ota
