@@ -103,59 +103,74 @@ set devices {
 # ---------------------------------------------------------------------------
 # Rows
 # ---------------------------------------------------------------------------
-# Rows are drawn top to bottom. DEV/2 is one half of a split device,
-# dummy:DEV a one-finger copy of a finger of DEV with every terminal on the
-# row's bulk net. The pairs are cross-quads over two rows.
+# Rows stand in bands, one left and one right of the trunks. DEV/2 is one
+# half of a split device, dummy:DEV a one-finger copy of a finger of DEV with
+# every terminal on the row's bulk net. The pairs are cross-quads over two
+# rows.
 
-#   row          type  bulk     tracks
+#   row            type  bulk     tracks
 set rows {
-    ota_pair1    p     tail     {tail a b inp inn}
-    ota_pair2    p     tail     {tail a b inp inn}
-    ota_p        p     vdd      {vdd o_c v1p v2p tail pbias gp o_psplit out ncas}
-    ota_n        n     vss      {vss a v1n v2n b o_v1nb o_vxn o_crossc o_c vcasn gn o_nsplit out vsplitn}
-    upper_p      p     vdd      {vdd u_lsrc1 u_lsrc2 u_csrc u_psrc u_d1 u_d2 pcas u_cross gp u_nreg pbias}
-    upper_n      n     vss      {vss u_tail u_d1 u_d2 v1p v2p nbias u_cross u_nsrc u_nreg gp}
-    lower_p      p     vdd      {vdd l_tail l_d1 l_d2 v1n v2n pbias l_cross l_psrc l_preg gn}
-    lower_n      n     vss      {vss l_lsrc1 l_lsrc2 l_csrc l_nsrc l_d1 l_d2 ncas l_cross gn l_preg nbias}
-    bias_p       p     vdd      {vdd pbias vcasn vsplitn ncas pcas b_rtail}
-    bias_pair1   p     b_rtail  {b_rtail b_rd1 tunit iref nbias}
-    bias_pair2   p     b_rtail  {b_rtail b_rd1 tunit iref nbias}
-    bias_n       n     vss      {vss nbias pbias vsplitn pcas vcasn b_casnm ncas b_rd1 tunit iref}
-    trim_n       n     vss      {vss tunit t_src0 t_src1 t_src2 t_src3 t_src4 t_srcf a b trim0 trim1 trim2 trim3 trim4 vdd}
+    ota_pair1      p     tail     {tail a b inp inn}
+    ota_pair2      p     tail     {tail a b inp inn}
+    ota_p          p     vdd      {vdd o_c v1p v2p tail pbias gp o_psplit out ncas}
+    ota_n          n     vss      {vss a v1n v2n b o_v1nb o_vxn o_crossc o_c vcasn gn o_nsplit out vsplitn}
+    upper_p        p     vdd      {vdd u_lsrc1 u_lsrc2 u_csrc u_psrc u_d1 u_d2 pcas u_cross gp u_nreg pbias}
+    upper_pair     n     vss      {vss u_tail u_d1 u_d2 v1p v2p}
+    upper_n        n     vss      {vss u_tail nbias u_cross u_nsrc u_nreg gp}
+    lower_p        p     vdd      {vdd l_tail l_d1 l_d2 v1n v2n pbias l_cross l_psrc l_preg gn}
+    lower_n        n     vss      {vss l_lsrc1 l_lsrc2 l_csrc l_nsrc l_d1 l_d2 ncas l_cross gn l_preg nbias}
+    bias_p         p     vdd      {vdd pbias vcasn vsplitn ncas pcas b_rtail}
+    bias_pair1     p     b_rtail  {b_rtail b_rd1 tunit iref nbias}
+    bias_pair2     p     b_rtail  {b_rtail b_rd1 tunit iref nbias}
+    bias_n         n     vss      {vss nbias pbias vsplitn pcas vcasn b_casnm ncas}
+    bias_replica   n     vss      {vss b_rd1 tunit iref nbias}
+    trim_units     n     vss      {vss tunit t_src0 t_src1 t_src2 t_src3 t_src4 t_srcf}
+    trim_switches  n     vss      {vss t_src0 t_src1 t_src2 t_src3 t_src4 t_srcf a b trim0 trim1 trim2 trim3 trim4 vdd}
 }
 
 set placement {
-    ota_pair1  {dummy:ota.xin1/2 ota.xin1/2 ota.xin2/2 dummy:ota.xin1/2}
-    ota_pair2  {dummy:ota.xin1/2 ota.xin2/2 ota.xin1/2 dummy:ota.xin1/2}
-    ota_p      {dummy:ota.xrefp_bot ota.xrefp_top ota.xrefp_bot ota.xoutp_tri dummy:ota.xrefp_bot
-                dummy:ota.xtail ota.xtail dummy:ota.xtail
-                dummy:ota.xoutp_cas ota.xoutp_cas ota.xoutp_spl dummy:ota.xoutp_spl}
-    ota_n      {dummy:ota.xrefa_bot ota.xrefa_top ota.xrefa_bot ota.xoutn_tri ota.xrefb_bot
-                ota.xcross_bot ota.xrefb_top ota.xcross_top dummy:ota.xrefa_bot
-                ota.xcross_cas dummy:ota.xoutn_cas ota.xoutn_cas ota.xoutn_spl dummy:ota.xoutn_spl}
-    upper_p    {dummy:upper.xload1 upper.xload1 upper.xpout upper.xload2 upper.xcross dummy:upper.xload1
-                dummy:upper.xlcas1 upper.xlcas1 upper.xpcas upper.xlcas2 upper.xccas dummy:upper.xlcas1
-                upper.xnload}
-    upper_n    {dummy:upper.xin1/2 upper.xin1/2 upper.xin2/2 upper.xin2/2 upper.xin1/2 dummy:upper.xin1/2
-                dummy:upper.xnref upper.xnref upper.xnout dummy:upper.xnref
-                upper.xtail upper.xncas upper.xnboost}
-    lower_p    {dummy:lower.xin1/2 lower.xin1/2 lower.xin2/2 lower.xin2/2 lower.xin1/2 dummy:lower.xin1/2
-                lower.xtail dummy:lower.xpref lower.xpref lower.xpout dummy:lower.xpref
-                lower.xpcas lower.xpboost}
-    lower_n    {dummy:lower.xload1 lower.xload1 lower.xnout lower.xload2 lower.xcross dummy:lower.xload1
-                dummy:lower.xlcas1 lower.xlcas1 lower.xncas lower.xlcas2 lower.xccas dummy:lower.xlcas1
-                lower.xpload}
-    bias_p     {dummy:bias.xppb bias.xppb bias.xpcasn bias.xpsplit bias.xpncas bias.xrtail dummy:bias.xrtail
-                bias.xppcas}
-    bias_pair1 {dummy:bias.xrin1/2 bias.xrin1/2 bias.xrin2/2 dummy:bias.xrin1/2}
-    bias_pair2 {dummy:bias.xrin1/2 bias.xrin2/2 bias.xrin1/2 dummy:bias.xrin1/2}
-    bias_n     {dummy:bias.xnref bias.xnref bias.xnpb bias.xnsplit bias.xnpcas dummy:bias.xnref
-                bias.xncasn1 bias.xncasn2 bias.xnncas
-                dummy:bias.xrdiode bias.xrdiode bias.xrmirror dummy:bias.xrdiode
-                bias.xunit bias.xstep}
-    trim_n     {dummy:trim.xunit0 trim.xunit0 trim.xunit1 trim.xunit2 trim.xunit3 trim.xunit4 trim.xfixed
-                dummy:trim.xfixed
-                trim.xswitch0 trim.xswitch1 trim.xswitch2 trim.xswitch3 trim.xswitch4 trim.xswitchf}
+    ota_pair1      {dummy:ota.xin1/2 ota.xin1/2 ota.xin2/2 dummy:ota.xin1/2}
+    ota_pair2      {dummy:ota.xin1/2 ota.xin2/2 ota.xin1/2 dummy:ota.xin1/2}
+    ota_p          {dummy:ota.xrefp_bot ota.xrefp_top ota.xrefp_bot ota.xoutp_tri dummy:ota.xrefp_bot
+                    dummy:ota.xtail ota.xtail dummy:ota.xtail
+                    dummy:ota.xoutp_cas ota.xoutp_cas ota.xoutp_spl dummy:ota.xoutp_spl}
+    ota_n          {dummy:ota.xrefa_bot ota.xrefa_top ota.xrefa_bot ota.xoutn_tri ota.xrefb_bot
+                    ota.xcross_bot ota.xrefb_top ota.xcross_top dummy:ota.xrefa_bot
+                    ota.xcross_cas dummy:ota.xoutn_cas ota.xoutn_cas ota.xoutn_spl dummy:ota.xoutn_spl}
+    upper_p        {dummy:upper.xload1 upper.xload1 upper.xpout upper.xload2 upper.xcross dummy:upper.xload1
+                    dummy:upper.xlcas1 upper.xlcas1 upper.xpcas upper.xlcas2 upper.xccas dummy:upper.xlcas1
+                    upper.xnload}
+    upper_pair     {dummy:upper.xin1/2 upper.xin1/2 upper.xin2/2 upper.xin2/2 upper.xin1/2 dummy:upper.xin1/2}
+    upper_n        {dummy:upper.xnref upper.xnref upper.xnout dummy:upper.xnref
+                    upper.xtail upper.xncas upper.xnboost}
+    lower_p        {dummy:lower.xin1/2 lower.xin1/2 lower.xin2/2 lower.xin2/2 lower.xin1/2 dummy:lower.xin1/2
+                    lower.xtail dummy:lower.xpref lower.xpref lower.xpout dummy:lower.xpref
+                    lower.xpcas lower.xpboost}
+    lower_n        {dummy:lower.xload1 lower.xload1 lower.xnout lower.xload2 lower.xcross dummy:lower.xload1
+                    dummy:lower.xlcas1 lower.xlcas1 lower.xncas lower.xlcas2 lower.xccas dummy:lower.xlcas1
+                    lower.xpload}
+    bias_p         {dummy:bias.xppb bias.xppb bias.xpcasn bias.xpsplit bias.xpncas bias.xrtail dummy:bias.xrtail
+                    bias.xppcas}
+    bias_pair1     {dummy:bias.xrin1/2 bias.xrin1/2 bias.xrin2/2 dummy:bias.xrin1/2}
+    bias_pair2     {dummy:bias.xrin1/2 bias.xrin2/2 bias.xrin1/2 dummy:bias.xrin1/2}
+    bias_n         {dummy:bias.xnref bias.xnref bias.xnpb bias.xnsplit bias.xnpcas dummy:bias.xnref
+                    bias.xncasn1 bias.xncasn2 bias.xnncas}
+    bias_replica   {dummy:bias.xrdiode bias.xrdiode bias.xrmirror dummy:bias.xrdiode bias.xunit bias.xstep}
+    trim_units     {dummy:trim.xunit0 trim.xunit0 trim.xunit1 trim.xunit2 trim.xunit3 trim.xunit4 trim.xfixed
+                    dummy:trim.xfixed}
+    trim_switches  {trim.xswitch0 trim.xswitch1 trim.xswitch2 trim.xswitch3 trim.xswitch4 trim.xswitchf}
+}
+
+#   left           right
+set bands {
+    ota_pair1      bias_pair1
+    ota_pair2      bias_pair2
+    ota_p          ota_n
+    upper_p        upper_pair
+    upper_n        lower_n
+    lower_p        bias_p
+    bias_n         trim_units
+    bias_replica   trim_switches
 }
 
 # ---------------------------------------------------------------------------
@@ -165,34 +180,38 @@ set placement {
 # net on more than one row, and every port, has one.
 
 set trunks {
-    {vdd}
     {vss}
+    {vdd}
     {a}
     {b}
-    {inp u_d1 l_d1 b_rtail trim0}
-    {inn u_d2 l_d2 b_rd1 trim1}
-    {tail u_cross l_cross iref trim2}
-    {out u_nreg l_preg tunit}
-    {o_c nbias trim3}
-    {v1p trim4}
-    {v2p}
-    {v1n}
-    {v2n}
-    {gp}
-    {gn}
-    {pbias}
+    {gn t_src0 trim0 trim2 trim4}
+    {gp l_d1 t_src1 trim1 trim3}
+    {b_rtail t_src2}
+    {b_rd1}
+    {tunit}
+    {iref}
+    {nbias}
+    {tail vsplitn}
+    {inp v1n t_src3}
+    {inn v2n t_src4}
+    {o_c v2p u_nreg l_d2 t_srcf}
     {vcasn}
-    {vsplitn}
+    {v1p l_cross}
+    {out u_tail l_preg}
+    {pbias}
     {ncas}
-    {pcas}
+    {u_d1 pcas}
+    {u_d2 u_cross}
 }
 
 set ports {inp inn out iref trim4 trim3 trim2 trim1 trim0 vdd vss}
 
-# caps right of the trunks, level with their booster
+# caps beside short rows, with the depths of their bottom and top straps
+# below the cap's top edge; the right cap's straps cross the left cap's trunks
+#   cap          row          bottom  top
 set caps {
-    upper.xcomp  upper_p
-    lower.xcomp  lower_p
+    upper.xcomp  ota_pair1    1.5     5.5
+    lower.xcomp  bias_pair1   3.6     1.7
 }
 
 # ---------------------------------------------------------------------------
@@ -206,8 +225,8 @@ set grid       0.005
 set gap        2.0
 set tap_height 1.0
 set tap_space  1.2
-set pitch      0.8
-set trunk_pitch 1.2
+set pitch      0.7
+set trunk_pitch 1.0
 
 proc on_grid {value} {
     return [format %.3f [expr {round($value / $::grid) * $::grid}]]
@@ -268,50 +287,60 @@ proc expand {token bulk} {
     return [list $token $type $w $l $nf $drain $gate $source]
 }
 
-# ---------------------------------------------------------------------------
-# Rows
-# ---------------------------------------------------------------------------
+proc members {row bulk} {
+    set result {}
+    foreach token [dict get $::placement $row] {
+        lappend result [expand $token $bulk]
+    }
+    return $result
+}
 
-drc off
-snap internal
-load buffer
-box 0 0 0 0
-
-set stubs {}
-set track_y [dict create]
-set row_end 0
-set y_top 0
-set count 0
-
-foreach {row type bulk tracks} $rows {
-    set members {}
+# tallest finger, which sets the row's height
+proc finger_height {members} {
     set height 0
-    foreach token [dict get $placement $row] {
-        set member [expand $token $bulk]
-        lappend members $member
+    foreach member $members {
         if {[lindex $member 1] ne "r"} {
             set height [expr {max($height, [lindex $member 2])}]
         }
     }
+    return $height
+}
 
-    # rows: top tap, devices from yb up, gate contacts, bottom tap, tracks
-    set yb [expr {$y_top - $tap_height - $tap_space - $height}]
-    set x [expr {2.3}]
+foreach {row type bulk tracks} $rows {
+    set row_type($row) $type
+    set row_bulk($row) $bulk
+    set row_tracks($row) $tracks
+    set height [finger_height [members $row $bulk]]
+    set row_height($row) [expr {$tap_height + $tap_space + $height + 3.0 + ([llength $tracks] - 1) * $pitch + 0.7}]
+}
+
+# ---------------------------------------------------------------------------
+# Drawing a row
+# ---------------------------------------------------------------------------
+# From the top: tap, devices standing on yb, gate contacts, tap, tracks. The
+# stubs of gates, sources, drains and taps go down in Metal2 to their tracks.
+
+proc draw_row {row x0 y_top} {
+    global gap tap_height tap_space pitch stubs track_y
+    set type $::row_type($row)
+    set bulk $::row_bulk($row)
+    set members [members $row $bulk]
+    set yb [expr {$y_top - $tap_height - $tap_space - [finger_height $members]}]
+    set x [expr {$x0 + 2.3}]
     set columns {}
     foreach member $members {
         lassign $member token kind w l nf drain gate source
-        incr count
-        set name "[string map {. _} $token]_$count"
+        set name "[string map {. _} $token]_[incr ::count]"
 
         if {$kind eq "r"} {
-            box [on_grid $x]um [on_grid [expr {$yb - 0.37}]]um [on_grid $x]um [on_grid [expr {$yb - 0.37}]]um
+            set y1 [expr {$yb - 0.37}]
+            box [on_grid $x]um [on_grid $y1]um [on_grid $x]um [on_grid $y1]um
             magic::gencell sg13g2::rppd $name w $w l $l bar 0 guard 0
             set cx [expr {$x + $w / 2.0}]
-            set top [expr {$yb - 0.37 + $l + 0.71}]
-            set bottom [expr {$yb - 0.37 + 0.15}]
+            set top [expr {$y1 + $l + 0.71}]
             rect m2 [expr {$cx - 0.15}] [expr {$top - 0.15}] [expr {$cx + 1.15}] [expr {$top + 0.15}]
             lappend columns [list [expr {$cx + 1.0}] $drain [expr {$top + 0.15}]]
-            lappend columns [list $cx $gate $bottom]
+            lappend columns [list $cx $gate [expr {$y1 + 0.15}]]
             set x [expr {$cx + 1.0 + $gap}]
             continue
         }
@@ -319,9 +348,9 @@ foreach {row type bulk tracks} $rows {
         set step [expr {$l + 0.38}]
         set cx [expr {$x + $nf * $step / 2.0}]
         set width [expr {$nf * $step + 0.3 + ($kind eq "p" ? 1.24 : 0)}]
-        set below [expr {$kind eq "p" ? 0.62 : 0.37}]
-        box [on_grid [expr {$cx - $width / 2.0}]]um [on_grid [expr {$yb - $below}]]um \
-            [on_grid [expr {$cx - $width / 2.0}]]um [on_grid [expr {$yb - $below}]]um
+        set x1 [expr {$cx - $width / 2.0}]
+        set y1 [expr {$yb - ($kind eq "p" ? 0.62 : 0.37)}]
+        box [on_grid $x1]um [on_grid $y1]um [on_grid $x1]um [on_grid $y1]um
         set generator [expr {$kind eq "p" ? "sg13g2::sg13_hv_pmos" : "sg13g2::sg13_hv_nmos"}]
         set args [list w $w l $l nf $nf topc 0 botc 1 viagate 0]
         if {$nf > 1} {lappend args conn_gates 1}
@@ -341,22 +370,22 @@ foreach {row type bulk tracks} $rows {
     }
     set x_end [expr {$x - $gap + 1.0}]
 
-    # taps, tied by a stub at the left end
+    # taps, tied by a stub at the near end
     set top_tap [list [expr {$y_top - $tap_height}] $y_top]
     set bottom_tap [list [expr {$yb - 1.2 - $tap_height}] [expr {$yb - 1.2}]]
-    foreach span [list $top_tap $bottom_tap] {
-        lassign $span y1 y2
-        tap $type 0 $y1 $x_end $y2
-        via via1 m1 m2 0.5 [expr {($y1 + $y2) / 2.0}]
+    foreach ends [list $top_tap $bottom_tap] {
+        lassign $ends y1 y2
+        tap $type $x0 $y1 $x_end $y2
+        via via1 m1 m2 [expr {$x0 + 0.5}] [expr {($y1 + $y2) / 2.0}]
     }
-    lappend columns [list 0.5 $bulk [expr {$y_top - $tap_height / 2.0 + 0.2}]]
+    lappend columns [list [expr {$x0 + 0.5}] $bulk [expr {$y_top - $tap_height / 2.0 + 0.2}]]
     if {$type eq "p"} {
-        rect nwell -0.62 [expr {[lindex $bottom_tap 0] - 0.62}] [expr {$x_end + 0.62}] [expr {$y_top + 0.62}]
+        rect nwell [expr {$x0 - 0.62}] [expr {[lindex $bottom_tap 0] - 0.62}] [expr {$x_end + 0.62}] [expr {$y_top + 0.62}]
     }
 
     # tracks, one per net
     set index 0
-    foreach net $tracks {
+    foreach net $::row_tracks($row) {
         dict set track_y $row $net [expr {$yb - 3.0 - $index * $pitch}]
         incr index
     }
@@ -370,27 +399,97 @@ foreach {row type bulk tracks} $rows {
         via via2 m2 m3 $cx $yt
         lappend stubs [list $row $net $cx]
     }
-    set row_end [expr {max($row_end, $x_end)}]
-    set row_bottom($row) [expr {$yb - 3.0 - ($index - 1) * $pitch - 0.7}]
-    set row_top($row) $y_top
-    set y_top $row_bottom($row)
+    return $x_end
+}
+
+# ---------------------------------------------------------------------------
+# Rows
+# ---------------------------------------------------------------------------
+
+drc off
+snap internal
+load buffer
+box 0 0 0 0
+
+set stubs {}
+set track_y [dict create]
+set count 0
+
+# left rows first, then the trunks' place, then right rows
+set y_top 0
+set left_end 0
+foreach {left right} $bands {
+    set band_top($left) $y_top
+    set band_top($right) $y_top
+    set side($left) left
+    set side($right) right
+    set row_end($left) [draw_row $left 0 $y_top]
+    set left_end [expr {max($left_end, $row_end($left))}]
+    set y_top [expr {$y_top - max($row_height($left), $row_height($right))}]
+}
+set y_bottom $y_top
+
+set x_spine [expr {$left_end + 2.0}]
+set x_right [expr {$x_spine + ([llength $trunks] - 1) * $trunk_pitch + 2.0}]
+set right_end $x_right
+foreach {left right} $bands {
+    set row_end($right) [draw_row $right $x_right $band_top($right)]
+    set right_end [expr {max($right_end, $row_end($right))}]
+}
+
+# ---------------------------------------------------------------------------
+# Compensation caps
+# ---------------------------------------------------------------------------
+# Each beside a short row, level with the top of its band, where no track
+# runs. The bottom plate leaves by a Metal5 strap and the top plate by a
+# TopMetal1 strap, each dropped to its trunk.
+
+set column 0
+foreach group $trunks {
+    foreach net $group {set trunk_x($net) [expr {$x_spine + $column * $trunk_pitch}]}
+    incr column
+}
+
+set strap_y [dict create]
+foreach {token row bottom_depth top_depth} $caps {
+    lassign $device($token) kind w l nf top bottom
+    set size [expr {$w + 1.2}]
+    set x1 [expr {$row_end($row) + 3.0}]
+    set y2 [expr {$band_top($row) - 1.0}]
+    set y1 [expr {$y2 - $size}]
+    box [on_grid $x1]um [on_grid $y1]um [on_grid $x1]um [on_grid $y1]um
+    magic::gencell sg13g2::cap_cmim [string map {. _} $token] w $w l $l
+    set near [expr {$x1 < $x_spine ? $x1 + $size - 1.0 : $x1 + 1.0}]
+
+    set ys [expr {$y2 - $bottom_depth}]
+    set xt $trunk_x($bottom)
+    rect m5 [expr {min($xt, $near) - 0.5}] [expr {$ys - 0.5}] [expr {max($xt, $near) + 0.5}] [expr {$ys + 0.5}]
+    via via4 m4 m5 $xt $ys
+    dict lappend strap_y $bottom $ys
+
+    set ys [expr {$y2 - $top_depth}]
+    set xt $trunk_x($top)
+    set xc [expr {$x1 + $size / 2.0}]
+    rect m6 [expr {min($xt, $xc) - 1.0}] [expr {$ys - 1.0}] [expr {max($xt, $xc) + 1.0}] [expr {$ys + 1.0}]
+    via via5 m5 m6 $xt $ys 0.62 1.3
+    via via4 m4 m5 $xt $ys
+    dict lappend strap_y $top $ys
 }
 
 # ---------------------------------------------------------------------------
 # Trunks and tracks
 # ---------------------------------------------------------------------------
 
-set x_spine [expr {$row_end + 2.0}]
 set column 0
 foreach group $trunks {
-    set xt [expr {$x_spine + $column * $trunk_pitch}]
     set last ""
     foreach net $group {
-        set trunk_x($net) $xt
+        set xt $trunk_x($net)
         set ys {}
         dict for {row nets} $track_y {
             if {[dict exists $nets $net]} {lappend ys [dict get $nets $net]}
         }
+        if {[dict exists $strap_y $net]} {lappend ys {*}[dict get $strap_y $net]}
         if {$ys eq ""} {error "trunk $net is on no row"}
         set high [tcl::mathfunc::max {*}$ys]
         set low [tcl::mathfunc::min {*}$ys]
@@ -401,7 +500,6 @@ foreach group $trunks {
     }
     incr column
 }
-set x_caps [expr {$x_spine + $column * $trunk_pitch + 3.0}]
 
 dict for {row nets} $track_y {
     dict for {net yt} $nets {
@@ -410,9 +508,17 @@ dict for {row nets} $track_y {
             lassign $stub stub_row stub_net cx
             if {$stub_row eq $row && $stub_net eq $net} {lappend xs $cx}
         }
-        if {[info exists trunk_x($net)]} {
+        if {[info exists trunk_x($net)] && $side($row) eq "left"} {
             lappend xs $trunk_x($net)
             via via3 m3 m4 $trunk_x($net) $yt
+        } elseif {[info exists trunk_x($net)]} {
+            # right rows cross the trunks on Metal5, clear of the left rows' tracks
+            lappend xs [expr {$x_right - 0.6}]
+            via via3 m3 m4 [expr {$x_right - 0.6}] $yt
+            via via4 m4 m5 [expr {$x_right - 1.2}] $yt
+            rect m4 [expr {$x_right - 1.4}] [expr {$yt - 0.2}] [expr {$x_right - 0.4}] [expr {$yt + 0.2}]
+            rect m5 [expr {$trunk_x($net) - 0.2}] [expr {$yt - 0.2}] [expr {$x_right - 1.0}] [expr {$yt + 0.2}]
+            via via4 m4 m5 $trunk_x($net) $yt
         } else {
             set rows_with 0
             dict for {other other_nets} $track_y {
@@ -424,33 +530,6 @@ dict for {row nets} $track_y {
         rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$yt - 0.15}] \
                 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$yt + 0.15}]
     }
-}
-
-# ---------------------------------------------------------------------------
-# Compensation caps
-# ---------------------------------------------------------------------------
-# Top plate by a TopMetal1 strap and bottom plate by a Metal5 strap, each
-# dropped to its trunk.
-
-foreach {token row} $caps {
-    lassign $device($token) kind w l nf top bottom
-    set name "[string map {. _} $token]"
-    set size [expr {$w + 1.2}]
-    set y1 [expr {$row_top($row) - $size - 2.0}]
-    box [on_grid $x_caps]um [on_grid $y1]um [on_grid $x_caps]um [on_grid $y1]um
-    magic::gencell sg13g2::cap_cmim $name w $w l $l
-    set yc [expr {$y1 + $size / 2.0}]
-
-    set ys [expr {$y1 + $size + 2.5}]
-    rect m6 [expr {$trunk_x($top) - 1.0}] [expr {$ys - 1.0}] [expr {$x_caps + $size / 2.0 + 1.0}] [expr {$ys + 1.0}]
-    rect m6 [expr {$x_caps + $size / 2.0 - 1.0}] $yc [expr {$x_caps + $size / 2.0 + 1.0}] [expr {$ys + 1.0}]
-    via via5 m5 m6 $trunk_x($top) $ys 0.62 1.3
-    via via4 m4 m5 $trunk_x($top) $ys
-    rect m4 [expr {$trunk_x($top) - 0.25}] [lindex $extent($top) 1] [expr {$trunk_x($top) + 0.25}] $ys
-
-    set yb [expr {$y1 + 1.0}]
-    rect m5 [expr {$trunk_x($bottom) - 0.5}] [expr {$yb - 0.5}] [expr {$x_caps + 1.0}] [expr {$yb + 0.5}]
-    via via4 m4 m5 $trunk_x($bottom) $yb
 }
 
 # ---------------------------------------------------------------------------
@@ -475,5 +554,11 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 file mkdir [file join $root build gds]
 select top cell
 puts "buffer: [box values]"
+foreach {row type bulk tracks} $rows {
+    puts [format "row %-14s %6.1f um to %6.1f um, %5.1f um high" $row $band_top($row) [expr {$band_top($row) - $row_height($row)}] $row_height($row)]
+}
+foreach net [lsort [array names extent]] {
+    puts [format "trunk %-10s %8.1f %8.1f" $net {*}$extent($net)]
+}
 gds write [file join $root build gds buffer.gds]
 quit -noprompt
