@@ -176,32 +176,36 @@ set bands {
 # ---------------------------------------------------------------------------
 # Trunks
 # ---------------------------------------------------------------------------
-# Vertical Metal4 columns right of the rows, one net at a time in y; every
-# net on more than one row, and every port, has one.
+# Vertical Metal4 columns between the left and right rows. Every net on more
+# than one row, and every port, has one; nets that share a column lie in
+# different bands, top to bottom, so a resize cannot make them meet.
 
 set trunks {
     {vss}
     {vdd}
     {a}
     {b}
-    {gn t_src0 trim0 trim2 trim4}
-    {gp l_d1 t_src1 trim1 trim3}
-    {b_rtail t_src2}
+    {inp o_c u_d1 l_d1 t_src0}
+    {inn out u_d2 l_d2 t_src1}
+    {tail u_cross t_src2}
+    {gp t_src3}
+    {gn t_src4}
+    {b_rtail t_srcf}
+    {nbias}
     {b_rd1}
     {tunit}
     {iref}
-    {nbias}
-    {tail vsplitn}
-    {inp v1n t_src3}
-    {inn v2n t_src4}
-    {o_c v2p u_nreg l_d2 t_srcf}
-    {vcasn}
-    {v1p l_cross}
-    {out u_tail l_preg}
-    {pbias}
+    {v1p l_cross trim0}
+    {v2p l_preg trim1}
+    {v1n trim2}
+    {v2n trim3}
+    {pbias trim4}
     {ncas}
-    {u_d1 pcas}
-    {u_d2 u_cross}
+    {vcasn}
+    {vsplitn}
+    {u_nreg}
+    {u_tail}
+    {pcas}
 }
 
 set ports {inp inn out iref trim4 trim3 trim2 trim1 trim0 vdd vss}
@@ -274,6 +278,7 @@ proc expand {token bulk} {
     lassign $::device($token) type w l nf drain gate source
     if {$type eq "p" || $type eq "n"} {
         set finger [expr {double($w) / $nf}]
+        if {$half && $nf % 2 == 1 && $nf > 1} {error "$token has $nf fingers, which do not halve"}
         if {$half} {set nf [expr {max(1, $nf / 2)}]}
         if {$half && $nf == 1 && $finger > double($w) / 2} {
             set finger [expr {double($w) / 2}]
@@ -295,13 +300,12 @@ proc members {row bulk} {
     return $result
 }
 
-# tallest finger, which sets the row's height
+# tallest finger or resistor, which sets the row's height
 proc finger_height {members} {
     set height 0
     foreach member $members {
-        if {[lindex $member 1] ne "r"} {
-            set height [expr {max($height, [lindex $member 2])}]
-        }
+        lassign $member token kind w l
+        set height [expr {max($height, $kind eq "r" ? $l + 0.5 : $w)}]
     }
     return $height
 }
