@@ -356,9 +356,17 @@ proc draw_row {row x0 y_top} {
         set y1 [expr {$yb - ($kind eq "p" ? 0.62 : 0.37)}]
         box [on_grid $x1]um [on_grid $y1]um [on_grid $x1]um [on_grid $y1]um
         set generator [expr {$kind eq "p" ? "sg13g2::sg13_hv_pmos" : "sg13g2::sg13_hv_nmos"}]
-        set args [list w $w l $l nf $nf topc 0 botc 1 viagate 0]
-        if {$nf > 1} {lappend args conn_gates 1}
-        magic::gencell $generator $name {*}$args
+        set parameters [list w $w l $l nf $nf topc 0 botc 1 viagate 0]
+        if {$nf > 1} {lappend parameters conn_gates 1}
+        magic::gencell $generator $name {*}$parameters
+
+        # the stubs below assume the generator's outline
+        select cell $name
+        lassign [box values] bx1 by1 bx2 by2
+        set height [expr {$w + ($kind eq "p" ? 1.24 : 0.55)}]
+        if {abs($bx2 - $bx1 - $width) > 0.01 || abs($by2 - $by1 - $height) > 0.01} {
+            error "$name is [expr {$bx2 - $bx1}] by [expr {$by2 - $by1}] um, not $width by $height"
+        }
 
         # gate: Metal1 bar to a via left of the first column
         set yg [expr {$yb - 0.22}]
@@ -431,14 +439,11 @@ foreach {left right} $bands {
     set left_end [expr {max($left_end, $row_end($left))}]
     set y_top [expr {$y_top - max($row_height($left), $row_height($right))}]
 }
-set y_bottom $y_top
 
 set x_spine [expr {$left_end + 2.0}]
 set x_right [expr {$x_spine + ([llength $trunks] - 1) * $trunk_pitch + 2.0}]
-set right_end $x_right
 foreach {left right} $bands {
     set row_end($right) [draw_row $right $x_right $band_top($right)]
-    set right_end [expr {max($right_end, $row_end($right))}]
 }
 
 # ---------------------------------------------------------------------------
