@@ -392,7 +392,9 @@ proc draw_row {row x0 y_top} {
     }
     lappend columns [list [expr {$x0 + 0.5}] $bulk [expr {$y_top - $tap_height / 2.0 + 0.2}]]
     if {$type eq "p"} {
-        rect nwell [expr {$x0 - 0.62}] [expr {[lindex $bottom_tap 0] - 0.62}] [expr {$x_end + 0.62}] [expr {$y_top + 0.62}]
+        set y1 [expr {[lindex $bottom_tap 0] - 0.62}]
+        if {$::well_bottom($row) ne ""} {set y1 $::well_bottom($row)}
+        rect nwell [expr {$x0 - 0.62}] $y1 [expr {$x_end + 0.62}] [expr {$y_top + 0.62}]
     }
 
     # tracks, one per net
@@ -427,17 +429,31 @@ set stubs {}
 set track_y [dict create]
 set count 0
 
-# left rows first, then the trunks' place, then right rows
 set y_top 0
+set above(left) ""
+set above(right) ""
+foreach {left right} $bands {
+    foreach row [list $left $right] where {left right} {
+        set band_top($row) $y_top
+        set side($row) $where
+        set well_bottom($row) ""
+
+        # a well shared with the row above on the same side
+        set upper $above($where)
+        if {$upper ne "" && $row_type($row) eq "p" && $row_type($upper) eq "p"
+                && $row_bulk($row) eq $row_bulk($upper)} {
+            set well_bottom($upper) $y_top
+        }
+        set above($where) $row
+    }
+    set y_top [expr {$y_top - max($row_height($left), $row_height($right))}]
+}
+
+# left rows first, then the trunks' place, then right rows
 set left_end 0
 foreach {left right} $bands {
-    set band_top($left) $y_top
-    set band_top($right) $y_top
-    set side($left) left
-    set side($right) right
-    set row_end($left) [draw_row $left 0 $y_top]
+    set row_end($left) [draw_row $left 0 $band_top($left)]
     set left_end [expr {max($left_end, $row_end($left))}]
-    set y_top [expr {$y_top - max($row_height($left), $row_height($right))}]
 }
 
 set x_spine [expr {$left_end + 2.0}]
