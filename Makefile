@@ -7,12 +7,11 @@ BENCH   ?= function
 CORNER  ?= tt
 
 PYTHON_PACKAGES := build/.python-packages
+MAGICRC         := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all signoff test sim pending plots layout layout-plot
 
 all: signoff
-
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # every configuration, each to its verdict line
 signoff: $(PYTHON_PACKAGES) build/gds/buffer.gds
@@ -46,11 +45,12 @@ layout: build/gds/buffer.gds
 build/gds/buffer.gds: layout/buffer.tcl scripts/add_extblock.py
 	rm -f $@
 	mkdir -p build/layout build/gds
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/buffer.tcl > magic.log 2>&1 \
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/buffer.tcl < /dev/null > magic.log 2>&1 \
 	  || { tail -n 20 magic.log; exit 1; }
 	@grep -q '^buffer:' build/layout/magic.log || { tail -n 20 build/layout/magic.log; exit 1; }
 	python3 scripts/add_extblock.py $@
 
+# picture of the core for the documents
 layout-plot: build/gds/buffer.gds
 	mkdir -p doc/plots
 	klayout -zz -rd gds=build/gds/buffer.gds -rd png=doc/plots/buffer_layout.png -r scripts/plot_layout.py
