@@ -13,18 +13,18 @@ width = int(globals().get("width") or 800)
 if not gds or not png:
     raise SystemExit("plot_layout.py: give gds and png")
 
-# layer, datatype, colour
+# drawn from the bottom up
 LAYERS = [
-    (31, 0, 0xc8c8ff),
-    (1, 0, 0x40c040),
-    (5, 0, 0xe04040),
-    (8, 0, 0x4060ff),
-    (10, 0, 0xc040c0),
-    (30, 0, 0x40c0c0),
-    (50, 0, 0xe0a000),
-    (67, 0, 0x806040),
-    (36, 0, 0x404040),
-    (126, 0, 0xa0a0a0),
+    ("NWell",      31, 0, 0xc8c8ff),
+    ("Activ",       1, 0, 0x40c040),
+    ("GatPoly",     5, 0, 0xe04040),
+    ("Metal1",      8, 0, 0x4060ff),
+    ("Metal2",     10, 0, 0xc040c0),
+    ("Metal3",     30, 0, 0x40c0c0),
+    ("Metal4",     50, 0, 0xe0a000),
+    ("Metal5",     67, 0, 0x806040),
+    ("MIM",        36, 0, 0x404040),
+    ("TopMetal1", 126, 0, 0xa0a0a0),
 ]
 
 view = pya.LayoutView()
@@ -33,8 +33,9 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.clear_layers()
-for layer, datatype, colour in LAYERS:
+for name, layer, datatype, colour in LAYERS:
     node = pya.LayerPropertiesNode()
+    node.name = name
     node.source = f"{layer}/{datatype}@1"
     node.fill_color = colour
     node.frame_color = colour
