@@ -5,6 +5,7 @@
 # ---------------------------------------------------------------------------
 # Devices
 # ---------------------------------------------------------------------------
+# Sizes are the schematic's, in um, with w the total width and nf its ng.
 # Types: p and n are sg13_hv_pmos and sg13_hv_nmos (terminals drain gate
 # source), r is rppd (both ends, body in the substrate), c is cap_cmim (top
 # plate, bottom plate). Local nets carry a prefix per subcircuit.
