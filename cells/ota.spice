@@ -48,12 +48,4 @@ xoutn_spl  out    vsplitn nsplit vss  sg13_hv_nmos w=16u  l=0.8u ng=2 as=5.44p a
 xoutn_cas  nsplit gn      v2n    vss  sg13_hv_nmos w=16u  l=0.8u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; weak inversion, saturated with 0.1 V across
 xoutn_tri  v2n    a       vss    vss  sg13_hv_nmos w=3u   l=1.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; B = 1, the reference's own finger; a wider finger drifted 20 uV/K against it
 
-* wire loads
-xwire_out  out    vss     cparasitic c=30f
-xwire_a    a      vss     cparasitic c=10f
-xwire_b    b      vss     cparasitic c=10f
-xwire_c    c      vss     cparasitic c=10f
-xwire_gn   gn     vss     cparasitic c=5f
-xwire_gp   gp     vss     cparasitic c=5f
-
 .ends ota

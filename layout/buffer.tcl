@@ -1,0 +1,590 @@
+# ---------------------------------------------------------------------------
+# buffer.tcl - buffer core placed and wired in Magic
+# ---------------------------------------------------------------------------
+
+# ---------------------------------------------------------------------------
+# Devices
+# ---------------------------------------------------------------------------
+# Sizes are the schematic's, in um, with w the total width and nf its ng.
+# Types: p and n are sg13_hv_pmos and sg13_hv_nmos (terminals drain gate
+# source), r is rppd (both ends, body in the substrate), c is cap_cmim (top
+# plate, bottom plate). Local nets carry a prefix per subcircuit.
+
+#   device            type  w     l     nf   drain     gate      source
+set devices {
+    ota.xtail         p     24    2     2    tail      pbias     vdd
+    ota.xin1          p     24    4     4    a         inp       tail
+    ota.xin2          p     24    4     4    b         inn       tail
+    ota.xrefa_top     n     12    1.5   1    a         a         v1n
+    ota.xrefa_bot     n     6     1.5   1    v1n       a         vss
+    ota.xrefb_top     n     12    1.5   1    b         b         o_v1nb
+    ota.xrefb_bot     n     6     1.5   1    o_v1nb    b         vss
+    ota.xcross_top    n     12    1.5   1    o_crossc  b         o_vxn
+    ota.xcross_bot    n     6     1.5   1    o_vxn     b         vss
+    ota.xcross_cas    n     12    1     1    o_c       vcasn     o_crossc
+    ota.xrefp_top     p     24    1     2    o_c       o_c       v1p
+    ota.xrefp_bot     p     12    1     1    v1p       o_c       vdd
+    ota.xoutp_tri     p     24    1     2    v2p       o_c       vdd
+    ota.xoutp_cas     p     120   0.8   6    o_psplit  gp        v2p
+    ota.xoutp_spl     p     120   0.8   6    out       ncas      o_psplit
+    ota.xoutn_spl     n     60    0.8   4    out       vsplitn   o_nsplit
+    ota.xoutn_cas     n     60    0.8   4    o_nsplit  gn        v2n
+    ota.xoutn_tri     n     12    1.5   1    v2n       a         vss
+
+    upper.xtail       n     8     2     1    u_tail    nbias     vss
+    upper.xin1        n     40    4     4    u_d1      v1p       u_tail
+    upper.xin2        n     40    4     4    u_d2      v2p       u_tail
+    upper.xload1      p     8     1     1    u_lsrc1   u_d1      vdd
+    upper.xlcas1      p     16    1     2    u_d1      pcas      u_lsrc1
+    upper.xload2      p     8     1     1    u_lsrc2   u_d2      vdd
+    upper.xlcas2      p     16    1     2    u_d2      pcas      u_lsrc2
+    upper.xcross      p     8     1     1    u_csrc    u_d2      vdd
+    upper.xccas       p     16    1     2    u_cross   pcas      u_csrc
+    upper.xnref       n     4     3     1    u_cross   u_cross   vss
+    upper.xnout       n     4     3     1    u_nsrc    u_cross   vss
+    upper.xncas       n     8     1     1    gp        u_nreg    u_nsrc
+    upper.xnboost     n     2     1     1    u_nreg    u_nsrc    vss
+    upper.xnload      p     1     2     1    u_nreg    pbias     vdd
+    upper.xpout       p     8     1     1    u_psrc    u_d1      vdd
+    upper.xpcas       p     16    1     2    gp        pcas      u_psrc
+    upper.xcomp       c     15    15    -    gp        vss       -
+
+    lower.xtail       p     16    2     2    l_tail    pbias     vdd
+    lower.xin1        p     64    2     4    l_d1      v1n       l_tail
+    lower.xin2        p     64    2     4    l_d2      v2n       l_tail
+    lower.xload1      n     5     2     1    l_lsrc1   l_d1      vss
+    lower.xlcas1      n     24    1     2    l_d1      ncas      l_lsrc1
+    lower.xload2      n     5     2     1    l_lsrc2   l_d2      vss
+    lower.xlcas2      n     24    1     2    l_d2      ncas      l_lsrc2
+    lower.xcross      n     5     2     1    l_csrc    l_d2      vss
+    lower.xccas       n     24    1     2    l_cross   ncas      l_csrc
+    lower.xpref       p     6     1.5   1    l_cross   l_cross   vdd
+    lower.xpout       p     6     1.5   1    l_psrc    l_cross   vdd
+    lower.xpcas       p     16    1     2    gn        l_preg    l_psrc
+    lower.xpboost     p     4     1     1    l_preg    l_psrc    vdd
+    lower.xpload      n     0.5   2     1    l_preg    nbias     vss
+    lower.xnout       n     5     2     1    l_nsrc    l_d1      vss
+    lower.xncas       n     24    1     2    gn        ncas      l_nsrc
+    lower.xcomp       c     18    18    -    gn        vss       -
+
+    bias.xstep        r     1     8     -    iref      nbias     vss
+    bias.xnref        n     5     2     1    nbias     nbias     vss
+    bias.xnpb         n     5     2     1    pbias     nbias     vss
+    bias.xppb         p     10    2     1    pbias     pbias     vdd
+    bias.xpcasn       p     5     2     1    vcasn     pbias     vdd
+    bias.xncasn1      n     12    1     1    vcasn     vcasn     b_casnm
+    bias.xncasn2      n     1     2     1    b_casnm   b_casnm   vss
+    bias.xnsplit      n     1     2     1    vsplitn   nbias     vss
+    bias.xpsplit      p     2     2     1    vsplitn   vsplitn   vdd
+    bias.xpncas       p     2     2     1    ncas      pbias     vdd
+    bias.xnncas       n     1     4     1    ncas      ncas      vss
+    bias.xnpcas       n     1     2     1    pcas      nbias     vss
+    bias.xppcas       p     1     4     1    pcas      pcas      vdd
+    bias.xrtail       p     6     2     1    b_rtail   pbias     vdd
+    bias.xrin1        p     6     4     1    b_rd1     iref      b_rtail
+    bias.xrin2        p     6     4     1    tunit     nbias     b_rtail
+    bias.xrdiode      n     2     2     1    b_rd1     b_rd1     vss
+    bias.xrmirror     n     2     2     1    tunit     b_rd1     vss
+    bias.xunit        n     16    4     2    tunit     tunit     vss
+
+    trim.xunit0       n     1     4     1    t_src0    tunit     vss
+    trim.xunit1       n     2     4     1    t_src1    tunit     vss
+    trim.xunit2       n     4     4     1    t_src2    tunit     vss
+    trim.xunit3       n     8     4     1    t_src3    tunit     vss
+    trim.xunit4       n     16    4     2    t_src4    tunit     vss
+    trim.xswitch0     n     1     0.45  1    a         trim0     t_src0
+    trim.xswitch1     n     1     0.45  1    a         trim1     t_src1
+    trim.xswitch2     n     1     0.45  1    a         trim2     t_src2
+    trim.xswitch3     n     1     0.45  1    a         trim3     t_src3
+    trim.xswitch4     n     1     0.45  1    a         trim4     t_src4
+    trim.xfixed       n     16    4     2    t_srcf    tunit     vss
+    trim.xswitchf     n     1     0.45  1    b         vdd       t_srcf
+}
+
+# ---------------------------------------------------------------------------
+# Rows
+# ---------------------------------------------------------------------------
+# Rows stand in bands, one left and one right of the trunks. DEV/2 is one
+# half of a split device, dummy:DEV a one-finger copy of a finger of DEV with
+# every terminal on the row's bulk net. The pairs are cross-quads over two
+# rows.
+
+#   row            type  bulk     tracks
+set rows {
+    ota_pair1      p     tail     {tail a b inp inn}
+    ota_pair2      p     tail     {tail a b inp inn}
+    ota_p          p     vdd      {vdd o_c v1p v2p tail pbias gp o_psplit out ncas}
+    ota_n          n     vss      {vss a v1n v2n b o_v1nb o_vxn o_crossc o_c vcasn gn o_nsplit out vsplitn}
+    upper_p        p     vdd      {vdd u_lsrc1 u_lsrc2 u_csrc u_psrc u_d1 u_d2 pcas u_cross gp u_nreg pbias}
+    upper_pair     n     vss      {vss u_tail u_d1 u_d2 v1p v2p}
+    upper_n        n     vss      {vss u_tail nbias u_cross u_nsrc u_nreg gp}
+    lower_p        p     vdd      {vdd l_tail l_d1 l_d2 v1n v2n pbias l_cross l_psrc l_preg gn}
+    lower_n        n     vss      {vss l_lsrc1 l_lsrc2 l_csrc l_nsrc l_d1 l_d2 ncas l_cross gn l_preg nbias}
+    bias_p         p     vdd      {vdd pbias vcasn vsplitn ncas pcas b_rtail}
+    bias_pair1     p     b_rtail  {b_rtail b_rd1 tunit iref nbias}
+    bias_pair2     p     b_rtail  {b_rtail b_rd1 tunit iref nbias}
+    bias_n         n     vss      {vss nbias pbias vsplitn pcas vcasn b_casnm ncas}
+    bias_replica   n     vss      {vss b_rd1 tunit iref nbias}
+    trim_units     n     vss      {vss tunit t_src0 t_src1 t_src2 t_src3 t_src4 t_srcf}
+    trim_switches  n     vss      {vss t_src0 t_src1 t_src2 t_src3 t_src4 t_srcf a b trim0 trim1 trim2 trim3 trim4 vdd}
+}
+
+set placement {
+    ota_pair1      {dummy:ota.xin1/2 ota.xin1/2 ota.xin2/2 dummy:ota.xin1/2}
+    ota_pair2      {dummy:ota.xin1/2 ota.xin2/2 ota.xin1/2 dummy:ota.xin1/2}
+    ota_p          {dummy:ota.xrefp_bot ota.xrefp_top ota.xrefp_bot ota.xoutp_tri dummy:ota.xrefp_bot
+                    dummy:ota.xtail ota.xtail dummy:ota.xtail
+                    dummy:ota.xoutp_cas ota.xoutp_cas ota.xoutp_spl dummy:ota.xoutp_spl}
+    ota_n          {dummy:ota.xrefa_bot ota.xrefa_top ota.xrefa_bot ota.xoutn_tri ota.xrefb_bot
+                    ota.xcross_bot ota.xrefb_top ota.xcross_top dummy:ota.xrefa_bot
+                    ota.xcross_cas dummy:ota.xoutn_cas ota.xoutn_cas ota.xoutn_spl dummy:ota.xoutn_spl}
+    upper_p        {dummy:upper.xload1 upper.xload1 upper.xpout upper.xload2 upper.xcross dummy:upper.xload1
+                    dummy:upper.xlcas1 upper.xlcas1 upper.xpcas upper.xlcas2 upper.xccas dummy:upper.xlcas1
+                    upper.xnload}
+    upper_pair     {dummy:upper.xin1/2 upper.xin1/2 upper.xin2/2 upper.xin2/2 upper.xin1/2 dummy:upper.xin1/2}
+    upper_n        {dummy:upper.xnref upper.xnref upper.xnout dummy:upper.xnref
+                    upper.xtail upper.xncas upper.xnboost}
+    lower_p        {dummy:lower.xin1/2 lower.xin1/2 lower.xin2/2 lower.xin2/2 lower.xin1/2 dummy:lower.xin1/2
+                    lower.xtail dummy:lower.xpref lower.xpref lower.xpout dummy:lower.xpref
+                    lower.xpcas lower.xpboost}
+    lower_n        {dummy:lower.xload1 lower.xload1 lower.xnout lower.xload2 lower.xcross dummy:lower.xload1
+                    dummy:lower.xlcas1 lower.xlcas1 lower.xncas lower.xlcas2 lower.xccas dummy:lower.xlcas1
+                    lower.xpload}
+    bias_p         {dummy:bias.xppb bias.xppb bias.xpcasn bias.xpsplit bias.xpncas bias.xrtail dummy:bias.xrtail
+                    bias.xppcas}
+    bias_pair1     {dummy:bias.xrin1/2 bias.xrin1/2 bias.xrin2/2 dummy:bias.xrin1/2}
+    bias_pair2     {dummy:bias.xrin1/2 bias.xrin2/2 bias.xrin1/2 dummy:bias.xrin1/2}
+    bias_n         {dummy:bias.xnref bias.xnref bias.xnpb bias.xnsplit bias.xnpcas dummy:bias.xnref
+                    bias.xncasn1 bias.xncasn2 bias.xnncas}
+    bias_replica   {dummy:bias.xrdiode bias.xrdiode bias.xrmirror dummy:bias.xrdiode bias.xunit bias.xstep}
+    trim_units     {dummy:trim.xunit0 trim.xunit0 trim.xunit1 trim.xunit2 trim.xunit3 trim.xunit4 trim.xfixed
+                    dummy:trim.xfixed}
+    trim_switches  {trim.xswitch0 trim.xswitch1 trim.xswitch2 trim.xswitch3 trim.xswitch4 trim.xswitchf}
+}
+
+#   left           right
+set bands {
+    ota_pair1      bias_pair1
+    ota_pair2      bias_pair2
+    ota_p          ota_n
+    upper_p        upper_pair
+    upper_n        lower_n
+    lower_p        bias_p
+    bias_n         trim_units
+    bias_replica   trim_switches
+}
+
+# ---------------------------------------------------------------------------
+# Trunks
+# ---------------------------------------------------------------------------
+# Vertical Metal4 columns between the left and right rows. Every net on more
+# than one row, and every port, has one; nets that share a column lie in
+# different bands, top to bottom, so a resize cannot make them meet.
+
+set trunks {
+    {vss}
+    {vdd}
+    {a}
+    {b}
+    {inp o_c u_d1 l_d1 t_src0}
+    {inn out u_d2 l_d2 t_src1}
+    {tail u_cross t_src2}
+    {gp t_src3}
+    {gn t_src4}
+    {b_rtail t_srcf}
+    {nbias}
+    {b_rd1}
+    {tunit}
+    {iref}
+    {v1p l_cross trim0}
+    {v2p l_preg trim1}
+    {v1n trim2}
+    {v2n trim3}
+    {pbias trim4}
+    {ncas}
+    {vcasn}
+    {vsplitn}
+    {u_nreg}
+    {u_tail}
+    {pcas}
+}
+
+set ports {inp inn out iref trim4 trim3 trim2 trim1 trim0 vdd vss}
+
+# caps beside short rows, with the depths of their bottom and top straps
+# below the cap's top edge; the right cap's straps cross the left cap's trunks
+#   cap          row          bottom  top
+set caps {
+    upper.xcomp  ota_pair1    1.5     5.5
+    lower.xcomp  bias_pair1   3.6     1.7
+}
+
+# ---------------------------------------------------------------------------
+# Geometry
+# ---------------------------------------------------------------------------
+# Distances follow the generators' own drawing: source and drain columns at
+# l + 0.38 pitch, Metal1 from 0.07 above the diffusion edge, the gate contact
+# 0.22 below it.
+
+set grid       0.005
+set gap        2.0
+set tap_height 1.0
+set tap_space  1.2
+set pitch      0.7
+set trunk_pitch 1.0
+
+proc on_grid {value} {
+    return [format %.3f [expr {round($value / $::grid) * $::grid}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    paint $layer
+}
+
+proc via {layer lower upper x y {size 0.3} {pad 0.4}} {
+    set h [expr {$pad / 2.0}]
+    rect $lower [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    rect $upper [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc tap {type x1 y1 x2 y2} {
+    if {$type eq "n"} {
+        set diff hvpsd; set cont hvpsc
+    } else {
+        set diff hvnsd; set cont hvnsc
+    }
+    set yc [expr {($y1 + $y2) / 2.0}]
+    rect $diff $x1 $y1 $x2 $y2
+    rect $cont [expr {$x1 + 0.2}] [expr {$yc - 0.15}] [expr {$x2 - 0.2}] [expr {$yc + 0.15}]
+    rect m1 [expr {$x1 + 0.1}] [expr {$yc - 0.25}] [expr {$x2 - 0.1}] [expr {$yc + 0.25}]
+}
+
+# ---------------------------------------------------------------------------
+# Tables
+# ---------------------------------------------------------------------------
+
+foreach {name type w l nf drain gate source} $devices {
+    set device($name) [list $type $w $l $nf $drain $gate $source]
+}
+
+# one placed device: name type w_finger l nf drain gate source
+proc expand {token bulk} {
+    set dummy [string match dummy:* $token]
+    if {$dummy} {set token [string range $token 6 end]}
+    set half [string match */2 $token]
+    if {$half} {set token [string range $token 0 end-2]}
+    lassign $::device($token) type w l nf drain gate source
+    if {$type eq "p" || $type eq "n"} {
+        set finger [expr {double($w) / $nf}]
+        if {$half && $nf % 2 == 1 && $nf > 1} {error "$token has $nf fingers, which do not halve"}
+        if {$half} {set nf [expr {max(1, $nf / 2)}]}
+        if {$half && $nf == 1 && $finger > double($w) / 2} {
+            set finger [expr {double($w) / 2}]
+        }
+        if {$dummy} {
+            set nf 1
+            set drain $bulk; set gate $bulk; set source $bulk
+        }
+        set w $finger
+    }
+    return [list $token $type $w $l $nf $drain $gate $source]
+}
+
+proc members {row bulk} {
+    set result {}
+    foreach token [dict get $::placement $row] {
+        lappend result [expand $token $bulk]
+    }
+    return $result
+}
+
+# tallest finger or resistor, which sets the row's height
+proc finger_height {members} {
+    set height 0
+    foreach member $members {
+        lassign $member token kind w l
+        set height [expr {max($height, $kind eq "r" ? $l + 0.5 : $w)}]
+    }
+    return $height
+}
+
+foreach {row type bulk tracks} $rows {
+    set row_type($row) $type
+    set row_bulk($row) $bulk
+    set row_tracks($row) $tracks
+    set height [finger_height [members $row $bulk]]
+    set row_height($row) [expr {$tap_height + $tap_space + $height + 3.0 + ([llength $tracks] - 1) * $pitch + 0.7}]
+}
+
+# ---------------------------------------------------------------------------
+# Drawing a row
+# ---------------------------------------------------------------------------
+# From the top: tap, devices standing on yb, gate contacts, tap, tracks. The
+# stubs of gates, sources, drains and taps go down in Metal2 to their tracks.
+
+proc draw_row {row x0 y_top} {
+    global gap tap_height tap_space pitch stubs track_y
+    set type $::row_type($row)
+    set bulk $::row_bulk($row)
+    set members [members $row $bulk]
+    set yb [expr {$y_top - $tap_height - $tap_space - [finger_height $members]}]
+    set x [expr {$x0 + 2.3}]
+    set columns {}
+    foreach member $members {
+        lassign $member token kind w l nf drain gate source
+        set name "[string map {. _} $token]_[incr ::count]"
+
+        if {$kind eq "r"} {
+            set y1 [expr {$yb - 0.37}]
+            box [on_grid $x]um [on_grid $y1]um [on_grid $x]um [on_grid $y1]um
+            magic::gencell sg13g2::rppd $name w $w l $l bar 0 guard 0
+            set cx [expr {$x + $w / 2.0}]
+            set top [expr {$y1 + $l + 0.71}]
+            rect m2 [expr {$cx - 0.15}] [expr {$top - 0.15}] [expr {$cx + 1.15}] [expr {$top + 0.15}]
+            lappend columns [list [expr {$cx + 1.0}] $drain [expr {$top + 0.15}]]
+            lappend columns [list $cx $gate [expr {$y1 + 0.15}]]
+            set x [expr {$cx + 1.0 + $gap}]
+            continue
+        }
+
+        set step [expr {$l + 0.38}]
+        set cx [expr {$x + $nf * $step / 2.0}]
+        set width [expr {$nf * $step + 0.3 + ($kind eq "p" ? 1.24 : 0)}]
+        set x1 [expr {$cx - $width / 2.0}]
+        set y1 [expr {$yb - ($kind eq "p" ? 0.62 : 0.37)}]
+        box [on_grid $x1]um [on_grid $y1]um [on_grid $x1]um [on_grid $y1]um
+        set generator [expr {$kind eq "p" ? "sg13g2::sg13_hv_pmos" : "sg13g2::sg13_hv_nmos"}]
+        set parameters [list w $w l $l nf $nf topc 0 botc 1 viagate 0]
+        if {$nf > 1} {lappend parameters conn_gates 1}
+        magic::gencell $generator $name {*}$parameters
+
+        # the stubs below assume the generator's outline
+        select cell $name
+        lassign [box values] bx1 by1 bx2 by2
+        set height [expr {$w + ($kind eq "p" ? 1.24 : 0.55)}]
+        if {abs($bx2 - $bx1 - $width) > 0.01 || abs($by2 - $by1 - $height) > 0.01} {
+            error "$name is [expr {$bx2 - $bx1}] by [expr {$by2 - $by1}] um, not $width by $height"
+        }
+
+        # gate: Metal1 bar to a via left of the first column
+        set yg [expr {$yb - 0.22}]
+        set xg [expr {$x - 0.8}]
+        rect m1 [expr {$xg - 0.2}] [expr {$yb - 0.30}] [expr {$nf == 1 ? $cx : $x}] [expr {$yb - 0.14}]
+        via via1 m1 m2 $xg $yg
+        lappend columns [list $xg $gate [expr {$yg + 0.2}]]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set net [expr {$k % 2 == 0 ? $drain : $source}]
+            lappend columns [list [expr {$x + $k * $step}] $net [expr {$yb + 0.5}]]
+        }
+        set x [expr {$x + $nf * $step + $gap}]
+    }
+    set x_end [expr {$x - $gap + 1.0}]
+
+    # taps, tied by a stub at the near end
+    set top_tap [list [expr {$y_top - $tap_height}] $y_top]
+    set bottom_tap [list [expr {$yb - 1.2 - $tap_height}] [expr {$yb - 1.2}]]
+    foreach ends [list $top_tap $bottom_tap] {
+        lassign $ends y1 y2
+        tap $type $x0 $y1 $x_end $y2
+        via via1 m1 m2 [expr {$x0 + 0.5}] [expr {($y1 + $y2) / 2.0}]
+    }
+    lappend columns [list [expr {$x0 + 0.5}] $bulk [expr {$y_top - $tap_height / 2.0 + 0.2}]]
+    if {$type eq "p"} {
+        set y1 [expr {[lindex $bottom_tap 0] - 0.62}]
+        if {$::well_bottom($row) ne ""} {set y1 $::well_bottom($row)}
+        rect nwell [expr {$x0 - 0.62}] $y1 [expr {$x_end + 0.62}] [expr {$y_top + 0.62}]
+    }
+
+    # tracks, one per net
+    set index 0
+    foreach net $::row_tracks($row) {
+        dict set track_y $row $net [expr {$yb - 3.0 - $index * $pitch}]
+        incr index
+    }
+    foreach column $columns {
+        lassign $column cx net ytop
+        if {![dict exists $track_y $row $net]} {
+            error "row $row has no track for $net"
+        }
+        set yt [dict get $track_y $row $net]
+        rect m2 [expr {$cx - 0.15}] [expr {$yt - 0.2}] [expr {$cx + 0.15}] $ytop
+        via via2 m2 m3 $cx $yt
+        lappend stubs [list $row $net $cx]
+    }
+    return $x_end
+}
+
+# ---------------------------------------------------------------------------
+# Rows
+# ---------------------------------------------------------------------------
+
+drc off
+snap internal
+load buffer
+box 0 0 0 0
+
+set stubs {}
+set track_y [dict create]
+set count 0
+
+set y_top 0
+set above(left) ""
+set above(right) ""
+foreach {left right} $bands {
+    foreach row [list $left $right] where {left right} {
+        set band_top($row) $y_top
+        set side($row) $where
+        set well_bottom($row) ""
+
+        # a well shared with the row above on the same side
+        set upper $above($where)
+        if {$upper ne "" && $row_type($row) eq "p" && $row_type($upper) eq "p"
+                && $row_bulk($row) eq $row_bulk($upper)} {
+            set well_bottom($upper) $y_top
+        }
+        set above($where) $row
+    }
+    set y_top [expr {$y_top - max($row_height($left), $row_height($right))}]
+}
+
+# left rows first, then the trunks' place, then right rows
+set left_end 0
+foreach {left right} $bands {
+    set row_end($left) [draw_row $left 0 $band_top($left)]
+    set left_end [expr {max($left_end, $row_end($left))}]
+}
+
+set x_spine [expr {$left_end + 2.0}]
+set x_right [expr {$x_spine + ([llength $trunks] - 1) * $trunk_pitch + 2.0}]
+foreach {left right} $bands {
+    set row_end($right) [draw_row $right $x_right $band_top($right)]
+}
+
+# ---------------------------------------------------------------------------
+# Compensation caps
+# ---------------------------------------------------------------------------
+# Each beside a short row, level with the top of its band, where no track
+# runs. The bottom plate leaves by a Metal5 strap and the top plate by a
+# TopMetal1 strap, each dropped to its trunk.
+
+set column 0
+foreach group $trunks {
+    foreach net $group {set trunk_x($net) [expr {$x_spine + $column * $trunk_pitch}]}
+    incr column
+}
+
+set strap_y [dict create]
+foreach {token row bottom_depth top_depth} $caps {
+    lassign $device($token) kind w l nf top bottom
+    set size [expr {$w + 1.2}]
+    set x1 [expr {$row_end($row) + 3.0}]
+    set y2 [expr {$band_top($row) - 1.0}]
+    set y1 [expr {$y2 - $size}]
+    box [on_grid $x1]um [on_grid $y1]um [on_grid $x1]um [on_grid $y1]um
+    magic::gencell sg13g2::cap_cmim [string map {. _} $token] w $w l $l
+    set near [expr {$x1 < $x_spine ? $x1 + $size - 1.0 : $x1 + 1.0}]
+
+    set ys [expr {$y2 - $bottom_depth}]
+    set xt $trunk_x($bottom)
+    rect m5 [expr {min($xt, $near) - 0.5}] [expr {$ys - 0.5}] [expr {max($xt, $near) + 0.5}] [expr {$ys + 0.5}]
+    via via4 m4 m5 $xt $ys
+    dict lappend strap_y $bottom $ys
+
+    set ys [expr {$y2 - $top_depth}]
+    set xt $trunk_x($top)
+    set xc [expr {$x1 + $size / 2.0}]
+    rect m6 [expr {min($xt, $xc) - 1.0}] [expr {$ys - 1.0}] [expr {max($xt, $xc) + 1.0}] [expr {$ys + 1.0}]
+    via via5 m5 m6 $xt $ys 0.62 1.3
+    via via4 m4 m5 $xt $ys
+    dict lappend strap_y $top $ys
+}
+
+# ---------------------------------------------------------------------------
+# Trunks and tracks
+# ---------------------------------------------------------------------------
+
+set column 0
+foreach group $trunks {
+    set last ""
+    foreach net $group {
+        set xt $trunk_x($net)
+        set ys {}
+        dict for {row nets} $track_y {
+            if {[dict exists $nets $net]} {lappend ys [dict get $nets $net]}
+        }
+        if {[dict exists $strap_y $net]} {lappend ys {*}[dict get $strap_y $net]}
+        if {$ys eq ""} {error "trunk $net is on no row"}
+        set high [tcl::mathfunc::max {*}$ys]
+        set low [tcl::mathfunc::min {*}$ys]
+        if {$last ne "" && $high + 1.0 > $last} {error "trunk $net overlaps in column $column"}
+        set last $low
+        set extent($net) [list $low $high]
+        rect m4 [expr {$xt - 0.25}] [expr {$low - 0.2}] [expr {$xt + 0.25}] [expr {$high + 0.2}]
+    }
+    incr column
+}
+
+dict for {row nets} $track_y {
+    dict for {net yt} $nets {
+        set xs {}
+        foreach stub $stubs {
+            lassign $stub stub_row stub_net cx
+            if {$stub_row eq $row && $stub_net eq $net} {lappend xs $cx}
+        }
+        if {[info exists trunk_x($net)] && $side($row) eq "left"} {
+            lappend xs $trunk_x($net)
+            via via3 m3 m4 $trunk_x($net) $yt
+        } elseif {[info exists trunk_x($net)]} {
+            # right rows cross the trunks on Metal5, clear of the left rows' tracks
+            lappend xs [expr {$x_right - 0.6}]
+            via via3 m3 m4 [expr {$x_right - 0.6}] $yt
+            via via4 m4 m5 [expr {$x_right - 1.2}] $yt
+            rect m4 [expr {$x_right - 1.4}] [expr {$yt - 0.2}] [expr {$x_right - 0.4}] [expr {$yt + 0.2}]
+            rect m5 [expr {$trunk_x($net) - 0.2}] [expr {$yt - 0.2}] [expr {$x_right - 1.0}] [expr {$yt + 0.2}]
+            via via4 m4 m5 $trunk_x($net) $yt
+        } else {
+            set rows_with 0
+            dict for {other other_nets} $track_y {
+                if {[dict exists $other_nets $net]} {incr rows_with}
+            }
+            if {$rows_with > 1} {error "net $net spans rows without a trunk"}
+        }
+        if {[llength $xs] < 2} {error "track $net of $row connects nothing"}
+        rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$yt - 0.15}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$yt + 0.15}]
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Ports
+# ---------------------------------------------------------------------------
+
+set order 0
+foreach net $ports {
+    lassign $extent($net) low high
+    set xt $trunk_x($net)
+    box [on_grid [expr {$xt - 0.25}]]um [on_grid [expr {$high - 0.2}]]um [on_grid [expr {$xt + 0.25}]]um [on_grid [expr {$high + 0.2}]]um
+    label $net c m4
+    select area label
+    port make [incr order]
+}
+
+# ---------------------------------------------------------------------------
+# Output
+# ---------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+file mkdir [file join $root build gds]
+select top cell
+puts "buffer: [box values]"
+foreach {row type bulk tracks} $rows {
+    puts [format "row %-14s %6.1f um to %6.1f um, %5.1f um high" $row $band_top($row) [expr {$band_top($row) - $row_height($row)}] $row_height($row)]
+}
+foreach net [lsort [array names extent]] {
+    puts [format "trunk %-10s %8.1f %8.1f" $net {*}$extent($net)]
+}
+gds write [file join $root build gds buffer.gds]
+quit -noprompt
