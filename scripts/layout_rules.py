@@ -52,19 +52,19 @@ LU_B           = "lu_b"
 
 # kit layer names of every layer read
 LAYER_NAMES = {
-    "Activ":     "Activ.drawing",
-    "pSD":       "pSD.drawing",
-    "nSD.block": "nSD.block",
-    "NWell":     "NWell.drawing",
+    "Activ":       "Activ.drawing",
+    "pSD":         "pSD.drawing",
+    "nSD.block":   "nSD.block",
+    "NWell":       "NWell.drawing",
     "PWell.block": "PWell.block",
-    "DigiSub":   "DigiSub.drawing",
-    "IND":       "IND.drawing",
-    "Metal1":    "Metal1.drawing",
-    "Metal2":    "Metal2.drawing",
-    "Metal3":    "Metal3.drawing",
-    "Metal4":    "Metal4.drawing",
-    "Metal5":    "Metal5.drawing",
-    "TopMetal2": "TopMetal2.drawing",
+    "DigiSub":     "DigiSub.drawing",
+    "IND":         "IND.drawing",
+    "Metal1":      "Metal1.drawing",
+    "Metal2":      "Metal2.drawing",
+    "Metal3":      "Metal3.drawing",
+    "Metal4":      "Metal4.drawing",
+    "Metal5":      "Metal5.drawing",
+    "TopMetal2":   "TopMetal2.drawing",
 }
 
 CHECKS = (LU_B,) + tuple(rule.name for rule in SPACE_RULES)
@@ -288,9 +288,9 @@ def bucket_keys(box: db.Box, size: int):
 
 
 def check_space(regions: Mapping[str, db.Region], rule: SpaceRule, dbu: float) -> Result:
-    drawn = [layer for layer in rule.layers if not regions[layer].is_empty()]
-    if not any(not regions[layer].is_empty() for layer in METAL_LAYERS + ("TopMetal2",)):
+    if all(regions[layer].is_empty() for layer in METAL_LAYERS + ("TopMetal2",)):
         raise LayoutError("the layout has no metal on Metal1 to Metal5 or TopMetal2")
+    drawn = [layer for layer in rule.layers if not regions[layer].is_empty()]
     notes = [f"{layer} has no shapes" for layer in rule.layers if layer not in drawn]
 
     excluded = db.Region()

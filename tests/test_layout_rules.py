@@ -155,6 +155,20 @@ def test_violation_line_names_layer_space_and_place(tmp_path):
     assert " = " not in line
 
 
+def test_long_list_is_cut_but_counted(tmp_path, capsys):
+    shapes = list(CASE_LIST[CASE_NAMES.index("tie_at_19um")]["shapes"])
+    for k in range(30):
+        shapes += [["Metal1", 3.0 * k, 0.0, 3.0 * k + 0.5, 20.0],
+                   ["Metal1", 3.0 * k + 0.7, 0.0, 3.0 * k + 0.86, 20.0]]
+    path = write_gds(tmp_path / "a.gds", shapes)
+    assert layout_rules.main([str(path), "buffer"], kit_environment()) == 0
+    out = capsys.readouterr().out
+    assert figures_of(out)["metal1_wide_space_violations"] == 30
+    listed = [line for line in out.splitlines() if line.startswith("metal1_wide_space: Metal1 at")]
+    assert len(listed) == layout_rules.LISTED_MAX
+    assert f"metal1_wide_space: {30 - layout_rules.LISTED_MAX} more not listed" in out
+
+
 # ---------------------------------------------------------------------------
 # Command
 # ---------------------------------------------------------------------------
@@ -345,14 +359,44 @@ def test_unset_kit_fails(tmp_path, capsys):
     assert "PDK_ROOT" in err
 
 
-@pytest.mark.parametrize("text", ["<layer-properties><properties>", "<layer-properties/>",
-                                  "<layer-properties><properties><name>Metal1.drawing</name>"
-                                  "<source>eight</source></properties></layer-properties>"],
-                         ids=["cut", "no layers", "bad source"])
-def test_garbled_layer_table_fails(tmp_path, capsys, text):
+def layer_table_text(sources):
+    entries = "".join(f"<properties><name>{name}</name><source>{source}</source></properties>"
+                      for name, source in sources.items())
+    return f"<layer-properties>{entries}</layer-properties>"
+
+
+def kit_sources(**changes):
+    sources = {layout_rules.LAYER_NAMES[short]: f"{layer}/{datatype}"
+               for short, (layer, datatype) in KIT_LAYERS.items()}
+    sources.update({name.replace("_", "."): value for name, value in changes.items()})
+    return {name: value for name, value in sources.items() if value is not None}
+
+
+LAYER_TABLES = {
+    "cut":           "<layer-properties><properties><name>Activ.drawing</name>",
+    "no layers":     "<layer-properties/>",
+    "bad source":    layer_table_text(kit_sources(Metal1_drawing="eight")),
+    "three numbers": layer_table_text(kit_sources(Metal1_drawing="8/0/1")),
+    "no Metal3":     layer_table_text(kit_sources(Metal3_drawing=None)),
+}
+
+
+def test_stand_in_layer_table_reads(tmp_path, capsys):
     table = tmp_path / "kit" / layout_rules.KIT / layout_rules.LAYER_TABLE
     table.parent.mkdir(parents=True)
-    table.write_text(text)
+    table.write_text(layer_table_text(kit_sources()))
+    path = write_gds(tmp_path / "a.gds", good_shapes())
+    status, figures, err = run_main(capsys, path, "buffer",
+                                    environment={"PDK_ROOT": str(tmp_path / "kit")})
+    assert status == 0, err
+    assert len(figures) == 5
+
+
+@pytest.mark.parametrize("name", sorted(LAYER_TABLES))
+def test_garbled_layer_table_fails(tmp_path, capsys, name):
+    table = tmp_path / "kit" / layout_rules.KIT / layout_rules.LAYER_TABLE
+    table.parent.mkdir(parents=True)
+    table.write_text(LAYER_TABLES[name])
     path = write_gds(tmp_path / "a.gds", good_shapes())
     status, figures, err = run_main(capsys, path, "buffer",
                                     environment={"PDK_ROOT": str(tmp_path / "kit")})

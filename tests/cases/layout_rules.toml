@@ -355,6 +355,34 @@ shapes = [["Activ", 0.0,  0.0,  1.0,  1.0],
           ["pSD",   13.2, 13.2, 14.6, 14.6]]
 
 [[case]]
+name   = "tie_at_19_95um"
+shapes = [["Activ", 0.0,   0.0,  2.0,   2.0],
+          ["Activ", 19.95, -0.5, 20.95, 2.5],
+          ["pSD",   19.75, -0.7, 21.15, 2.7]]
+
+[[case]]
+name   = "tie_at_20_05um"
+shapes = [["Activ", 0.0,   0.0,  2.0,   2.0],
+          ["Activ", 20.05, -0.5, 21.05, 2.5],
+          ["pSD",   19.85, -0.7, 21.25, 2.7]]
+expect = {lu_b = 1}
+at     = [0.025, 1.0]
+
+[[case]]
+name   = "tie_off_axis_at_19_97um"
+about  = "a tie corner 19.874 um across and 1.957 um up, between corners of a coarse circle"
+shapes = [["Activ", 0.0,    0.0,   1.0,    1.0],
+          ["Activ", 19.874, 1.957, 20.874, 2.957],
+          ["pSD",   19.674, 1.757, 21.074, 3.157]]
+
+[[case]]
+name   = "tie_off_axis_at_20_03um"
+shapes = [["Activ", 0.0,    0.0,   1.0,    1.0],
+          ["Activ", 19.933, 1.963, 20.933, 2.963],
+          ["pSD",   19.733, 1.763, 21.133, 3.163]]
+expect = {lu_b = 1}
+
+[[case]]
 name   = "long_nplus_far_end"
 about  = "a tie beside one end of a 40 um strip reaches its first 19 um"
 shapes = [["Activ", 0.0,  0.0,  40.0, 1.0],
