@@ -21,8 +21,8 @@ LAYER_TABLE    = Path("libs.tech") / "klayout" / "tech" / "sg13g2.lyp"
 # ---------------------------------------------------------------------------
 TIE_REACH_UM   = 20.0
 FINE_POINTS    = 256          # the 20 um reach falls short by at most 3 nm
-COARSE_POINTS  = 32
 REACH_STEPS    = 10
+OCTAGON        = 1            # KLayout sizing mode that cuts convex corners at 45 degrees
 LISTED_MAX     = 25
 BUCKET_UM      = 20.0
 
@@ -153,16 +153,19 @@ def read_layout(path: Path, top: str) -> Tuple[db.Layout, db.Cell]:
     return layout, cell
 
 
-def flat_regions(layout: db.Layout, cell: db.Cell,
-                 layers: Mapping[str, Tuple[int, int]]) -> Dict[str, db.Region]:
-    regions = {}
-    for name, (layer, datatype) in layers.items():
-        index = layout.find_layer(layer, datatype)
-        if index is None:
-            regions[name] = db.Region()
-        else:
-            regions[name] = db.Region(cell.begin_shapes_rec(index)).merged()
-    return regions
+def layer_regions(layout: db.Layout, cell: db.Cell, layers: Mapping[str, Tuple[int, int]],
+                  store: db.DeepShapeStore) -> Dict[str, db.Region]:
+    # layout.layer adds an empty layer where the layout has none
+    return {name: db.Region(cell.begin_shapes_rec(layout.layer(layer, datatype)), store)
+            for name, (layer, datatype) in layers.items()}
+
+
+def flatten(region: db.Region) -> db.Region:
+    # A hierarchical region hands out polygons cut into pieces, so they are merged flat again.
+    flat = db.Region()
+    for polygon in region.each():
+        flat.insert(polygon)
+    return flat.merged()
 
 
 def to_dbu(value_um: float, dbu: float) -> int:
@@ -198,23 +201,21 @@ def substrate_and_nplus(regions: Mapping[str, db.Region]) -> Tuple[db.Region, db
     return (pplus - not_pwell).merged(), (nplus - not_pwell).merged()
 
 
-def tie_reach(ties: db.Region, nplus: db.Region, reach: int) -> db.Region:
-    """Ties grown by the reach, exact near the edge of the reach and short of it elsewhere."""
-    # One sum with a fine circle is slow on thousands of taps, so the ties are
-    # first grown in steps by a coarse polygon inside the circle. Only N+ left
-    # outside that is checked against the fine circle, with the ties near it.
+def beyond_reach(ties: db.Region, nplus: db.Region, reach: int) -> db.Region:
+    """Parts of the N+ area farther than the reach from every tie, flat."""
+    # Octagon steps with their corners on the circle are fast and stay inside
+    # the reach. Only N+ left outside them is checked against a fine circle,
+    # with the ties near it, because that sum is slow on thousands of taps.
+    flat_step = int(reach / REACH_STEPS * math.cos(math.pi / 8)) - 2
     grown = ties
-    step = reach // REACH_STEPS
-    coarse = inscribed_polygon(step, COARSE_POINTS)
     for _ in range(REACH_STEPS):
-        grown = grown.minkowski_sum(coarse).merged()
-    left = nplus - grown
+        grown = grown.sized(flat_step, OCTAGON)
+    left = flatten(nplus - grown)
     if left.is_empty():
-        return grown
+        return left
 
-    near = ties.interacting(left.sized(reach + 1))
-    fine = near.minkowski_sum(inscribed_polygon(reach, FINE_POINTS))
-    return (grown + fine).merged()
+    near = flatten(ties).interacting(left.sized(reach + 1))
+    return (left - near.minkowski_sum(inscribed_polygon(reach, FINE_POINTS))).merged()
 
 
 def check_tie_reach(regions: Mapping[str, db.Region], dbu: float) -> Result:
@@ -227,7 +228,7 @@ def check_tie_reach(regions: Mapping[str, db.Region], dbu: float) -> Result:
 
     # Every part of N+ beyond the reach is flagged, not only N+ shapes that no
     # reach touches at all.
-    beyond = nplus - tie_reach(ties, nplus, to_dbu(TIE_REACH_UM, dbu))
+    beyond = beyond_reach(ties, nplus, to_dbu(TIE_REACH_UM, dbu))
 
     violations = []
     for polygon in beyond.each():
@@ -243,11 +244,15 @@ def check_tie_reach(regions: Mapping[str, db.Region], dbu: float) -> Result:
 # Wide-metal spacing
 # ---------------------------------------------------------------------------
 
-def space_violations(metal: db.Region, excluded: db.Region, rule: SpaceRule,
+def space_violations(metal: db.Region, excluded: Sequence[db.Region], rule: SpaceRule,
                      layer: str, dbu: float) -> List[Violation]:
+    candidates = metal
+    for region in excluded:
+        candidates = candidates - region
+
     # Opening by half the width keeps the parts wider than the width, as the kit's deck does.
     half = to_dbu(rule.width_um / 2, dbu)
-    wide = (metal - excluded).sized(-half).sized(half) & metal
+    wide = candidates.sized(-half).sized(half) & metal
     if wide.is_empty():
         return []
     pairs = metal.separation_check(
@@ -293,9 +298,7 @@ def check_space(regions: Mapping[str, db.Region], rule: SpaceRule, dbu: float) -
     drawn = [layer for layer in rule.layers if not regions[layer].is_empty()]
     notes = [f"{layer} has no shapes" for layer in rule.layers if layer not in drawn]
 
-    excluded = db.Region()
-    for layer in rule.excluded:
-        excluded += regions[layer]
+    excluded = [regions[layer] for layer in rule.excluded]
     violations = []
     for layer in drawn:
         violations += space_violations(regions[layer], excluded, rule, layer, dbu)
@@ -312,7 +315,8 @@ def check_layout(path: Path, top: str, environment: Mapping[str, str]
     layers = read_layer_table(kit_layer_table(environment))
     layout, cell = read_layout(path, top)
     dbu = layout.dbu
-    regions = flat_regions(layout, cell, layers)
+    store = db.DeepShapeStore()
+    regions = layer_regions(layout, cell, layers, store)
     if all(region.is_empty() for region in regions.values()):
         raise LayoutError(f"cell {top} has none of the layers "
                           f"{', '.join(sorted(LAYER_NAMES))}")

@@ -318,6 +318,20 @@ expect = {lu_b = 1}
 at     = [0.5, 1.0]
 
 [[case]]
+name   = "small_nplus_tie_at_19um"
+shapes = [["Activ", 0.0,  0.0,  0.3,  0.3],
+          ["Activ", 19.3, -0.5, 20.3, 0.8],
+          ["pSD",   19.1, -0.7, 20.5, 1.0]]
+
+[[case]]
+name   = "small_nplus_tie_at_21um"
+shapes = [["Activ", 0.0,  0.0,  0.3,  0.3],
+          ["Activ", 21.3, -0.5, 22.3, 0.8],
+          ["pSD",   21.1, -0.7, 22.5, 1.0]]
+expect = {lu_b = 1}
+at     = [0.15, 0.15]
+
+[[case]]
 name   = "tie_left_at_21um"
 shapes = [["Activ", -20.0, -0.5, -19.0, 2.5],
           ["pSD",   -20.2, -0.7, -18.8, 2.7],
