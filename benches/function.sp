@@ -57,6 +57,10 @@ let cycle = 7
 while cycle < 22
   let at = cycle*1e-6 + 901e-9
   let sampled = cycle*1e-6 + 490e-9
+
+  * A failed meas keeps its old value. Removed first, a failed one leaves
+  * no vector, and the let below stops the run.
+  unlet held input
   meas tran held find v(vout) at=$&at
   meas tran input find v(vinsrc) at=$&sampled
   let error = abs(held - input) * 1000

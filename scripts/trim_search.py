@@ -38,6 +38,7 @@ OSDI_FILES         = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.o
 
 RECORD_WORD        = "trim_record"
 END_WORD           = "trim_end"
+CLOSE_WORD         = "done"
 RECORD_FIELDS      = ("held", "settle", "code", "supply", "common")
 
 
@@ -69,13 +70,19 @@ def parse_number(text: str, what: str) -> float:
 
 def parse_records(lines: Sequence[str], word: str, tag: str, count: int,
                   width: int) -> List[List[float]]:
-    """Read exactly one line 'WORD TAG INDEX V1 .. Vwidth' for each index."""
+    """Read exactly one line 'WORD TAG INDEX V1 .. Vwidth done' for each index."""
     found: Dict[int, List[float]] = {}
     for line in lines:
         fields = line.split()
         if not fields or fields[0] != word:
             continue
         what = f"{word} line '{line.strip()}'"
+
+        # A line cut anywhere, even inside its last number, loses this word.
+        if fields[-1] != CLOSE_WORD:
+            raise MeasurementError(f"{what} is cut short: it does not end in "
+                                   f"'{CLOSE_WORD}'")
+        fields = fields[:-1]
         if len(fields) < 3 or fields[1] != tag:
             raise MeasurementError(f"{what} does not belong to run {tag}")
         try:
@@ -261,7 +268,7 @@ class HeldErrorBench:
         for segment in range(used):
             out += self._measure_segment(tag, segment, vdd)
         out += session.command(f"let {tag}_end = time[length(time)-1]")
-        out += session.command(f'echo "{END_WORD} {tag} 0 $&{tag}_end"')
+        out += session.command(f'echo "{END_WORD} {tag} 0 $&{tag}_end {CLOSE_WORD}"')
         session.command("destroy all")
 
         # Checks
@@ -304,7 +311,7 @@ class HeldErrorBench:
         session.command(f"let {name}_settle = {name}_held - {name}_before")
         session.command(f"let {name}_code = ({weights})/{vdd:.6g}")
         values = " ".join(f"$&{name}_{field}" for field in RECORD_FIELDS)
-        return session.command(f'echo "{RECORD_WORD} {tag} {segment} {values}"')
+        return session.command(f'echo "{RECORD_WORD} {tag} {segment} {values} {CLOSE_WORD}"')
 
 
 # ---------------------------------------------------------------------------

@@ -184,8 +184,8 @@ def test_garbled_measure_fails_search(garble):
 # ---------------------------------------------------------------------------
 
 GOOD = ["r1_s0_held          =  -3.21e+00",
-        "trim_record r1 0 -3.21 0.0001 8 3.3 1.65",
-        "trim_record r1 1 3.51 -2E-05 24 3.3 1.65"]
+        "trim_record r1 0 -3.21 0.0001 8 3.3 1.65 done",
+        "trim_record r1 1 3.51 -2E-05 24 3.3 1.65 done"]
 
 
 def test_records_read():
@@ -196,18 +196,38 @@ def test_records_read():
 @pytest.mark.parametrize("lines, reason", [
     (GOOD[:2], "no trim_record line"),
     (GOOD + [GOOD[2]], "repeats"),
-    ([GOOD[1], "trim_record r1 1 abc 0 24 3.3 1.65"], "not a number"),
-    ([GOOD[1], "trim_record r1 1 nan 0 24 3.3 1.65"], "value is nan"),
-    ([GOOD[1], "trim_record r1 1 inf 0 24 3.3 1.65"], "value is inf"),
-    ([GOOD[1], "trim_record r1 1  0 24 3.3 1.65"], "holds 4 values"),
-    ([GOOD[1], "trim_record r1 1 3.5 0 24 3.3 1.65 7"], "holds 6 values"),
-    ([GOOD[1], "trim_record r2 1 3.5 0 24 3.3 1.65"], "does not belong"),
-    ([GOOD[1], "trim_record r1 2 3.5 0 24 3.3 1.65"], "out of range"),
-    ([GOOD[1], "trim_record r1 x 3.5 0 24 3.3 1.65"], "no index"),
+    ([GOOD[1], "trim_record r1 1 abc 0 24 3.3 1.65 done"], "not a number"),
+    ([GOOD[1], "trim_record r1 1 nan 0 24 3.3 1.65 done"], "value is nan"),
+    ([GOOD[1], "trim_record r1 1 inf 0 24 3.3 1.65 done"], "value is inf"),
+    ([GOOD[1], "trim_record r1 1  0 24 3.3 1.65 done"], "holds 4 values"),
+    ([GOOD[1], "trim_record r1 1 3.5 0 24 3.3 1.65 7 done"], "holds 6 values"),
+    ([GOOD[1], "trim_record r2 1 3.5 0 24 3.3 1.65 done"], "does not belong"),
+    ([GOOD[1], "trim_record r1 2 3.5 0 24 3.3 1.65 done"], "out of range"),
+    ([GOOD[1], "trim_record r1 x 3.5 0 24 3.3 1.65 done"], "no index"),
 ])
 def test_garbled_records_fail(lines, reason):
     with pytest.raises(MeasurementError, match=reason):
         trim_search.parse_records(lines, "trim_record", "r1", 2, 5)
+
+
+@pytest.mark.parametrize("cut", [
+    "trim_record r1 1 3.51 -2E-05 24 3.3 1.6",
+    "trim_record r1 1 3.51 -2E-05 24 3.3 1.65 d",
+    "trim_record r1 1 3.51 -2E-05 24 3.3",
+    "trim_record r1 1",
+    "trim_record r1",
+    "trim_record",
+])
+def test_cut_record_fails_as_cut(cut):
+    with pytest.raises(MeasurementError, match="cut short"):
+        trim_search.parse_records([GOOD[1], cut], "trim_record", "r1", 2, 5)
+
+
+def test_record_cut_at_every_place_fails():
+    whole = GOOD[2]
+    for length in range(len("trim_record") + 1, len(whole)):
+        with pytest.raises(MeasurementError):
+            trim_search.parse_records([GOOD[1], whole[:length]], "trim_record", "r1", 2, 5)
 
 
 @pytest.mark.parametrize("line", [
@@ -308,7 +328,7 @@ class FakeLibrary:
             self.record(text)
         elif text.startswith('echo "trim_end'):
             tag = text.split()[2]
-            self.say(f"trim_end {tag} 0 {self.stop:g}")
+            self.say(f"trim_end {tag} 0 {self.stop:g} done")
         return 0
 
     def transient(self, stop):
@@ -348,7 +368,10 @@ class FakeLibrary:
             values[2] = f"{code ^ 1:g}"
         if vdd != 3.3 and self.fault == "supply":
             values[3] = "3.3"
-        self.say(" ".join(["trim_record", tag, str(segment)] + values))
+        if first and self.fault == "cut":
+            self.say(" ".join(["trim_record", tag, str(segment)] + values)[:-3])
+            return
+        self.say(" ".join(["trim_record", tag, str(segment)] + values + ["done"]))
 
 
 def run_script(tmp_path, fake_kit, library, extra=()):
@@ -417,6 +440,7 @@ def test_reltol_is_an_option(tmp_path, fake_kit, capsys):
     ("missing", "no trim_record line"),
     ("text", "not a number"),
     ("nan", "value is nan"),
+    ("cut", "cut short"),
     ("pins", "trim pins read code"),
     ("supply", "VDD is 3.3 V"),
     ("temperature", "analysis temperatures"),
