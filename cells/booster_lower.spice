@@ -31,6 +31,6 @@ xnout    nsrc  d1     vss   vss   sg13_hv_nmos w=5u   l=2u   ng=1 as=1.7p   ad=1
 xncas    out   ncas   nsrc  vss   sg13_hv_nmos w=24u  l=1u   ng=2 as=8.16p  ad=4.56p  ps=49.36u pd=24.76u ; no room below 0.75 V for a regulated cascode
 
 * compensation
-xcomp    out   vss    cap_cmim w=18u l=18u                                      ; 0.57 pF puts the loop near 11 MHz at tt, twice the hold loop
+xcomp    out   vss    cap_cmim w=18u l=18u                                          ; 0.49 pF puts the loop near 12 MHz at tt, twice the hold loop
 
 .ends booster_lower

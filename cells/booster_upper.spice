@@ -31,6 +31,6 @@ xpout    psrc  d1     vdd   vdd   sg13_hv_pmos w=8u   l=1u   ng=1 as=2.72p  ad=2
 xpcas    out   pcas   psrc  vdd   sg13_hv_pmos w=16u  l=1u   ng=2 as=5.44p  ad=3.04p  ps=33.36u pd=16.76u ; no room above VDD - 0.75 V for a regulated cascode
 
 * compensation
-xcomp    out   vss    cap_cmim w=15u l=15u                                      ; 0.41 pF puts the loop near 11 MHz at tt, twice the hold loop
+xcomp    out   vss    cap_cmim w=15u l=15u                                          ; 0.34 pF puts the loop near 12 MHz at tt, twice the hold loop
 
 .ends booster_upper
