@@ -12,28 +12,32 @@
 
 #   device            type  w     l     nf   drain     gate      source
 set devices {
-    ota.xtail         p     24    2     2    tail      pbias     vdd
-    ota.xin1          p     24    4     4    a         inp       tail
-    ota.xin2          p     24    4     4    b         inn       tail
-    ota.xrefa_top     n     12    1.5   1    a         a         v1n
-    ota.xrefa_bot     n     6     1.5   1    v1n       a         vss
-    ota.xrefb_top     n     12    1.5   1    b         b         o_v1nb
-    ota.xrefb_bot     n     6     1.5   1    o_v1nb    b         vss
-    ota.xcross_top    n     12    1.5   1    o_crossc  b         o_vxn
-    ota.xcross_bot    n     6     1.5   1    o_vxn     b         vss
-    ota.xcross_cas    n     12    1     1    o_c       vcasn     o_crossc
-    ota.xrefp_top     p     24    1     2    o_c       o_c       v1p
-    ota.xrefp_bot     p     12    1     1    v1p       o_c       vdd
-    ota.xoutp_tri     p     24    1     2    v2p       o_c       vdd
-    ota.xoutp_cas     p     120   0.8   6    o_psplit  gp        v2p
-    ota.xoutp_spl     p     120   0.8   6    out       ncas      o_psplit
-    ota.xoutn_spl     n     60    0.8   4    out       vsplitn   o_nsplit
-    ota.xoutn_cas     n     60    0.8   4    o_nsplit  gn        v2n
-    ota.xoutn_tri     n     12    1.5   1    v2n       a         vss
+    ota.xtail         p     48    2     4    tail      pbias     vdd
+    ota.xin1          p     48    5     8    a         inp       tail
+    ota.xin2          p     48    5     8    b         inn       tail
+    ota.xsinka        n     24    16    2    a         nsink     vss
+    ota.xsinkb        n     24    16    2    b         nsink     vss
+    ota.xclampa       n     10    1     2    vdd       nclamp    a
+    ota.xclampb       n     10    1     2    vdd       nclamp    b
+    ota.xrefa_top     n     6     1.5   1    a         a         v1n
+    ota.xrefa_bot     n     3     1.5   1    v1n       a         vss
+    ota.xrefb_top     n     6     1.5   1    b         b         o_v1nb
+    ota.xrefb_bot     n     3     1.5   1    o_v1nb    b         vss
+    ota.xcross_top    n     6     1.5   1    o_crossc  b         o_vxn
+    ota.xcross_bot    n     3     1.5   1    o_vxn     b         vss
+    ota.xcross_cas    n     6     1     1    o_c       vcasn     o_crossc
+    ota.xrefp_top     p     12    1     1    o_c       o_c       v1p
+    ota.xrefp_bot     p     6     1     1    v1p       o_c       vdd
+    ota.xoutp_tri     p     6     1     1    v2p       o_c       vdd
+    ota.xoutp_cas     p     30    0.8   2    o_psplit  gp        v2p
+    ota.xoutp_spl     p     30    0.8   2    out       ncas      o_psplit
+    ota.xoutn_spl     n     16    0.8   2    out       vsplitn   o_nsplit
+    ota.xoutn_cas     n     16    0.8   2    o_nsplit  gn        v2n
+    ota.xoutn_tri     n     3     1.5   1    v2n       a         vss
 
     upper.xtail       n     8     2     1    u_tail    nbias     vss
-    upper.xin1        n     40    4     4    u_d1      v1p       u_tail
-    upper.xin2        n     40    4     4    u_d2      v2p       u_tail
+    upper.xin1        n     20    4     2    u_d1      v1p       u_tail
+    upper.xin2        n     20    4     2    u_d2      v2p       u_tail
     upper.xload1      p     8     1     1    u_lsrc1   u_d1      vdd
     upper.xlcas1      p     16    1     2    u_d1      pcas      u_lsrc1
     upper.xload2      p     8     1     1    u_lsrc2   u_d2      vdd
@@ -50,8 +54,8 @@ set devices {
     upper.xcomp       c     15    15    -    gp        vss       -
 
     lower.xtail       p     16    2     2    l_tail    pbias     vdd
-    lower.xin1        p     64    2     4    l_d1      v1n       l_tail
-    lower.xin2        p     64    2     4    l_d2      v2n       l_tail
+    lower.xin1        p     32    2     2    l_d1      v1n       l_tail
+    lower.xin2        p     32    2     2    l_d2      v2n       l_tail
     lower.xload1      n     5     2     1    l_lsrc1   l_d1      vss
     lower.xlcas1      n     24    1     2    l_d1      ncas      l_lsrc1
     lower.xload2      n     5     2     1    l_lsrc2   l_d2      vss
@@ -80,11 +84,16 @@ set devices {
     bias.xnncas       n     1     4     1    ncas      ncas      vss
     bias.xnpcas       n     1     2     1    pcas      nbias     vss
     bias.xppcas       p     1     4     1    pcas      pcas      vdd
-    bias.xrtail       p     6     2     1    b_rtail   pbias     vdd
-    bias.xrin1        p     6     4     1    b_rd1     iref      b_rtail
-    bias.xrin2        p     6     4     1    tunit     nbias     b_rtail
-    bias.xrdiode      n     2     2     1    b_rd1     b_rd1     vss
-    bias.xrmirror     n     2     2     1    tunit     b_rd1     vss
+    bias.xpsink       p     6     2     1    nsink     pbias     vdd
+    bias.xnsink       n     8     16    1    nsink     nsink     vss
+    bias.xpcl         p     1     2     1    nclamp    pbias     vdd
+    bias.xcl1         n     10    1     2    nclamp    nclamp    b_clm
+    bias.xcl2         n     3     1.5   1    b_clm     b_clm     vss
+    bias.xrtail       p     12    2     1    b_rtail   pbias     vdd
+    bias.xrin1        p     12    4     2    b_rd1     iref      b_rtail
+    bias.xrin2        p     12    4     2    tunit     nbias     b_rtail
+    bias.xrdiode      n     4     2     1    b_rd1     b_rd1     vss
+    bias.xrmirror     n     4     2     1    tunit     b_rd1     vss
     bias.xunit        n     16    4     2    tunit     tunit     vss
 
     trim.xunit0       n     1     4     1    t_src0    tunit     vss
@@ -106,24 +115,26 @@ set devices {
 # ---------------------------------------------------------------------------
 # Rows stand in bands, one left and one right of the trunks. DEV/2 is one
 # half of a split device, dummy:DEV a one-finger copy of a finger of DEV with
-# every terminal on the row's bulk net. The pairs are cross-quads over two
-# rows.
+# every terminal on the row's bulk net. The input pair, the trim replica and
+# the sinks are cross-quads over two rows.
 
 #   row            type  bulk     tracks
 set rows {
     ota_pair1      p     tail     {tail a b inp inn}
     ota_pair2      p     tail     {tail a b inp inn}
+    ota_sink1      n     vss      {vss a b nsink}
+    ota_sink2      n     vss      {vss a b nsink}
     ota_p          p     vdd      {vdd o_c v1p v2p tail pbias gp o_psplit out ncas}
-    ota_n          n     vss      {vss a v1n v2n b o_v1nb o_vxn o_crossc o_c vcasn gn o_nsplit out vsplitn}
+    ota_n          n     vss      {vss a v1n v2n b o_v1nb o_vxn o_crossc o_c vcasn gn o_nsplit out vsplitn vdd nclamp}
     upper_p        p     vdd      {vdd u_lsrc1 u_lsrc2 u_csrc u_psrc u_d1 u_d2 pcas u_cross gp u_nreg pbias}
     upper_pair     n     vss      {vss u_tail u_d1 u_d2 v1p v2p}
     upper_n        n     vss      {vss u_tail nbias u_cross u_nsrc u_nreg gp}
     lower_p        p     vdd      {vdd l_tail l_d1 l_d2 v1n v2n pbias l_cross l_psrc l_preg gn}
     lower_n        n     vss      {vss l_lsrc1 l_lsrc2 l_csrc l_nsrc l_d1 l_d2 ncas l_cross gn l_preg nbias}
-    bias_p         p     vdd      {vdd pbias vcasn vsplitn ncas pcas b_rtail}
+    bias_p         p     vdd      {vdd pbias vcasn vsplitn ncas pcas b_rtail nsink nclamp}
     bias_pair1     p     b_rtail  {b_rtail b_rd1 tunit iref nbias}
     bias_pair2     p     b_rtail  {b_rtail b_rd1 tunit iref nbias}
-    bias_n         n     vss      {vss nbias pbias vsplitn pcas vcasn b_casnm ncas}
+    bias_n         n     vss      {vss nbias pbias vsplitn pcas vcasn b_casnm ncas nclamp b_clm nsink}
     bias_replica   n     vss      {vss b_rd1 tunit iref nbias}
     trim_units     n     vss      {vss tunit t_src0 t_src1 t_src2 t_src3 t_src4 t_srcf}
     trim_switches  n     vss      {vss t_src0 t_src1 t_src2 t_src3 t_src4 t_srcf a b trim0 trim1 trim2 trim3 trim4 vdd}
@@ -132,12 +143,15 @@ set rows {
 set placement {
     ota_pair1      {dummy:ota.xin1/2 ota.xin1/2 ota.xin2/2 dummy:ota.xin1/2}
     ota_pair2      {dummy:ota.xin1/2 ota.xin2/2 ota.xin1/2 dummy:ota.xin1/2}
+    ota_sink1      {dummy:ota.xsinka/2 ota.xsinka/2 ota.xsinkb/2 dummy:ota.xsinka/2}
+    ota_sink2      {dummy:ota.xsinka/2 ota.xsinkb/2 ota.xsinka/2 dummy:ota.xsinka/2}
     ota_p          {dummy:ota.xrefp_bot ota.xrefp_top ota.xrefp_bot ota.xoutp_tri dummy:ota.xrefp_bot
                     dummy:ota.xtail ota.xtail dummy:ota.xtail
                     dummy:ota.xoutp_cas ota.xoutp_cas ota.xoutp_spl dummy:ota.xoutp_spl}
     ota_n          {dummy:ota.xrefa_bot ota.xrefa_top ota.xrefa_bot ota.xoutn_tri ota.xrefb_bot
                     ota.xcross_bot ota.xrefb_top ota.xcross_top dummy:ota.xrefa_bot
-                    ota.xcross_cas dummy:ota.xoutn_cas ota.xoutn_cas ota.xoutn_spl dummy:ota.xoutn_spl}
+                    ota.xcross_cas dummy:ota.xoutn_cas ota.xoutn_cas ota.xoutn_spl dummy:ota.xoutn_spl
+                    dummy:ota.xclampa ota.xclampa ota.xclampb dummy:ota.xclampa}
     upper_p        {dummy:upper.xload1 upper.xload1 upper.xpout upper.xload2 upper.xcross dummy:upper.xload1
                     dummy:upper.xlcas1 upper.xlcas1 upper.xpcas upper.xlcas2 upper.xccas dummy:upper.xlcas1
                     upper.xnload}
@@ -150,12 +164,12 @@ set placement {
     lower_n        {dummy:lower.xload1 lower.xload1 lower.xnout lower.xload2 lower.xcross dummy:lower.xload1
                     dummy:lower.xlcas1 lower.xlcas1 lower.xncas lower.xlcas2 lower.xccas dummy:lower.xlcas1
                     lower.xpload}
-    bias_p         {dummy:bias.xppb bias.xppb bias.xpcasn bias.xpsplit bias.xpncas bias.xrtail dummy:bias.xrtail
-                    bias.xppcas}
+    bias_p         {dummy:bias.xppb bias.xppb bias.xpcasn bias.xpsplit bias.xpncas bias.xpsink bias.xpcl
+                    bias.xrtail dummy:bias.xrtail bias.xppcas}
     bias_pair1     {dummy:bias.xrin1/2 bias.xrin1/2 bias.xrin2/2 dummy:bias.xrin1/2}
     bias_pair2     {dummy:bias.xrin1/2 bias.xrin2/2 bias.xrin1/2 dummy:bias.xrin1/2}
     bias_n         {dummy:bias.xnref bias.xnref bias.xnpb bias.xnsplit bias.xnpcas dummy:bias.xnref
-                    bias.xncasn1 bias.xncasn2 bias.xnncas}
+                    bias.xncasn1 bias.xncasn2 bias.xnncas bias.xcl1 bias.xcl2 bias.xnsink}
     bias_replica   {dummy:bias.xrdiode bias.xrdiode bias.xrmirror dummy:bias.xrdiode bias.xunit bias.xstep}
     trim_units     {dummy:trim.xunit0 trim.xunit0 trim.xunit1 trim.xunit2 trim.xunit3 trim.xunit4 trim.xfixed
                     dummy:trim.xfixed}
@@ -166,12 +180,13 @@ set placement {
 set bands {
     ota_pair1      bias_pair1
     ota_pair2      bias_pair2
-    ota_p          ota_n
-    upper_p        upper_pair
-    upper_n        lower_n
-    lower_p        bias_p
-    bias_n         trim_units
-    bias_replica   trim_switches
+    ota_sink1      ota_n
+    ota_sink2      upper_pair
+    ota_p          lower_n
+    upper_p        bias_p
+    upper_n        trim_units
+    lower_p        trim_switches
+    bias_n         bias_replica
 }
 
 # ---------------------------------------------------------------------------
@@ -186,37 +201,46 @@ set trunks {
     {vdd}
     {a}
     {b}
-    {inp o_c u_d1 l_d1 t_src0}
-    {inn out u_d2 l_d2 t_src1}
-    {tail u_cross t_src2}
-    {gp t_src3}
-    {gn t_src4}
-    {b_rtail t_srcf}
+    {inp u_cross trim0}
+    {inn u_nreg trim1}
+    {u_tail trim2}
+    {gp trim3}
+    {tail pcas}
+    {o_c t_src3}
+    {out t_src4}
+    {v1p t_srcf}
+    {v2p trim4}
+    {b_rtail t_src0}
+    {u_d1 t_src1}
+    {u_d2 t_src2}
     {nbias}
+    {iref}
     {b_rd1}
     {tunit}
-    {iref}
-    {v1p l_cross trim0}
-    {v2p l_preg trim1}
-    {v1n trim2}
-    {v2n trim3}
-    {pbias trim4}
+    {gn}
+    {v1n}
+    {v2n}
+    {l_d1}
+    {l_d2}
+    {l_cross}
+    {l_preg}
+    {pbias}
     {ncas}
     {vcasn}
     {vsplitn}
-    {u_nreg}
-    {u_tail}
-    {pcas}
+    {nsink}
+    {nclamp}
 }
 
 set ports {inp inn out iref trim4 trim3 trim2 trim1 trim0 vdd vss}
 
-# caps beside short rows, with the depths of their bottom and top straps
-# below the cap's top edge; the right cap's straps cross the left cap's trunks
-#   cap          row          bottom  top
+# caps beside a short row or beside the cap before them, with the depths of
+# their bottom and top straps below the cap's top edge; the far cap's top
+# strap passes below the near cap
+#   cap          beside       bottom  top
 set caps {
-    upper.xcomp  ota_pair1    1.5     5.5
-    lower.xcomp  bias_pair1   3.6     1.7
+    upper.xcomp  bias_pair1   1.5     5.5
+    lower.xcomp  upper.xcomp  3.6     18.2
 }
 
 # ---------------------------------------------------------------------------
@@ -466,9 +490,9 @@ foreach {left right} $bands {
 # ---------------------------------------------------------------------------
 # Compensation caps
 # ---------------------------------------------------------------------------
-# Each beside a short row, level with the top of its band, where no track
-# runs. The bottom plate leaves by a Metal5 strap and the top plate by a
-# TopMetal1 strap, each dropped to its trunk.
+# Each beside a short row or the cap before it, level with the top of the
+# band, where no track runs. The bottom plate leaves by a Metal5 strap and
+# the top plate by a TopMetal1 strap, each dropped to its trunk.
 
 set column 0
 foreach group $trunks {
@@ -483,6 +507,8 @@ foreach {token row bottom_depth top_depth} $caps {
     set x1 [expr {$row_end($row) + 3.0}]
     set y2 [expr {$band_top($row) - 1.0}]
     set y1 [expr {$y2 - $size}]
+    set row_end($token) [expr {$x1 + $size}]
+    set band_top($token) $band_top($row)
     box [on_grid $x1]um [on_grid $y1]um [on_grid $x1]um [on_grid $y1]um
     magic::gencell sg13g2::cap_cmim [string map {. _} $token] w $w l $l
     set near [expr {$x1 < $x_spine ? $x1 + $size - 1.0 : $x1 + 1.0}]
@@ -581,7 +607,8 @@ file mkdir [file join $root build gds]
 select top cell
 puts "buffer: [box values]"
 foreach {row type bulk tracks} $rows {
-    puts [format "row %-14s %6.1f um to %6.1f um, %5.1f um high" $row $band_top($row) [expr {$band_top($row) - $row_height($row)}] $row_height($row)]
+    puts [format "row %-14s %6.1f um to %6.1f um, %5.1f um high, ends at %6.1f um" $row $band_top($row) \
+        [expr {$band_top($row) - $row_height($row)}] $row_height($row) $row_end($row)]
 }
 foreach net [lsort [array names extent]] {
     puts [format "trunk %-10s %8.1f %8.1f" $net {*}$extent($net)]
