@@ -235,12 +235,12 @@ set trunks {
 set ports {inp inn out iref trim4 trim3 trim2 trim1 trim0 vdd vss}
 
 # caps beside a short row or beside the cap before them, with the depths of
-# their bottom and top straps below the cap's top edge; the far cap's top
-# strap passes below the near cap
+# their bottom and top straps below the cap's top edge; a top strap "below"
+# passes under the cap beside, which must be the smaller one
 #   cap          beside       bottom  top
 set caps {
     upper.xcomp  bias_pair1   1.5     5.5
-    lower.xcomp  upper.xcomp  3.6     18.2
+    lower.xcomp  upper.xcomp  3.6     below
 }
 
 # ---------------------------------------------------------------------------
@@ -509,6 +509,7 @@ foreach {token row bottom_depth top_depth} $caps {
     set y1 [expr {$y2 - $size}]
     set row_end($token) [expr {$x1 + $size}]
     set band_top($token) $band_top($row)
+    set cap_bottom($token) $y1
     box [on_grid $x1]um [on_grid $y1]um [on_grid $x1]um [on_grid $y1]um
     magic::gencell sg13g2::cap_cmim [string map {. _} $token] w $w l $l
     set near [expr {$x1 < $x_spine ? $x1 + $size - 1.0 : $x1 + 1.0}]
@@ -519,7 +520,14 @@ foreach {token row bottom_depth top_depth} $caps {
     via via4 m4 m5 $xt $ys
     dict lappend strap_y $bottom $ys
 
-    set ys [expr {$y2 - $top_depth}]
+    if {$top_depth eq "below"} {
+        # TopMetal1 space (1.64 um) to the top plate of the cap beside, which
+        # stops 0.8 um inside its outline
+        set ys [expr {$cap_bottom($row) - 2.1}]
+        if {$ys + 1.0 < $y1 + 1.8} {error "$token is too small to take its strap below $row"}
+    } else {
+        set ys [expr {$y2 - $top_depth}]
+    }
     set xt $trunk_x($top)
     set xc [expr {$x1 + $size / 2.0}]
     rect m6 [expr {min($xt, $xc) - 1.0}] [expr {$ys - 1.0}] [expr {max($xt, $xc) + 1.0}] [expr {$ys + 1.0}]
