@@ -120,16 +120,16 @@ set devices {
 
 #   row            type  bulk     tracks
 set rows {
-    ota_pair1      p     tail     {tail a b inp inn}
-    ota_pair2      p     tail     {tail a b inp inn}
-    ota_sink1      n     vss      {vss a b nsink}
-    ota_sink2      n     vss      {vss a b nsink}
-    ota_p          p     vdd      {vdd o_c v1p v2p tail pbias gp o_psplit out ncas}
-    ota_n          n     vss      {vss a v1n v2n b o_v1nb o_vxn o_crossc o_c vcasn gn o_nsplit out vsplitn vdd nclamp}
+    ota_pair1      p     tail     {inp a tail b inn}
+    ota_pair2      p     tail     {inp a tail b inn}
+    ota_sink1      n     vss      {a nsink b vss}
+    ota_sink2      n     vss      {a nsink b vss}
+    ota_p          p     vdd      {vdd o_c v1p pbias v2p tail gp o_psplit out ncas}
+    ota_n          n     vss      {vss a v1n vcasn v2n b o_v1nb o_vxn o_crossc o_c gn o_nsplit out vsplitn vdd nclamp}
     upper_p        p     vdd      {vdd u_lsrc1 u_lsrc2 u_csrc u_psrc u_d1 u_d2 pcas u_cross gp u_nreg pbias}
-    upper_pair     n     vss      {vss u_tail u_d1 u_d2 v1p v2p}
+    upper_pair     n     vss      {v1p vss v2p u_tail u_d1 u_d2}
     upper_n        n     vss      {vss u_tail nbias u_cross u_nsrc u_nreg gp}
-    lower_p        p     vdd      {vdd l_tail l_d1 l_d2 v1n v2n pbias l_cross l_psrc l_preg gn}
+    lower_p        p     vdd      {vdd l_tail l_d1 l_d2 v1n pbias v2n l_cross l_psrc l_preg gn}
     lower_n        n     vss      {vss l_lsrc1 l_lsrc2 l_csrc l_nsrc l_d1 l_d2 ncas l_cross gn l_preg nbias}
     bias_p         p     vdd      {vdd pbias vcasn vsplitn ncas pcas b_rtail nsink nclamp}
     bias_pair1     p     b_rtail  {b_rtail b_rd1 tunit iref nbias}
@@ -137,7 +137,7 @@ set rows {
     bias_n         n     vss      {vss nbias pbias vsplitn pcas vcasn b_casnm ncas nclamp b_clm nsink}
     bias_replica   n     vss      {vss b_rd1 tunit iref nbias}
     trim_units     n     vss      {vss tunit t_src0 t_src1 t_src2 t_src3 t_src4 t_srcf}
-    trim_switches  n     vss      {vss t_src0 t_src1 t_src2 t_src3 t_src4 t_srcf a b trim0 trim1 trim2 trim3 trim4 vdd}
+    trim_switches  n     vss      {vss a t_src0 t_src1 t_src2 t_src3 t_src4 t_srcf b trim0 trim1 trim2 trim3 trim4 vdd}
 }
 
 set placement {
@@ -197,18 +197,18 @@ set bands {
 # different bands, top to bottom, so a resize cannot make them meet.
 
 set trunks {
-    {vss}
-    {vdd}
     {a}
+    {vss}
     {b}
+    {vdd}
     {inp u_cross trim0}
     {inn u_nreg trim1}
     {u_tail trim2}
     {gp trim3}
-    {tail pcas}
     {o_c t_src3}
     {out t_src4}
     {v1p t_srcf}
+    {tail pcas}
     {v2p trim4}
     {b_rtail t_src0}
     {u_d1 t_src1}
@@ -219,12 +219,12 @@ set trunks {
     {tunit}
     {gn}
     {v1n}
+    {pbias}
     {v2n}
     {l_d1}
     {l_d2}
     {l_cross}
     {l_preg}
-    {pbias}
     {ncas}
     {vcasn}
     {vsplitn}
