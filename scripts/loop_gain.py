@@ -94,17 +94,10 @@ def analyse(folder):
     return results
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        results = analyse(folder)
-    except LoopError as error:
-        print(f"loop_gain: {error}", file=sys.stderr)
-        return 1
-
+def summary(results):
     hold = [results[("hold", level)] for level in range(LEVELS)]
     boosters = [results[(loop, level)] for loop in ("lower", "upper") for level in range(LEVELS)]
-    figures = {
+    return {
         "phase_margin_deg": min(entry["margin"] for entry in hold),
         "booster_margin_deg": min(entry["margin"] for entry in boosters),
         "crossover_min_mhz": min(entry["crossover"] for entry in hold) / 1e6,
@@ -113,6 +106,16 @@ def main():
         "cross_pole_mhz": min(entry["cross_pole"] for entry in hold) / 1e6,
         "booster_ugf_min_mhz": min(entry["crossover"] for entry in boosters) / 1e6,
     }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = summary(analyse(folder))
+    except LoopError as error:
+        print(f"loop_gain: {error}", file=sys.stderr)
+        return 1
+
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

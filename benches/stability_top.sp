@@ -1,14 +1,6 @@
 * ---------------------------------------------------------------------------
-* stability.sp - hold-loop and booster-loop margins by double injection
+* stability_top.sp - top level of the loop-margin bench
 * ---------------------------------------------------------------------------
-
-* the buffer's blocks are placed one by one so that the booster loops can be opened
-.include ../cells/ota.spice
-.include ../cells/booster_lower.spice
-.include ../cells/booster_upper.spice
-.include ../cells/bias.spice
-.include ../cells/trim_dac.spice
-
 
 * supplies and reference
 vdd      vdd     0       {vdd}
@@ -37,12 +29,10 @@ xswitch  vin bot phi1 phi1b vdd 0 switch_boot
 xhold    xreturn bot out vcm phi1 phi1b phi1e phi1eb phi1r phi1rb phi2 phi2b vdd 0 hold
 cload    out     0       2p
 
-* buffer, wired as in its cell
-xota     vcm inn out a b v1n v2n v1p v2p gn_fwd gp_fwd pbias nsink nclamp vcasn vsplitn ncas vdd 0 ota
-xlower   v1n v2n gn_ret pbias nbias ncas vdd 0 booster_lower
-xupper   v1p v2p gp_ret nbias pbias pcas vdd 0 booster_upper
-xbias    iref pbias nbias nsink nclamp vcasn vsplitn ncas pcas tunit vdd 0 bias
-xtrim    tunit a b trim4 trim3 trim2 trim1 trim0 vdd 0 trim_dac
+* buffer with the cascode gates on their own ports: gn and gp stay on the
+* booster outputs, gn_fwd and gp_fwd drive the OTA's output cascodes
+xbuffer  vcm inn out iref trim4 trim3 trim2 trim1 trim0 vdd 0
++        gn_ret gn_fwd gp_ret gp_fwd a c buffer_probe
 
 * injection probes: series source vz_*, shunt source iz_*, ammeter vm_*
 vz_hold  j_hold  xreturn dc 0 ac 0
@@ -65,7 +55,7 @@ lservo   servo   xreturn 1e12
 * transient fallback leaves the 1 TH choke open, so the servo never acts.
 * The iref node went to nan in gmin stepping at the cold corners.
 .nodeset v(phi1)=0 v(phi1b)={vdd} v(phi1e)=0 v(phi1eb)={vdd} v(phi1r)=0 v(phi1rb)={vdd} v(phi2)={vdd} v(phi2b)=0
-.nodeset v(iref)=0.9 v(nbias)=0.88
+.nodeset v(iref)=0.9 v(xbuffer.nbias)=0.88
 
 .control
 set num_threads=1
@@ -83,7 +73,7 @@ foreach level 0.2 $level_mid $level_high
   * hold loop
   alter @vz_hold[acmag] = 1
   ac dec 20 1k 2g
-  wrdata loop_hold_{$index}_v.txt v(j_hold) v(xreturn) v(a) v(xota.c)
+  wrdata loop_hold_{$index}_v.txt v(j_hold) v(xreturn) v(a) v(c)
   alter @vz_hold[acmag] = 0
   alter @iz_hold[acmag] = 1
   ac dec 20 1k 2g
