@@ -397,7 +397,7 @@ def run_ngspice(folder: Path, deck: Path) -> Tuple[int, str]:
                                     stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
     except FileNotFoundError:
         raise BenchError("ngspice is not on the path") from None
-    return status, read_text(log_path, "ngspice log") if log_path.stat().st_size else ""
+    return status, log_path.read_text(errors="replace")
 
 
 # ---------------------------------------------------------------------------
