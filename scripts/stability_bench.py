@@ -271,6 +271,7 @@ def net_names(elements: Sequence[Element]) -> set:
 
 def cascodes(elements: Sequence[Element], probe: Probe) -> List[Element]:
     """The pieces of one boosted cascode, which must be all that its gate net drives."""
+    # Extraction swaps drain and source freely, so the channel is matched unordered.
     mos = [e for e in elements if e.model in MOS_MODELS]
     channel = sorted(probe.channel)
     found = [e for e in mos if e.model == probe.model and e.nodes[1] == probe.gate

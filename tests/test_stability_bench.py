@@ -153,7 +153,8 @@ def test_continuation_first_fails():
 
 def test_parameters_of_inner_subcircuit_fail():
     text = (CASES / "stability_hierarchy.spice").read_text()
-    text = text.replace("xlower v1n v2n gn vdd vss booster", "xlower v1n v2n gn vdd vss booster m=2")
+    text = text.replace("xlower v1n v2n gn vdd vss booster",
+                        "xlower v1n v2n gn vdd vss booster m=2")
     with pytest.raises(bench.BenchError, match="parameters of subcircuit booster"):
         bench.probe_netlist(text)
 
@@ -168,7 +169,8 @@ def test_missing_inner_subcircuit_fails():
 def test_wrong_node_count_of_inner_instance_fails():
     text = (CASES / "stability_hierarchy.spice").read_text()
     text = text.replace("xupper v1p v2p gp vdd vss booster", "xupper v1p v2p gp vdd booster")
-    with pytest.raises(bench.BenchError, match="xupper has 4 nodes, subcircuit booster has 5 ports"):
+    with pytest.raises(bench.BenchError,
+                       match="xupper has 4 nodes, subcircuit booster has 5 ports"):
         bench.probe_netlist(text)
 
 
@@ -195,7 +197,8 @@ def test_deck_holds_header_netlist_and_template(tmp_path):
     assert lines[2] == f".include {tmp_path / 'run' / bench.NETLIST_NAME}"
     template = bench.TEMPLATE.read_text()
     assert text.count(template.strip()) == 1
-    assert (tmp_path / "run" / bench.NETLIST_NAME).read_text().count(f".subckt {bench.PROBE_CELL}") == 1
+    copy = (tmp_path / "run" / bench.NETLIST_NAME).read_text()
+    assert copy.count(f".subckt {bench.PROBE_CELL}") == 1
     report = (tmp_path / "run" / bench.REPORT_NAME).read_text()
     assert "gn -> gn_fwd: 1 sg13_hv_nmos" in report
     assert "gp -> gp_fwd: 1 sg13_hv_pmos" in report
