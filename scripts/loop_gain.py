@@ -61,17 +61,12 @@ def margin(frequency, gain):
     return crossover, 180.0 + np.degrees(phase_at)
 
 
-def pole(frequency, response):
-    magnitude = np.abs(response)
-    target = magnitude[0] / np.sqrt(2)
-    below = np.nonzero(magnitude < target)[0]
-    if len(below) == 0:
-        raise LoopError("response has no -3 dB point in range")
-    k = below[0]
-    x0, x1 = np.log(frequency[k - 1]), np.log(frequency[k])
-    y0, y1 = np.log(magnitude[k - 1]), np.log(magnitude[k])
-    share = (y0 - np.log(target)) / (y0 - y1)
-    return np.exp(x0 + share * (x1 - x0))
+def lag(frequency, response, at):
+    """Phase lag in degrees of a node response at one frequency, against its low end."""
+    if not frequency[0] <= at <= frequency[-1]:
+        raise LoopError(f"{at:g} Hz lies outside the swept range")
+    phase = np.unwrap(np.angle(response))
+    return float(np.degrees(phase[0] - np.interp(np.log(at), np.log(frequency), phase)))
 
 
 def analyse(folder):
@@ -88,8 +83,10 @@ def analyse(folder):
             crossover, phase_margin = margin(frequency, gain)
             entry = {"crossover": crossover, "margin": phase_margin}
             if loop == "hold":
-                entry["mirror_pole"] = pole(frequency, voltages[2] / voltages[0])
-                entry["cross_pole"] = pole(frequency, voltages[3] / voltages[0])
+                # The pair's drain-gate feedthrough leaves a zero beside the
+                # mirror poles, so their lag at the crossover is recorded.
+                entry["mirror_lag"] = lag(frequency, voltages[2] / voltages[0], crossover)
+                entry["cross_lag"] = lag(frequency, voltages[3] / voltages[0], crossover)
             results[(loop, level)] = entry
     return results
 
@@ -102,8 +99,8 @@ def summary(results):
         "booster_margin_deg": min(entry["margin"] for entry in boosters),
         "crossover_min_mhz": min(entry["crossover"] for entry in hold) / 1e6,
         "crossover_max_mhz": max(entry["crossover"] for entry in hold) / 1e6,
-        "mirror_pole_mhz": min(entry["mirror_pole"] for entry in hold) / 1e6,
-        "cross_pole_mhz": min(entry["cross_pole"] for entry in hold) / 1e6,
+        "mirror_lag_deg": max(entry["mirror_lag"] for entry in hold),
+        "cross_lag_deg": max(entry["cross_lag"] for entry in hold),
         "booster_ugf_min_mhz": min(entry["crossover"] for entry in boosters) / 1e6,
     }
 

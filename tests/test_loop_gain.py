@@ -67,10 +67,22 @@ def test_gain_below_one_fails():
         loop_gain.margin(FREQUENCY, 0.5 * np.ones_like(FREQUENCY))
 
 
-def test_pole_of_one_pole_response():
+def test_lag_of_one_pole_response():
     s = 2j * np.pi * FREQUENCY
     response = 3 / (1 + s / (2 * np.pi * 50e6))
-    assert loop_gain.pole(FREQUENCY, response) == pytest.approx(50e6, rel=0.01)
+    assert loop_gain.lag(FREQUENCY, response, 50e6) == pytest.approx(45.0, abs=0.2)
+    assert loop_gain.lag(FREQUENCY, response, 25e6) == pytest.approx(26.57, abs=0.2)
+
+
+def test_lag_of_pole_zero_pair_stays_small():
+    s = 2j * np.pi * FREQUENCY
+    response = (1 + s / (2 * np.pi * 120e6)) / (1 + s / (2 * np.pi * 100e6))
+    assert 0 < loop_gain.lag(FREQUENCY, response, 100e6) < 6
+
+
+def test_lag_outside_the_sweep_fails():
+    with pytest.raises(loop_gain.LoopError, match="outside"):
+        loop_gain.lag(FREQUENCY, np.ones_like(FREQUENCY), FREQUENCY[-1] * 2)
 
 
 def write_run(folder, stem, vectors):
@@ -98,7 +110,9 @@ def make_folder(tmp_path, margin_second=60e6):
 def test_folder_reads_worst_level(tmp_path):
     make_folder(tmp_path)
     results = loop_gain.analyse(str(tmp_path))
-    assert results[("hold", 0)]["mirror_pole"] == pytest.approx(80e6, rel=0.02)
+    crossover = results[("hold", 0)]["crossover"]
+    expected = np.degrees(np.arctan(crossover / 80e6))
+    assert results[("hold", 0)]["mirror_lag"] == pytest.approx(expected, abs=0.1)
     assert 60 < results[("lower", 2)]["margin"] < 90
 
 

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_stability_bench.py - booster-loop probes in the buffer netlist
 # ---------------------------------------------------------------------------
+import math
 import re
 import shutil
 
@@ -303,9 +304,11 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     assert bench.main(env) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert set(printed) == {"phase_margin_deg", "booster_margin_deg", "crossover_min_mhz",
-                            "crossover_max_mhz", "mirror_pole_mhz", "cross_pole_mhz",
+                            "crossover_max_mhz", "mirror_lag_deg", "cross_lag_deg",
                             "booster_ugf_min_mhz"}
-    assert float(printed["mirror_pole_mhz"]) == pytest.approx(80, rel=0.02)
+    crossover = float(printed["crossover_max_mhz"])
+    assert float(printed["mirror_lag_deg"]) == pytest.approx(
+        math.degrees(math.atan(crossover / 80)), abs=0.1)
     assert 60 < float(printed["phase_margin_deg"]) < 90
 
 
