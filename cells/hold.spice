@@ -38,6 +38,13 @@ xs3p    bot       phi2b     vout      vdd  sg13_hv_pmos w=60u  l=0.45u ng=8 as=1
 xs4n    vout      phi1      park      vss  sg13_hv_nmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; small against 20 kohm
 xs4p    vout      phi1b     park      vdd  sg13_hv_pmos w=6u   l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; small against 20 kohm
 
+* bottom-plate clamp
+* The series pair conducts only while phi1 and phi2 are both low, so the
+* bottom plate is held near vcm in the gaps instead of floating out of the
+* rails on the channel charge of S1 and S3.
+xk1n    bot       phi1b     clampn    vss  sg13_hv_nmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; on in both gaps, weak so the well of S1 falls first
+xk2n    clampn    phi2b     vcm       vss  sg13_hv_nmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; on in both gaps, weak so the well of S1 falls first
+
 * ---------------------------------------------------------------------------
 * Park divider
 * ---------------------------------------------------------------------------

@@ -8,11 +8,43 @@
 * Main switch and boost capacitor
 * ---------------------------------------------------------------------------
 
-xs1    in    g      out   vss  sg13_hv_nmos w=72u l=0.45u ng=4 as=19.08p ad=13.68p ps=110.12u pd=73.52u ; Ron under 55 ohm and its swing under 15 ohm at ss_hot
+xs1    in    g      out   well sg13_hv_nmos w=72u l=0.45u ng=4 as=19.08p ad=13.68p ps=110.12u pd=73.52u ; Ron under 55 ohm and its swing under 15 ohm at ss_hot
 
 xcb    t     b      cap_cmim  w=28.5u l=28.5u                                                           ; 1.2 pF against about 0.2 pF on the gate
 xwb    b     vss    cparasitic c=20f                                                                    ; bottom plate
 xwt    t     vss    cparasitic c=10f                                                                    ; three wells and the route
+
+* ---------------------------------------------------------------------------
+* Isolated well of the main switch
+* ---------------------------------------------------------------------------
+
+* NWell ring and buried layer on vdd, substrate on vss
+xiso   well  vdd    vss   isolbox   w=24u l=10u                                                             ; xs1, the well devices and the ring
+
+* The pair holds the well at the lower of in and out while S1 closes, so no
+* junction of the well conducts, and xbi then joins the well to out. xbi
+* takes out, not in, because out lags a rising input near vdd by a threshold
+* until the gate is boosted.
+xbl1   in    ob     well  well sg13_hv_nmos w=12u l=0.45u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u    ; well to in while out is higher
+xbl2   out   ib     well  well sg13_hv_nmos w=12u l=0.45u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u    ; well to out while in is higher
+xbi    out   g      well  well sg13_hv_nmos w=8u  l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u    ; well to out in track
+xcw    well  vss    cap_cmim  w=18u l=18u                                                               ; 0.5 pF, dilutes the kick of the rising gate
+
+* In hold the pair gates fall to vss, so that the pair cannot conduct from in
+* or out into the well while xbh returns it to vss.
+xobn   out   phi1   ob    vss  sg13_hv_nmos w=1u  l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u     ; pair gate follows out in track
+xobp   out   phi1b  ob    vdd  sg13_hv_pmos w=2u  l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u     ; pair gate follows out in track
+xobz   ob    phi1b  vss   vss  sg13_hv_nmos w=1u  l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u     ; pair gate off in hold
+xibn   in    phi1   ib    vss  sg13_hv_nmos w=1u  l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u     ; pair gate follows in in track
+xibp   in    phi1b  ib    vdd  sg13_hv_pmos w=2u  l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u     ; pair gate follows in in track
+xibz   ib    phi1b  vss   vss  sg13_hv_nmos w=1u  l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u     ; pair gate off in hold
+
+* xbh sits in the substrate, not the well, so its source junction never sees
+* the well. It starts with phi1b, before the gate of S1 falls, because the
+* falling gate kicks the floating out by up to 0.4 V and the well must be
+* lower by then. The well falls at about 1 V/ns, slowly enough that the gate
+* never stands more than 3.6 V above it.
+xbh    well  phi1b  vss   vss  sg13_hv_nmos w=4u  l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u     ; well to vss in hold
 
 * ---------------------------------------------------------------------------
 * Local phases
@@ -72,6 +104,11 @@ xmnp   n     lb     b     vdd  sg13_hv_pmos w=1u  l=0.45u ng=1 as=0.34p ad=0.34p
 xmyp   y     phi1b  vdd   vdd  sg13_hv_pmos w=1u  l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u     ; slow precharge, small kick on the input
 xmyn   y     phi1b  b     vss  sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p  ad=3.4p  ps=20.68u pd=20.68u    ; carries the gate charge into the plate
 xmyq   y     phi1   b     vdd  sg13_hv_pmos w=8u  l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u    ; same while the plate is high
-xmpc   g     vdd    y     vss  sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p  ad=3.4p  ps=20.68u pd=20.68u    ; gate below the input in about 1 ns
+xmpc   g     vdd    y     b    sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p  ad=3.4p  ps=20.68u pd=20.68u    ; gate below the input in about 1 ns
+
+* xmpc sits in an isolated well of its own on the bottom plate b, which lies
+* below its drain and source once the pump runs, so its drain never holds the
+* boosted gate against vss.
+xisoc  b     vdd    vss   isolbox   w=14u l=6u                                                              ; xmpc and its ring
 
 .ends switch_boot
