@@ -19,7 +19,7 @@ xwt    t     vss    cparasitic c=10f                                            
 * ---------------------------------------------------------------------------
 
 * NWell ring and buried layer on vdd, substrate on vss
-xiso   well  vdd    vss   isolbox   w=24u l=10u                                                             ; xs1, the well devices and the ring
+xiso   well  vdd    vss   isolbox   w=24u l=10u                                                             ; xs1, the well devices and the ring, area estimated
 
 * The pair holds the well at the lower of in and out while S1 closes, so no
 * junction of the well conducts, and xbi then joins the well to out. xbi

@@ -144,3 +144,116 @@ cascode then held its source 0.22 V below the reference; a higher vcasn
 brought it to 0.9 mV. The trim replica was also resized to a quarter of
 the new pair. midscale_trimmed still misses in 10 of 30 runs and stays
 pending.
+
+11. Isolated well of S1 discharging the bottom plate
+====================================================
+
+S1 was moved into the kit's isolated p-well, with a cross-coupled pair
+taking the well to the lower of its two terminals, a device joining the
+well to the input on the boosted gate and a device returning the well to
+vss in hold. A clamp from the bottom plate to vcm was added for the gaps
+between phi1 and phi2. The stress bench gave 6.52 V at ff_cold on the
+gate pull-down xmpc (drain on the boosted gate over a grounded bulk) and
+a top-plate excursion of 0.58 V. In hold the well sat at vss while the
+gates of the pair sat at in and out, so the pair conducted from the bottom
+plate into vss and pulled it to 1.0 V while x floated (schematic).
+
+Fix: xmpc was given an isolated well of its own on the boost capacitor's
+bottom plate b, the lowest of its nodes. The pair is no longer on while
+the well is held at vss (entries 12 and 13).
+
+12. Floating nodes between the well devices
+===========================================
+
+Devices in series with the pair, gated by the boosted gate, disabled the
+pair in hold. The stress bench gave 3.78 V at ff_cold and a well forward
+bias of 0.62 V (well to the middle node of the series pair): the middle
+nodes floated in hold, and the falling gate kicked them 0.6 V below the
+well through the overlap capacitance (schematic).
+
+Fix: the series devices were removed (entry 13).
+
+13. Well lifted by the rising gate
+==================================
+
+With the pair alone, the well stayed at the lower terminal in hold. The
+stress bench gave 3.86 V at ff_cold and 3.03 V at ss_cold, and a well
+forward bias of 0.63 V at both. When S1 closed, the first rise of the
+gate to about VDD lifted the well 0.6 V above the held bottom plate
+through the gate-to-bulk capacitance of S1, and a falling input edge in
+hold (3.2 V in 2 ns) left the well 0.32 V above the input (schematic).
+
+Fix: the well returns to vss in hold. The gates of the pair are taken
+from in and out through transmission gates on phi1 and fall to vss in
+hold, so the pair cannot conduct into the held well, and a 0.5 pF
+capacitor from the well to vss dilutes the kick of the gate. The forward
+bias at turn-on fell to 0.14 V at ff_cold.
+
+14. Well above the bottom plate at turn-off
+===========================================
+
+With the well returning to vss, the stress bench gave a well forward
+bias of 0.55 V at ff_cold, then 0.37 V and 0.38 V in two further tries,
+always when S1 opened with the input near VDD. The clamp pulled the
+floating bottom plate towards vcm faster than the well fell, and the
+falling gate of S1 kicked the bottom plate down by about 0.4 V through
+its overlap capacitance, since x floats at that time and the plate
+carries only about 0.2 pF (schematic).
+
+Fix: the clamp devices were narrowed from 4 um to 2 um, and the device
+that returns the well to vss now starts with phi1b, before the gate
+falls, so that the well is already below the plate when the kick comes.
+The forward bias of the well of S1 fell to 0.17 V at ff_cold (at
+turn-on) and 0.07 V at turn-off.
+
+15. Stress at the fast corners and during the supply ramp
+=========================================================
+
+After the changes of entries 11 to 14 the stress bench gives the figures
+in the table below at every corner (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - max_device_v
+     - well_forward_v
+     - well_forward_v after the supply ramp
+   * - tt
+     - 3.431 V
+     - 0.350 V
+     - 0.206 V
+   * - ss_cold
+     - 2.822 V
+     - 0.177 V
+     - 0.177 V
+   * - ss_hot
+     - 2.801 V
+     - 0.214 V
+     - 0.214 V
+   * - ff_cold
+     - 3.768 V
+     - 0.383 V
+     - 0.172 V
+   * - ff_hot
+     - 3.775 V
+     - 0.243 V
+     - 0.243 V
+
+The gate-to-bulk pairs of S1 and xmpc, which read 6.56 V before, now
+stay below the supply. switch_stress still misses at ff_cold and ff_hot,
+where the supply is 3.6 V, so any node that swings beyond a rail sets the
+figure of every device with a terminal on the other rail. The logic
+nodes of the charge pump overshoot the rails by 40 to 160 mV on their
+edges (the delay node a1 the most), the input pin is kicked up to 0.14 V
+beyond a rail when S1 switches with the input at 0 V or VDD, and the
+bottom plate is kicked 0.16 V above VDD when S3 opens. About 55 devices
+of switch_boot and hold lie between 3.60 V and 3.77 V at ff_cold.
+
+well_forward misses at tt and ff_cold during the supply ramp only, at a
+supply near 1 V. The pump is not running yet, so the gate g lies up to
+0.38 V below the plate b, and the drain junction of xmpc, whose well is
+b, is forward-biased. A pair holding that well at the lower of g and b
+was tried and left the well floating 0.4 V above both in hold.
+
+Not fixed yet. Both rows stay open.

@@ -345,6 +345,16 @@ def junctions(devices: List[Device]) -> List[Tuple[str, str, str]]:
     return found
 
 
+def supply_settled(devices: List[Device], vectors: Dict[str, numpy.ndarray]) -> int:
+    """First point at which the NWell supply of the wells is within 1 mV of its end value."""
+    rings = {box.terminals["nwell"] for box in devices if box.model == "isolbox"}
+    first = 0
+    for ring in rings:
+        supply = waveform(vectors, ring, "NWell ring")
+        first = max(first, int(numpy.argmax(supply >= supply[-1] - 1e-3)))
+    return first
+
+
 def stress_figures(devices: List[Device], vectors: Dict[str, numpy.ndarray],
                    plate: Tuple[str, str, str]) -> Tuple[dict, List[str]]:
     if not devices:
@@ -364,13 +374,22 @@ def stress_figures(devices: List[Device], vectors: Dict[str, numpy.ndarray],
     pairs = junctions(devices)
     if not pairs:
         raise StressError("no isolated well among the devices")
-    worst_bias, worst_label = -math.inf, ""
+    time = vectors["time"]
+    settled = supply_settled(devices, vectors)
+    worst = (-math.inf, "", 0.0)
+    running = (-math.inf, "")
     for anode, cathode, label in pairs:
-        bias = float(numpy.max(waveform(vectors, anode, label) - waveform(vectors, cathode, label)))
-        if bias > worst_bias:
-            worst_bias, worst_label = bias, label
-    figures["well_forward_v"] = max(0.0, worst_bias)
-    notes.append(f"largest well bias {worst_bias:.4f} V forward, {worst_label}")
+        bias = waveform(vectors, anode, label) - waveform(vectors, cathode, label)
+        k = int(bias.argmax())
+        if bias[k] > worst[0]:
+            worst = (float(bias[k]), label, float(time[k]))
+        after = float(bias[settled:].max())
+        if after > running[0]:
+            running = (after, label)
+    figures["well_forward_v"] = max(0.0, worst[0])
+    notes.append(f"largest well bias {worst[0]:.4f} V forward, {worst[1]}, "
+                 f"at {worst[2] * 1e6:.4f} us")
+    notes.append(f"after the supply has settled {running[0]:.4f} V forward, {running[1]}")
 
     top, high, low = plate
     x = waveform(vectors, top, "top plate")

@@ -161,6 +161,20 @@ def test_well_forward_bias(folder, capsys, well, vin, expected, label):
     assert any(label in note for note in notes)
 
 
+def test_bias_after_the_supply_settles(folder, capsys):
+    # the ring supply ramps over the first four points
+    vectors = waves()
+    vectors["vdd"][:4] = [2.0, 2.5, 2.8, 2.9]
+    vectors["xdut.xswitch.well"][:] = 1.0
+    vectors["xdut.xswitch.well"][2] = 1.7
+    vectors["xdut.xswitch.well"][9] = 1.6
+    status, figures, notes, _ = run(folder, vectors, capsys)
+    assert status == 0
+    assert figures["well_forward_v"] == pytest.approx(0.2, abs=1e-4)
+    assert any("at 0.0020 us" in note for note in notes)
+    assert any(note.startswith("after the supply has settled 0.1000 V") for note in notes)
+
+
 def test_well_ring_forward_bias(folder, capsys):
     vectors = waves()
     vectors["xdut.xswitch.well"][:] = 0.5
