@@ -8,7 +8,7 @@
 * Main switch and boost capacitor
 * ---------------------------------------------------------------------------
 
-xs1    in    g      out   well sg13_hv_nmos w=72u l=0.45u ng=4 as=19.08p ad=13.68p ps=110.12u pd=73.52u ; Ron under 55 ohm and its swing under 15 ohm at ss_hot
+xs1    in    g      out   well sg13_hv_nmos w=72u l=0.45u ng=4 as=19.08p ad=13.68p ps=110.12u pd=73.52u ; Ron 36 to 37 ohm over the range at ss_hot, with no body effect
 
 xcb    t     b      cap_cmim  w=28.5u l=28.5u                                                           ; 1.2 pF against about 0.2 pF on the gate
 xwb    b     vss    cparasitic c=20f                                                                    ; bottom plate
