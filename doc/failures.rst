@@ -204,7 +204,10 @@ Fix: the clamp devices were narrowed from 4 um to 2 um, and the device
 that returns the well to vss now starts with phi1b, before the gate
 falls, so that the well is already below the plate when the kick comes.
 The forward bias of the well of S1 fell to 0.17 V at ff_cold (at
-turn-on) and 0.07 V at turn-off.
+turn-on) and 0.07 V at turn-off. Note that xbh now draws current through
+xbi and S1 while the gate is still high, so the input pin is pulled down
+by up to 1.29 V when S1 opens at ff_cold, against 0.46 V before. This
+happens after the sampling instant and no row covers it.
 
 15. Stress at the fast corners and during the supply ramp
 =========================================================
