@@ -8,7 +8,7 @@ import re
 import sys
 import time
 from pathlib import Path
-from typing import Dict, List, Mapping, Optional, Sequence
+from typing import Dict, List, Mapping, Optional, Sequence, Tuple
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
@@ -328,6 +328,25 @@ def parse_codes(text: str) -> List[int]:
     return codes
 
 
+def parse_conditions(text: str) -> List[Tuple[str, float, float]]:
+    """'cold:2.7:-40,hot:3.6:125' as (name, supply, temperature) triples."""
+    conditions = []
+    for part in text.split(","):
+        fields = part.split(":")
+        if len(fields) != 3 or not re.fullmatch(r"[a-z]\w*", fields[0]):
+            raise argparse.ArgumentTypeError(f"'{part}' is not NAME:VDD:TEMP")
+        try:
+            vdd, temp = float(fields[1]), float(fields[2])
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"'{part}' is not NAME:VDD:TEMP") from None
+        if not (math.isfinite(vdd) and math.isfinite(temp) and vdd > 0):
+            raise argparse.ArgumentTypeError(f"'{part}' holds no usable supply")
+        conditions.append((fields[0], vdd, temp))
+    if len({name for name, _, _ in conditions}) != len(conditions):
+        raise argparse.ArgumentTypeError(f"'{text}' repeats a name")
+    return conditions
+
+
 def arguments(argv: Optional[Sequence[str]]) -> argparse.Namespace:
     parser = argparse.ArgumentParser(description="Search the dolhold trim code.")
     parser.add_argument("--reltol", type=float, default=1e-5)
@@ -345,6 +364,9 @@ def arguments(argv: Optional[Sequence[str]]) -> argparse.Namespace:
                         help="start each transient from an operating point, "
                              "not from zero node voltages")
     parser.add_argument("--macro", type=Path, default=ROOT / "cells" / "dolhold.spice")
+    parser.add_argument("--measure-at", type=parse_conditions, default=None,
+                        help="NAME:VDD:TEMP conditions measured after the search, "
+                             "in place of the corner's own")
     options = parser.parse_args(argv)
     if options.cycles < 2:
         parser.error("--cycles must be at least 2")
@@ -407,16 +429,21 @@ def run(options: argparse.Namespace, environment: Mapping[str, str],
                   f"{found.line.zero():.2f}; predicted {found.predicted}, "
                   f"kept {found.code}\n")
 
-        # Corner supply and temperature
+        # Corner supply and temperature, or the conditions asked for
         codes = [trim_fit.CODE_NEUTRAL]
         if found.code != trim_fit.CODE_NEUTRAL:
             codes.append(found.code)
-        corner = bench.measure(codes, corner_vdd, corner_temp)
+        figures: Dict[str, float] = {}
+        conditions = options.measure_at or [("", corner_vdd, corner_temp)]
+        for name, vdd, temp in conditions:
+            held = bench.measure(codes, vdd, temp)
+            suffix = f"_{name}" if name else ""
+            figures[f"error_before{suffix}_mv"] = abs(held[trim_fit.CODE_NEUTRAL])
+            figures[f"error_after{suffix}_mv"] = abs(held[found.code])
         log.write(f"{bench.runs} transients, {time.process_time():.1f} CPU s\n")
 
-    return {"error_before_mv": abs(corner[trim_fit.CODE_NEUTRAL]),
-            "error_after_mv": abs(corner[found.code]),
-            "trim_code": found.code}
+    figures["trim_code"] = found.code
+    return figures
 
 
 def main(argv: Optional[Sequence[str]] = None, environment=None,
@@ -430,9 +457,11 @@ def main(argv: Optional[Sequence[str]] = None, environment=None,
         reason = " ".join(str(error).split())
         print(f"trim_search: {type(error).__name__}: {reason}", file=sys.stderr)
         return 1
-    print(f"error_before_mv = {figures['error_before_mv']:.4f}")
-    print(f"error_after_mv = {figures['error_after_mv']:.4f}")
-    print(f"trim_code = {figures['trim_code']:d}")
+    for name, value in figures.items():
+        if name == "trim_code":
+            print(f"trim_code = {value:d}")
+        else:
+            print(f"{name} = {value:.4f}")
     return 0
 
 

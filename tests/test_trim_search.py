@@ -412,6 +412,30 @@ def test_script_prints_three_figures(tmp_path, fake_kit, capsys):
     assert "bg_tran 2n 5910n uic" in library.commands
 
 
+def test_script_measures_named_conditions(tmp_path, fake_kit, capsys):
+    error = planted(2.1, supply_mv=0.4, thermal_mv=0.01)
+    library = FakeLibrary(error)
+    assert run_script(tmp_path, fake_kit, library,
+                      ["--measure-at", "hot:3.6:125,cold:2.7:-40"]) == 0
+    out = capsys.readouterr()
+    assert out.out.splitlines() == [
+        f"error_before_hot_mv = {abs(error(16, 3.6, 125)):.4f}",
+        f"error_after_hot_mv = {abs(error(21, 3.6, 125)):.4f}",
+        f"error_before_cold_mv = {abs(error(16, 2.7, -40)):.4f}",
+        f"error_after_cold_mv = {abs(error(21, 2.7, -40)):.4f}",
+        "trim_code = 21"]
+    assert library.transients == 4
+    assert "option temp=-40" in library.commands
+    assert "alterparam vdd=3.6" in library.commands
+
+
+@pytest.mark.parametrize("text", ["hot:3.6", "hot:3.6:x", "Hot:3.6:125", "hot:0:125",
+                                  "hot:3.6:125,hot:2.7:-40", "hot:nan:125"])
+def test_garbled_conditions_fail(text):
+    with pytest.raises(SystemExit):
+        trim_search.arguments(["--measure-at", text])
+
+
 def test_script_orders_first_codes_either_way(tmp_path, fake_kit, capsys):
     printed = []
     for codes in ("8,24", "24,8"):
