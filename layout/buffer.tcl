@@ -124,20 +124,20 @@ set rows {
     ota_pair2      p     tail     {inp a tail b inn}
     ota_sink1      n     vss      {a nsink b vss}
     ota_sink2      n     vss      {a nsink b vss}
-    ota_p          p     vdd      {vdd o_c v1p pbias v2p tail gp o_psplit out ncas}
-    ota_n          n     vss      {vss a v1n vcasn v2n b o_v1nb o_vxn o_crossc o_c gn o_nsplit out vsplitn vdd nclamp}
-    upper_p        p     vdd      {vdd u_lsrc1 u_lsrc2 u_csrc u_psrc u_d1 u_d2 pcas u_cross gp u_nreg pbias}
-    upper_pair     n     vss      {v1p vss v2p u_tail u_d1 u_d2}
-    upper_n        n     vss      {vss u_tail nbias u_cross u_nsrc u_nreg gp}
-    lower_p        p     vdd      {vdd l_tail l_d1 l_d2 v1n pbias v2n l_cross l_psrc l_preg gn}
-    lower_n        n     vss      {vss l_lsrc1 l_lsrc2 l_csrc l_nsrc l_d1 l_d2 ncas l_cross gn l_preg nbias}
+    ota_p          p     vdd      {o_c v1p tail v2p gp o_psplit out pbias ncas vdd}
+    ota_n          n     vss      {a v1n o_v1nb b v2n o_vxn o_crossc gn o_c o_nsplit out vss vcasn vsplitn vdd nclamp}
+    upper_p        p     vdd      {gp u_d1 u_lsrc1 u_d2 u_lsrc2 u_csrc u_psrc u_cross u_nreg pcas pbias vdd}
+    upper_pair     n     vss      {v1p u_tail v2p u_d1 u_d2 vss}
+    upper_n        n     vss      {gp u_tail u_cross u_nsrc u_nreg nbias vss}
+    lower_p        p     vdd      {v1n l_d1 gn l_d2 v2n l_tail l_cross l_psrc l_preg pbias vdd}
+    lower_n        n     vss      {gn l_d1 l_lsrc1 l_d2 l_lsrc2 l_csrc l_nsrc l_cross l_preg ncas nbias vss}
     bias_p         p     vdd      {vdd pbias vcasn vsplitn ncas pcas b_rtail nsink nclamp}
     bias_pair1     p     b_rtail  {b_rtail b_rd1 tunit iref nbias}
     bias_pair2     p     b_rtail  {b_rtail b_rd1 tunit iref nbias}
     bias_n         n     vss      {vss nbias pbias vsplitn pcas vcasn b_casnm ncas nclamp b_clm nsink}
     bias_replica   n     vss      {vss b_rd1 tunit iref nbias}
     trim_units     n     vss      {vss tunit t_src0 t_src1 t_src2 t_src3 t_src4 t_srcf}
-    trim_switches  n     vss      {vss a t_src0 t_src1 t_src2 t_src3 t_src4 t_srcf b trim0 trim1 trim2 trim3 trim4 vdd}
+    trim_switches  n     vss      {a t_src0 t_src1 t_src2 t_src3 t_src4 t_srcf b trim0 trim1 trim2 trim3 trim4 vdd vss}
 }
 
 set placement {
@@ -148,16 +148,16 @@ set placement {
     ota_p          {dummy:ota.xrefp_bot ota.xrefp_top ota.xrefp_bot ota.xoutp_tri dummy:ota.xrefp_bot
                     dummy:ota.xtail ota.xtail dummy:ota.xtail
                     dummy:ota.xoutp_cas ota.xoutp_cas ota.xoutp_spl dummy:ota.xoutp_spl}
-    ota_n          {dummy:ota.xrefa_bot ota.xrefa_top ota.xrefa_bot ota.xoutn_tri ota.xrefb_bot
+    ota_n          {dummy:ota.xclampa ota.xclampa ota.xclampb dummy:ota.xclampa
+                    dummy:ota.xrefa_bot ota.xrefa_top ota.xrefa_bot ota.xoutn_tri ota.xrefb_bot
                     ota.xcross_bot ota.xrefb_top ota.xcross_top dummy:ota.xrefa_bot
-                    ota.xcross_cas dummy:ota.xoutn_cas ota.xoutn_cas ota.xoutn_spl dummy:ota.xoutn_spl
-                    dummy:ota.xclampa ota.xclampa ota.xclampb dummy:ota.xclampa}
+                    ota.xcross_cas dummy:ota.xoutn_cas ota.xoutn_cas ota.xoutn_spl dummy:ota.xoutn_spl}
     upper_p        {dummy:upper.xload1 upper.xload1 upper.xpout upper.xload2 upper.xcross dummy:upper.xload1
                     dummy:upper.xlcas1 upper.xlcas1 upper.xpcas upper.xlcas2 upper.xccas dummy:upper.xlcas1
                     upper.xnload}
     upper_pair     {dummy:upper.xin1/2 upper.xin1/2 upper.xin2/2 upper.xin2/2 upper.xin1/2 dummy:upper.xin1/2}
-    upper_n        {dummy:upper.xnref upper.xnref upper.xnout dummy:upper.xnref
-                    upper.xtail upper.xncas upper.xnboost}
+    upper_n        {upper.xncas upper.xnboost upper.xtail
+                    dummy:upper.xnref upper.xnref upper.xnout dummy:upper.xnref}
     lower_p        {dummy:lower.xin1/2 lower.xin1/2 lower.xin2/2 lower.xin2/2 lower.xin1/2 dummy:lower.xin1/2
                     lower.xtail dummy:lower.xpref lower.xpref lower.xpout dummy:lower.xpref
                     lower.xpcas lower.xpboost}
@@ -178,15 +178,15 @@ set placement {
 
 #   left           right
 set bands {
-    ota_pair1      bias_pair1
-    ota_pair2      bias_pair2
-    ota_sink1      ota_n
-    ota_sink2      upper_pair
-    ota_p          lower_n
-    upper_p        bias_p
-    upper_n        trim_units
-    lower_p        trim_switches
-    bias_n         bias_replica
+    upper_p        upper_n
+    ota_p          upper_pair
+    ota_pair1      ota_n
+    ota_pair2      trim_switches
+    ota_sink1      lower_p
+    ota_sink2      lower_n
+    bias_p         bias_pair1
+    bias_n         bias_pair2
+    bias_replica   trim_units
 }
 
 # ---------------------------------------------------------------------------
@@ -197,39 +197,36 @@ set bands {
 # different bands, top to bottom, so a resize cannot make them meet.
 
 set trunks {
+    {tail nsink}
     {a}
     {vss}
     {b}
     {vdd}
-    {inp u_cross trim0}
-    {inn u_nreg trim1}
-    {u_tail trim2}
-    {gp trim3}
-    {o_c t_src3}
-    {out t_src4}
-    {v1p t_srcf}
-    {tail pcas}
-    {v2p trim4}
-    {b_rtail t_src0}
-    {u_d1 t_src1}
-    {u_d2 t_src2}
-    {nbias}
-    {iref}
-    {b_rd1}
-    {tunit}
-    {gn}
-    {v1n}
+    {u_cross inp b_rtail}
+    {u_nreg inn iref}
+    {gp b_rd1}
+    {v1p tunit}
+    {v2p t_src0}
+    {o_c t_src1}
+    {out t_src2}
+    {u_d1 t_src3}
+    {u_d2 t_src4}
+    {u_tail t_srcf}
     {pbias}
-    {v2n}
-    {l_d1}
-    {l_d2}
-    {l_cross}
-    {l_preg}
+    {pcas}
+    {nbias}
     {ncas}
     {vcasn}
     {vsplitn}
-    {nsink}
     {nclamp}
+    {trim0 l_d1}
+    {trim1 l_d2}
+    {trim2 l_cross}
+    {trim3 l_preg}
+    {trim4}
+    {v1n}
+    {gn}
+    {v2n}
 }
 
 set ports {inp inn out iref trim4 trim3 trim2 trim1 trim0 vdd vss}
@@ -239,8 +236,8 @@ set ports {inp inn out iref trim4 trim3 trim2 trim1 trim0 vdd vss}
 # passes under the cap beside, which must be the smaller one
 #   cap          beside       bottom  top
 set caps {
-    upper.xcomp  bias_pair1   1.5     5.5
-    lower.xcomp  upper.xcomp  3.6     below
+    upper.xcomp  upper_n      1.5     5.5
+    lower.xcomp  lower_p      1.5     5.5
 }
 
 # ---------------------------------------------------------------------------
@@ -343,6 +340,20 @@ foreach {row type bulk tracks} $rows {
     set row_height($row) [expr {$tap_height + $tap_space + $height + 3.0 + ([llength $tracks] - 1) * $pitch + 0.7}]
 }
 
+# length from the row's start to its end, as draw_row steps along it
+proc row_length {row} {
+    set x 2.3
+    foreach member [members $row $::row_bulk($row)] {
+        lassign $member token kind w l nf
+        if {$kind eq "r"} {
+            set x [expr {$x + $w / 2.0 + 1.0 + $::gap}]
+        } else {
+            set x [expr {$x + $nf * ($l + 0.38) + $::gap}]
+        }
+    }
+    return [expr {$x - $::gap + ($::side($row) eq "left" ? 2.0 : 1.0)}]
+}
+
 # ---------------------------------------------------------------------------
 # Drawing a row
 # ---------------------------------------------------------------------------
@@ -405,17 +416,18 @@ proc draw_row {row x0 y_top} {
         }
         set x [expr {$x + $nf * $step + $gap}]
     }
-    set x_end [expr {$x - $gap + 1.0}]
+    set x_end [expr {$x0 + [row_length $row]}]
 
-    # taps, tied by a stub at the near end
+    # taps, tied by a stub at the end nearer the trunks
     set top_tap [list [expr {$y_top - $tap_height}] $y_top]
     set bottom_tap [list [expr {$yb - 1.2 - $tap_height}] [expr {$yb - 1.2}]]
+    set x_tie [expr {$::side($row) eq "left" ? $x_end - 0.5 : $x0 + 0.5}]
     foreach ends [list $top_tap $bottom_tap] {
         lassign $ends y1 y2
         tap $type $x0 $y1 $x_end $y2
-        via via1 m1 m2 [expr {$x0 + 0.5}] [expr {($y1 + $y2) / 2.0}]
+        via via1 m1 m2 $x_tie [expr {($y1 + $y2) / 2.0}]
     }
-    lappend columns [list [expr {$x0 + 0.5}] $bulk [expr {$y_top - $tap_height / 2.0 + 0.2}]]
+    lappend columns [list $x_tie $bulk [expr {$y_top - $tap_height / 2.0 + 0.2}]]
     if {$type eq "p"} {
         set y1 [expr {[lindex $bottom_tap 0] - 0.62}]
         if {$::well_bottom($row) ne ""} {set y1 $::well_bottom($row)}
@@ -474,11 +486,14 @@ foreach {left right} $bands {
     set y_top [expr {$y_top - max($row_height($left), $row_height($right))}]
 }
 
-# left rows first, then the trunks' place, then right rows
+# left rows first, ending level with the longest, then the trunks' place,
+# then right rows
 set left_end 0
 foreach {left right} $bands {
-    set row_end($left) [draw_row $left 0 $band_top($left)]
-    set left_end [expr {max($left_end, $row_end($left))}]
+    set left_end [expr {max($left_end, [row_length $left])}]
+}
+foreach {left right} $bands {
+    set row_end($left) [draw_row $left [expr {$left_end - [row_length $left]}] $band_top($left)]
 }
 
 set x_spine [expr {$left_end + 2.0}]
