@@ -180,12 +180,12 @@ set placement {
 set bands {
     upper_p        upper_n
     ota_p          upper_pair
-    ota_pair1      ota_n
-    ota_pair2      trim_switches
-    ota_sink1      lower_p
-    ota_sink2      lower_n
-    bias_p         bias_pair1
-    bias_n         bias_pair2
+    ota_n          lower_p
+    ota_pair1      lower_n
+    ota_pair2      bias_p
+    ota_sink1      bias_pair1
+    ota_sink2      bias_pair2
+    trim_switches  bias_n
     bias_replica   trim_units
 }
 
@@ -197,37 +197,37 @@ set bands {
 # different bands, top to bottom, so a resize cannot make them meet.
 
 set trunks {
-    {tail nsink}
-    {a}
     {vss}
-    {b}
     {vdd}
-    {u_cross inp b_rtail}
-    {u_nreg inn iref}
-    {gp b_rd1}
-    {v1p tunit}
-    {v2p t_src0}
-    {o_c t_src1}
-    {out t_src2}
-    {u_d1 t_src3}
-    {u_d2 t_src4}
-    {u_tail t_srcf}
-    {pbias}
-    {pcas}
-    {nbias}
-    {ncas}
-    {vcasn}
-    {vsplitn}
+    {u_cross inp t_src0}
+    {u_nreg inn t_src1}
+    {gp t_src2}
+    {v1p t_src3}
+    {v2p t_src4}
+    {out t_srcf}
+    {u_d1 l_d1 trim0}
+    {u_d2 l_d2 trim1}
+    {u_tail l_cross trim2}
+    {l_preg trim3}
+    {b_rtail trim4}
+    {b_rd1}
+    {iref}
+    {tunit}
+    {nsink}
     {nclamp}
-    {trim0 l_d1}
-    {trim1 l_d2}
-    {trim2 l_cross}
-    {trim3 l_preg}
-    {trim4}
+    {vsplitn}
+    {vcasn}
+    {ncas}
+    {nbias}
+    {pcas}
+    {pbias}
     {v1n}
     {gn}
     {v2n}
 }
+
+# high-impedance OTA nodes, kept out of the spine
+set local_trunks {a b tail o_c}
 
 set ports {inp inn out iref trim4 trim3 trim2 trim1 trim0 vdd vss}
 
@@ -515,6 +515,35 @@ foreach group $trunks {
     incr column
 }
 
+# local trunks stand among their own left rows, near the middle of their
+# stubs; a via beside a stub's via would leave a notch in the track
+proc local_trunk_clear {net x} {
+    foreach stub $::stubs {
+        lassign $stub row stub_net cx
+        if {$stub_net eq $net && abs($cx - $x) > 0.001 && abs($cx - $x) < 0.75} {return 0}
+    }
+    foreach other $::local_trunks {
+        if {$other ne $net && [info exists ::trunk_x($other)] && abs($::trunk_x($other) - $x) < 6.0} {return 0}
+    }
+    return 1
+}
+
+foreach net $local_trunks {
+    set xs {}
+    foreach stub $stubs {
+        lassign $stub row stub_net cx
+        if {$stub_net eq $net && $side($row) eq "left"} {lappend xs $cx}
+    }
+    set xs [lsort -real $xs]
+    set middle [lindex $xs [expr {[llength $xs] / 2}]]
+    for {set step 0} {$step < 400} {incr step} {
+        set x [expr {$middle + ($step % 2 ? -1 : 1) * (($step + 1) / 2) * 0.05}]
+        if {[local_trunk_clear $net $x]} break
+    }
+    if {$step == 400} {error "no place for the local trunk of $net"}
+    set trunk_x($net) [on_grid $x]
+}
+
 set strap_y [dict create]
 foreach {token row bottom_depth top_depth} $caps {
     lassign $device($token) kind w l nf top bottom
@@ -555,6 +584,7 @@ foreach {token row bottom_depth top_depth} $caps {
 # Trunks and tracks
 # ---------------------------------------------------------------------------
 
+foreach net $local_trunks {lappend trunks [list $net]}
 set column 0
 foreach group $trunks {
     set last ""
