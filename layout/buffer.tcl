@@ -145,9 +145,9 @@ set placement {
     ota_pair2      {dummy:ota.xin1/2 ota.xin2/2 ota.xin1/2 dummy:ota.xin1/2}
     ota_sink1      {dummy:ota.xsinka/2 ota.xsinka/2 ota.xsinkb/2 dummy:ota.xsinka/2}
     ota_sink2      {dummy:ota.xsinka/2 ota.xsinkb/2 ota.xsinka/2 dummy:ota.xsinka/2}
-    ota_p          {dummy:ota.xrefp_bot ota.xrefp_top ota.xrefp_bot ota.xoutp_tri dummy:ota.xrefp_bot
-                    dummy:ota.xtail ota.xtail dummy:ota.xtail
-                    dummy:ota.xoutp_cas ota.xoutp_cas ota.xoutp_spl dummy:ota.xoutp_spl}
+    ota_p          {dummy:ota.xtail ota.xtail dummy:ota.xtail
+                    dummy:ota.xoutp_cas ota.xoutp_cas ota.xoutp_spl dummy:ota.xoutp_spl
+                    dummy:ota.xrefp_bot ota.xrefp_top ota.xrefp_bot ota.xoutp_tri dummy:ota.xrefp_bot}
     ota_n          {dummy:ota.xclampa ota.xclampa ota.xclampb dummy:ota.xclampa
                     dummy:ota.xrefa_bot ota.xrefa_top ota.xrefa_bot ota.xoutn_tri ota.xrefb_bot
                     ota.xcross_bot ota.xrefb_top ota.xcross_top dummy:ota.xrefa_bot
@@ -159,10 +159,10 @@ set placement {
     upper_n        {upper.xncas upper.xnboost upper.xtail
                     dummy:upper.xnref upper.xnref upper.xnout dummy:upper.xnref}
     lower_p        {dummy:lower.xin1/2 lower.xin1/2 lower.xin2/2 lower.xin2/2 lower.xin1/2 dummy:lower.xin1/2
-                    lower.xtail dummy:lower.xpref lower.xpref lower.xpout dummy:lower.xpref
-                    lower.xpcas lower.xpboost}
-    lower_n        {dummy:lower.xload1 lower.xload1 lower.xnout lower.xload2 lower.xcross dummy:lower.xload1
-                    dummy:lower.xlcas1 lower.xlcas1 lower.xncas lower.xlcas2 lower.xccas dummy:lower.xlcas1
+                    lower.xpcas lower.xpboost dummy:lower.xpref lower.xpref lower.xpout dummy:lower.xpref
+                    lower.xtail}
+    lower_n        {dummy:lower.xlcas1 lower.xlcas1 lower.xncas lower.xlcas2 lower.xccas dummy:lower.xlcas1
+                    dummy:lower.xload1 lower.xload1 lower.xnout lower.xload2 lower.xcross dummy:lower.xload1
                     lower.xpload}
     bias_p         {dummy:bias.xppb bias.xppb bias.xpcasn bias.xpsplit bias.xpncas bias.xpsink bias.xpcl
                     bias.xrtail dummy:bias.xrtail bias.xppcas}
@@ -173,7 +173,13 @@ set placement {
     bias_replica   {dummy:bias.xrdiode bias.xrdiode bias.xrmirror dummy:bias.xrdiode bias.xunit bias.xstep}
     trim_units     {dummy:trim.xunit0 trim.xunit0 trim.xunit1 trim.xunit2 trim.xunit3 trim.xunit4 trim.xfixed
                     dummy:trim.xfixed}
-    trim_switches  {trim.xswitch0 trim.xswitch1 trim.xswitch2 trim.xswitch3 trim.xswitch4 trim.xswitchf}
+    trim_switches  {trim.xswitchf trim.xswitch0 trim.xswitch1 trim.xswitch2 trim.xswitch3 trim.xswitch4}
+}
+
+# left rows that start at the local trunk of a net rather than end level
+# with the longest
+set row_align {
+    trim_switches  b
 }
 
 #   left           right
@@ -492,8 +498,50 @@ set left_end 0
 foreach {left right} $bands {
     set left_end [expr {max($left_end, [row_length $left])}]
 }
+# local trunks stand among their own left rows, near the middle of their
+# stubs; a via beside a stub's via would leave a notch in the track
+proc local_trunk_clear {net x} {
+    foreach stub $::stubs {
+        lassign $stub row stub_net cx
+        if {$stub_net eq $net && abs($cx - $x) > 0.001 && abs($cx - $x) < 0.75} {return 0}
+    }
+    foreach other $::local_trunks {
+        if {$other ne $net && [info exists ::trunk_x($other)] && abs($::trunk_x($other) - $x) < 6.0} {return 0}
+    }
+    return 1
+}
+
+proc place_local_trunk {net} {
+    set xs {}
+    foreach stub $::stubs {
+        lassign $stub row stub_net cx
+        if {$stub_net eq $net && $::side($row) eq "left"} {lappend xs $cx}
+    }
+    set xs [lsort -real $xs]
+    set middle [lindex $xs [expr {[llength $xs] / 2}]]
+    for {set step 0} {$step < 400} {incr step} {
+        set x [expr {$middle + ($step % 2 ? -1 : 1) * (($step + 1) / 2) * 0.05}]
+        if {[local_trunk_clear $net $x]} break
+    }
+    if {$step == 400} {error "no place for the local trunk of $net"}
+    set ::trunk_x($net) [on_grid $x]
+}
+
 foreach {left right} $bands {
+    if {[dict exists $row_align $left]} continue
     set row_end($left) [draw_row $left [expr {$left_end - [row_length $left]}] $band_top($left)]
+}
+
+# an aligned row starts with the drain of its first device on its net's trunk
+dict for {row net} $row_align {
+    if {![info exists trunk_x($net)]} {place_local_trunk $net}
+    if {[lindex [members $row $row_bulk($row)] 0 5] ne $net} {error "row $row does not start with a drain on $net"}
+    set x0 [expr {$trunk_x($net) - 2.3}]
+    if {$x0 < 0 || $x0 + [row_length $row] > $left_end} {error "row $row does not fit beside the trunk of $net"}
+    set row_end($row) [draw_row $row $x0 $band_top($row)]
+}
+foreach net $local_trunks {
+    if {![info exists trunk_x($net)]} {place_local_trunk $net}
 }
 
 set x_spine [expr {$left_end + 2.0}]
@@ -513,35 +561,6 @@ set column 0
 foreach group $trunks {
     foreach net $group {set trunk_x($net) [expr {$x_spine + $column * $trunk_pitch}]}
     incr column
-}
-
-# local trunks stand among their own left rows, near the middle of their
-# stubs; a via beside a stub's via would leave a notch in the track
-proc local_trunk_clear {net x} {
-    foreach stub $::stubs {
-        lassign $stub row stub_net cx
-        if {$stub_net eq $net && abs($cx - $x) > 0.001 && abs($cx - $x) < 0.75} {return 0}
-    }
-    foreach other $::local_trunks {
-        if {$other ne $net && [info exists ::trunk_x($other)] && abs($::trunk_x($other) - $x) < 6.0} {return 0}
-    }
-    return 1
-}
-
-foreach net $local_trunks {
-    set xs {}
-    foreach stub $stubs {
-        lassign $stub row stub_net cx
-        if {$stub_net eq $net && $side($row) eq "left"} {lappend xs $cx}
-    }
-    set xs [lsort -real $xs]
-    set middle [lindex $xs [expr {[llength $xs] / 2}]]
-    for {set step 0} {$step < 400} {incr step} {
-        set x [expr {$middle + ($step % 2 ? -1 : 1) * (($step + 1) / 2) * 0.05}]
-        if {[local_trunk_clear $net $x]} break
-    }
-    if {$step == 400} {error "no place for the local trunk of $net"}
-    set trunk_x($net) [on_grid $x]
 }
 
 set strap_y [dict create]
