@@ -416,8 +416,12 @@ proc draw_row {row x0 y_top} {
         rect m1 [expr {$xg - 0.2}] [expr {$yb - 0.30}] [expr {$nf == 1 ? $cx : $x}] [expr {$yb - 0.14}]
         via via1 m1 m2 $xg $yg
         lappend columns [list $xg $gate [expr {$yg + 0.2}]]
+        # with an even count the sources take the outer columns, as the
+        # schematic's drain and source areas assume
+        set outer [expr {$nf % 2 == 0 ? $source : $drain}]
+        set inner [expr {$nf % 2 == 0 ? $drain : $source}]
         for {set k 0} {$k <= $nf} {incr k} {
-            set net [expr {$k % 2 == 0 ? $drain : $source}]
+            set net [expr {$k % 2 == 0 ? $outer : $inner}]
             lappend columns [list [expr {$x + $k * $step}] $net [expr {$yb + 0.5}]]
         }
         set x [expr {$x + $nf * $step + $gap}]
