@@ -136,7 +136,7 @@ set rows {
     bias_pair2     p     b_rtail  {b_rtail b_rd1 tunit iref nbias}
     bias_n         n     vss      {vss nbias pbias vsplitn pcas vcasn b_casnm ncas nclamp b_clm nsink}
     bias_replica   n     vss      {vss b_rd1 tunit iref nbias}
-    trim_units     n     vss      {vss tunit t_src0 t_src1 t_src2 t_src3 t_src4 t_srcf}
+    trim_units     n     vss      {t_src0 t_src1 t_src2 t_src3 t_src4 t_srcf tunit vss}
     trim_switches  n     vss      {a t_src0 t_src1 t_src2 t_src3 t_src4 t_srcf b trim0 trim1 trim2 trim3 trim4 vdd vss}
 }
 
@@ -192,7 +192,7 @@ set bands {
     ota_sink1      bias_pair1
     ota_sink2      bias_pair2
     trim_switches  bias_n
-    bias_replica   trim_units
+    trim_units     bias_replica
 }
 
 # ---------------------------------------------------------------------------
@@ -205,12 +205,12 @@ set bands {
 set trunks {
     {vss}
     {vdd}
-    {u_cross inp t_src0}
-    {u_nreg inn t_src1}
-    {gp t_src2}
-    {v1p t_src3}
-    {v2p t_src4}
-    {out t_srcf}
+    {u_cross inp}
+    {u_nreg inn}
+    {gp}
+    {v1p}
+    {v2p}
+    {out}
     {u_d1 l_d1 trim0}
     {u_d2 l_d2 trim1}
     {u_tail l_cross trim2}
@@ -232,8 +232,9 @@ set trunks {
     {v2n}
 }
 
-# high-impedance OTA nodes, kept out of the spine
-set local_trunks {a b tail o_c}
+# high-impedance OTA nodes and the trim sources behind their switches, kept
+# out of the spine
+set local_trunks {a b tail o_c t_src0 t_src1 t_src2 t_src3 t_src4 t_srcf}
 
 set ports {inp inn out iref trim4 trim3 trim2 trim1 trim0 vdd vss}
 
@@ -510,7 +511,8 @@ proc local_trunk_clear {net x} {
         if {$stub_net eq $net && abs($cx - $x) > 0.001 && abs($cx - $x) < 0.75} {return 0}
     }
     foreach other $::local_trunks {
-        if {$other ne $net && [info exists ::trunk_x($other)] && abs($::trunk_x($other) - $x) < 6.0} {return 0}
+        set space [expr {"$net $other" in {"a b" "b a"} ? 6.0 : 1.0}]
+        if {$other ne $net && [info exists ::trunk_x($other)] && abs($::trunk_x($other) - $x) < $space} {return 0}
     }
     return 1
 }
