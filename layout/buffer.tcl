@@ -148,9 +148,9 @@ set placement {
     ota_p          {dummy:ota.xtail ota.xtail dummy:ota.xtail
                     dummy:ota.xoutp_cas ota.xoutp_cas ota.xoutp_spl dummy:ota.xoutp_spl
                     dummy:ota.xrefp_bot ota.xrefp_top ota.xrefp_bot ota.xoutp_tri dummy:ota.xrefp_bot}
-    ota_n          {dummy:ota.xclampa ota.xclampa ota.xclampb dummy:ota.xclampa
-                    dummy:ota.xrefa_bot ota.xrefa_top ota.xrefa_bot ota.xoutn_tri ota.xrefb_bot
-                    ota.xcross_bot ota.xrefb_top ota.xcross_top dummy:ota.xrefa_bot
+    ota_n          {dummy:ota.xrefa_bot ota.xrefa_top ota.xrefa_bot ota.xoutn_tri
+                    dummy:ota.xclampa ota.xclampa ota.xclampb dummy:ota.xclampa
+                    ota.xrefb_bot ota.xcross_bot ota.xrefb_top ota.xcross_top dummy:ota.xrefa_bot
                     ota.xcross_cas dummy:ota.xoutn_cas ota.xoutn_cas ota.xoutn_spl dummy:ota.xoutn_spl}
     upper_p        {dummy:upper.xload1 upper.xload1 upper.xpout upper.xload2 upper.xcross dummy:upper.xload1
                     dummy:upper.xlcas1 upper.xlcas1 upper.xpcas upper.xlcas2 upper.xccas dummy:upper.xlcas1
@@ -173,13 +173,15 @@ set placement {
     bias_replica   {dummy:bias.xrdiode bias.xrdiode bias.xrmirror dummy:bias.xrdiode bias.xunit bias.xstep}
     trim_units     {dummy:trim.xunit0 trim.xunit0 trim.xunit1 trim.xunit2 trim.xunit3 trim.xunit4 trim.xfixed
                     dummy:trim.xfixed}
-    trim_switches  {trim.xswitchf trim.xswitch0 trim.xswitch1 trim.xswitch2 trim.xswitch3 trim.xswitch4}
+    trim_switches  {trim.xswitch0 trim.xswitch1 trim.xswitch2 trim.xswitch3 trim.xswitch4 trim.xswitchf}
 }
 
-# left rows that start at the local trunk of a net rather than end level
-# with the longest
+# left rows placed by the local trunk of a net, with the row's first column
+# on that net over the trunk, or from the left edge (start), rather than
+# ending level with the longest
 set row_align {
     trim_switches  b
+    trim_units     start
 }
 
 #   left           right
@@ -361,6 +363,26 @@ proc row_length {row} {
     return [expr {$x - $::gap + ($::side($row) eq "left" ? 2.0 : 1.0)}]
 }
 
+# offset of the row's first source or drain column on a net
+proc first_column {row net} {
+    set x 2.3
+    foreach member [members $row $::row_bulk($row)] {
+        lassign $member token kind w l nf drain gate source
+        if {$kind eq "r"} {
+            set x [expr {$x + $w / 2.0 + 1.0 + $::gap}]
+            continue
+        }
+        set step [expr {$l + 0.38}]
+        set outer [expr {$nf % 2 == 0 ? $source : $drain}]
+        set inner [expr {$nf % 2 == 0 ? $drain : $source}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            if {($k % 2 == 0 ? $outer : $inner) eq $net} {return [expr {$x + $k * $step}]}
+        }
+        set x [expr {$x + $nf * $step + $::gap}]
+    }
+    error "row $row has no source or drain on $net"
+}
+
 # ---------------------------------------------------------------------------
 # Drawing a row
 # ---------------------------------------------------------------------------
@@ -538,11 +560,13 @@ foreach {left right} $bands {
     set row_end($left) [draw_row $left [expr {$left_end - [row_length $left]}] $band_top($left)]
 }
 
-# an aligned row starts with the drain of its first device on its net's trunk
 dict for {row net} $row_align {
-    if {![info exists trunk_x($net)]} {place_local_trunk $net}
-    if {[lindex [members $row $row_bulk($row)] 0 5] ne $net} {error "row $row does not start with a drain on $net"}
-    set x0 [expr {$trunk_x($net) - 2.3}]
+    if {$net eq "start"} {
+        set x0 0
+    } else {
+        if {![info exists trunk_x($net)]} {place_local_trunk $net}
+        set x0 [expr {$trunk_x($net) - [first_column $row $net]}]
+    }
     if {$x0 < 0 || $x0 + [row_length $row] > $left_end} {error "row $row does not fit beside the trunk of $net"}
     set row_end($row) [draw_row $row $x0 $band_top($row)]
 }
