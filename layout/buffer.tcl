@@ -120,12 +120,12 @@ set devices {
 
 #   row            type  bulk     tracks
 set rows {
-    ota_pair1      p     tail     {inp a tail b inn}
-    ota_pair2      p     tail     {inp a tail b inn}
+    ota_pair1      p     tail     {a inp b inn tail}
+    ota_pair2      p     tail     {a inp b inn tail}
     ota_sink1      n     vss      {a nsink b vss}
     ota_sink2      n     vss      {a nsink b vss}
-    ota_p          p     vdd      {o_c v1p tail v2p gp o_psplit out pbias ncas vdd}
-    ota_n          n     vss      {a v1n o_v1nb b v2n o_vxn o_crossc gn o_c o_nsplit out vss vcasn vsplitn vdd nclamp}
+    ota_p          p     vdd      {o_c v1p tail v2p pbias gp o_psplit out ncas vdd}
+    ota_n          n     vss      {a b v1n o_v1nb o_vxn v2n o_crossc gn o_c o_nsplit out vss vcasn vsplitn vdd nclamp}
     upper_p        p     vdd      {gp u_d1 u_lsrc1 u_d2 u_lsrc2 u_csrc u_psrc u_cross u_nreg pcas pbias vdd}
     upper_pair     n     vss      {v1p u_tail v2p u_d1 u_d2 vss}
     upper_n        n     vss      {gp u_tail u_cross u_nsrc u_nreg nbias vss}
@@ -137,7 +137,7 @@ set rows {
     bias_n         n     vss      {vss nbias pbias vsplitn pcas vcasn b_casnm ncas nclamp b_clm nsink}
     bias_replica   n     vss      {vss b_rd1 tunit iref nbias}
     trim_units     n     vss      {t_src0 t_src1 t_src2 t_src3 t_src4 t_srcf tunit vss}
-    trim_switches  n     vss      {a t_src0 t_src1 t_src2 t_src3 t_src4 t_srcf b trim0 trim1 trim2 trim3 trim4 vdd vss}
+    trim_switches  n     vss      {a b t_src0 t_src1 t_src2 t_src3 t_src4 t_srcf trim0 trim1 trim2 trim3 trim4 vdd vss}
 }
 
 set placement {
@@ -148,9 +148,9 @@ set placement {
     ota_p          {dummy:ota.xtail ota.xtail dummy:ota.xtail
                     dummy:ota.xoutp_cas ota.xoutp_cas ota.xoutp_spl dummy:ota.xoutp_spl
                     dummy:ota.xrefp_bot ota.xrefp_top ota.xrefp_bot ota.xoutp_tri dummy:ota.xrefp_bot}
-    ota_n          {dummy:ota.xrefa_bot ota.xrefa_top ota.xrefa_bot ota.xoutn_tri
+    ota_n          {dummy:ota.xrefa_bot ota.xrefa_top ota.xrefa_bot ota.xoutn_tri dummy:ota.xrefa_bot
                     dummy:ota.xclampa ota.xclampa ota.xclampb dummy:ota.xclampa
-                    ota.xrefb_bot ota.xcross_bot ota.xrefb_top ota.xcross_top dummy:ota.xrefa_bot
+                    dummy:ota.xrefa_bot ota.xrefb_bot ota.xcross_bot ota.xrefb_top ota.xcross_top dummy:ota.xrefa_bot
                     ota.xcross_cas dummy:ota.xoutn_cas ota.xoutn_cas ota.xoutn_spl dummy:ota.xoutn_spl}
     upper_p        {dummy:upper.xload1 upper.xload1 upper.xpout upper.xload2 upper.xcross dummy:upper.xload1
                     dummy:upper.xlcas1 upper.xlcas1 upper.xpcas upper.xlcas2 upper.xccas dummy:upper.xlcas1
@@ -190,11 +190,11 @@ set bands {
     ota_p          upper_pair
     ota_n          lower_p
     ota_pair1      lower_n
-    ota_pair2      bias_p
-    ota_sink1      bias_pair1
-    ota_sink2      bias_pair2
-    trim_switches  bias_n
-    trim_units     bias_replica
+    ota_pair2      bias_pair1
+    ota_sink1      bias_pair2
+    ota_sink2      bias_replica
+    trim_switches  bias_p
+    trim_units     bias_n
 }
 
 # ---------------------------------------------------------------------------
@@ -209,7 +209,7 @@ set trunks {
     {vdd}
     {u_cross inp}
     {u_nreg inn}
-    {gp}
+    {gp trim4}
     {v1p}
     {v2p}
     {out}
@@ -217,7 +217,7 @@ set trunks {
     {u_d2 l_d2 trim1}
     {u_tail l_cross trim2}
     {l_preg trim3}
-    {b_rtail trim4}
+    {b_rtail}
     {b_rd1}
     {iref}
     {tunit}
@@ -540,13 +540,27 @@ proc local_trunk_clear {net x} {
 }
 
 proc place_local_trunk {net} {
-    set xs {}
+    set rows [dict create]
     foreach stub $::stubs {
         lassign $stub row stub_net cx
-        if {$stub_net eq $net && $::side($row) eq "left"} {lappend xs $cx}
+        if {$stub_net eq $net && $::side($row) eq "left"} {dict lappend rows $row $cx}
     }
-    set xs [lsort -real $xs]
-    set middle [lindex $xs [expr {[llength $xs] / 2}]]
+
+    # the stub column that leaves the least track in all
+    set best ""
+    dict for {row xs} $rows {
+        foreach x $xs {
+            set length 0
+            dict for {other others} $rows {
+                lappend others $x
+                set length [expr {$length + [tcl::mathfunc::max {*}$others] - [tcl::mathfunc::min {*}$others]}]
+            }
+            if {$best eq "" || $length < $best} {
+                set best $length
+                set middle $x
+            }
+        }
+    }
     for {set step 0} {$step < 400} {incr step} {
         set x [expr {$middle + ($step % 2 ? -1 : 1) * (($step + 1) / 2) * 0.05}]
         if {[local_trunk_clear $net $x]} break
