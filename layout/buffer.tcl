@@ -262,6 +262,7 @@ set tap_height 1.0
 set tap_space  1.2
 set pitch      0.7
 set trunk_pitch 1.0
+set track_offset 1.0
 
 proc on_grid {value} {
     return [format %.3f [expr {round($value / $::grid) * $::grid}]]
@@ -346,7 +347,7 @@ foreach {row type bulk tracks} $rows {
     set row_bulk($row) $bulk
     set row_tracks($row) $tracks
     set height [finger_height [members $row $bulk]]
-    set row_height($row) [expr {$tap_height + $tap_space + $height + 3.0 + ([llength $tracks] - 1) * $pitch + 0.7}]
+    set row_height($row) [expr {$tap_height + $tap_space + $height + max($track_offset + ([llength $tracks] - 1) * $pitch + 0.7, 3.7)}]
 }
 
 # length from the row's start to its end, as draw_row steps along it
@@ -390,7 +391,7 @@ proc first_column {row net} {
 # stubs of gates, sources, drains and taps go down in Metal2 to their tracks.
 
 proc draw_row {row x0 y_top} {
-    global gap tap_height tap_space pitch stubs track_y
+    global gap tap_height tap_space pitch track_offset stubs track_y
     set type $::row_type($row)
     set bulk $::row_bulk($row)
     set members [members $row $bulk]
@@ -470,7 +471,7 @@ proc draw_row {row x0 y_top} {
     # tracks, one per net
     set index 0
     foreach net $::row_tracks($row) {
-        dict set track_y $row $net [expr {$yb - 3.0 - $index * $pitch}]
+        dict set track_y $row $net [expr {$yb - $track_offset - $index * $pitch}]
         incr index
     }
     foreach column $columns {
