@@ -113,10 +113,12 @@ set devices {
 # ---------------------------------------------------------------------------
 # Rows
 # ---------------------------------------------------------------------------
-# Rows stand in bands, one left and one right of the trunks. DEV/2 is one
-# half of a split device, dummy:DEV a one-finger copy of a finger of DEV with
-# every terminal on the row's bulk net. The input pair, the trim replica and
-# the sinks are cross-quads over two rows.
+# Rows stand in bands, one left and one right of the trunks. The OTA's own
+# rows and the trim DAC stand on the left, one under the other, so that a, b,
+# c, tail and the trim sources stay among them. DEV/2 is one half of a split
+# device, dummy:DEV a one-finger copy of a finger of DEV with every terminal
+# on the row's bulk net. The input pair, the trim replica and the sinks are
+# cross-quads over two rows.
 
 #   row            type  bulk     tracks
 set rows {
@@ -201,8 +203,9 @@ set bands {
 # Trunks
 # ---------------------------------------------------------------------------
 # Vertical Metal4 columns between the left and right rows. Every net on more
-# than one row, and every port, has one; nets that share a column lie in
-# different bands, top to bottom, so a resize cannot make them meet.
+# than one row, and every port, has one, either in this spine or as a local
+# trunk among the left rows; nets that share a column lie in different bands,
+# top to bottom, so a resize cannot make them meet.
 
 set trunks {
     {vss}
@@ -388,7 +391,9 @@ proc first_column {row net} {
 # Drawing a row
 # ---------------------------------------------------------------------------
 # From the top: tap, devices standing on yb, gate contacts, tap, tracks. The
-# stubs of gates, sources, drains and taps go down in Metal2 to their tracks.
+# tracks start over the bottom tap, where Metal3 is free, to keep the stubs
+# short. The stubs of gates, sources, drains and taps go down in Metal2 to
+# their tracks.
 
 proc draw_row {row x0 y_top} {
     global gap tap_height tap_space pitch track_offset stubs track_y
@@ -526,8 +531,9 @@ set left_end 0
 foreach {left right} $bands {
     set left_end [expr {max($left_end, [row_length $left])}]
 }
-# local trunks stand among their own left rows, near the middle of their
-# stubs; a via beside a stub's via would leave a notch in the track
+# local trunks stand among their own left rows, where they leave the least
+# track; a via beside a stub's via would leave a notch in the track, and a
+# and b keep 6 um apart
 proc local_trunk_clear {net x} {
     foreach stub $::stubs {
         lassign $stub row stub_net cx
