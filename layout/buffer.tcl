@@ -126,7 +126,7 @@ set rows {
     ota_pair2      p     tail     {a inp b inn tail}
     ota_sink1      n     vss      {a nsink b vss}
     ota_sink2      n     vss      {a nsink b vss}
-    ota_p          p     vdd      {o_c v1p tail v2p pbias gp o_psplit out ncas vdd}
+    ota_p          p     vdd      {o_c v2p tail v1p pbias gp o_psplit out ncas vdd}
     ota_n          n     vss      {a b v1n o_v1nb o_vxn v2n o_crossc gn o_c o_nsplit out vss vcasn vsplitn vdd nclamp}
     upper_p        p     vdd      {gp u_d1 u_lsrc1 u_d2 u_lsrc2 u_csrc u_psrc u_cross u_nreg pcas pbias vdd}
     upper_pair     n     vss      {v1p u_tail v2p u_d1 u_d2 vss}
@@ -148,8 +148,8 @@ set placement {
     ota_sink1      {dummy:ota.xsinka/2 ota.xsinka/2 ota.xsinkb/2 dummy:ota.xsinka/2}
     ota_sink2      {dummy:ota.xsinka/2 ota.xsinkb/2 ota.xsinka/2 dummy:ota.xsinka/2}
     ota_p          {dummy:ota.xtail ota.xtail dummy:ota.xtail
-                    dummy:ota.xoutp_cas ota.xoutp_cas ota.xoutp_spl dummy:ota.xoutp_spl
-                    dummy:ota.xrefp_bot ota.xrefp_top ota.xrefp_bot ota.xoutp_tri dummy:ota.xrefp_bot}
+                    dummy:ota.xrefp_bot ota.xrefp_top ota.xrefp_bot ota.xoutp_tri dummy:ota.xrefp_bot
+                    dummy:ota.xoutp_cas ota.xoutp_cas ota.xoutp_spl dummy:ota.xoutp_spl}
     ota_n          {dummy:ota.xrefa_bot ota.xrefa_top ota.xrefa_bot ota.xoutn_tri dummy:ota.xrefa_bot
                     dummy:ota.xclampa ota.xclampa ota.xclampb dummy:ota.xclampa
                     dummy:ota.xrefa_bot ota.xrefb_bot ota.xcross_bot ota.xrefb_top ota.xcross_top dummy:ota.xrefa_bot
