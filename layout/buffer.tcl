@@ -182,6 +182,7 @@ set placement {
 # on that net over the trunk, or from the left edge (start), rather than
 # ending level with the longest
 set row_align {
+    ota_pair1      a
     trim_switches  b
     trim_units     start
 }
@@ -588,7 +589,7 @@ dict for {row net} $row_align {
         if {![info exists trunk_x($net)]} {place_local_trunk $net}
         set x0 [expr {$trunk_x($net) - [first_column $row $net]}]
     }
-    if {$x0 < 0 || $x0 + [row_length $row] > $left_end} {error "row $row does not fit beside the trunk of $net"}
+    if {$x0 < 0 || $x0 + [row_length $row] > $left_end} {error "row $row does not fit beside the trunk of $net ($x0)"}
     set row_end($row) [draw_row $row $x0 $band_top($row)]
 }
 foreach net $local_trunks {
