@@ -118,16 +118,17 @@ set devices {
 # c, tail and the trim sources stay among them. DEV/2 is one half of a split
 # device, dummy:DEV a one-finger copy of a finger of DEV with every terminal
 # on the row's bulk net. The input pair, the trim replica and the sinks are
-# cross-quads over two rows.
+# cross-quads over two rows. A - among the tracks leaves one free, to keep
+# a and b clear of their neighbours.
 
 #   row            type  bulk     tracks
 set rows {
-    ota_pair1      p     tail     {a inp b inn tail}
-    ota_pair2      p     tail     {a inp b inn tail}
-    ota_sink1      n     vss      {a nsink b vss}
-    ota_sink2      n     vss      {a nsink b vss}
+    ota_pair1      p     tail     {a - b - inn inp tail}
+    ota_pair2      p     tail     {a - b - inn inp tail}
+    ota_sink1      n     vss      {a - b - nsink vss}
+    ota_sink2      n     vss      {a - b - nsink vss}
     ota_p          p     vdd      {o_c v2p tail v1p pbias gp o_psplit out ncas vdd}
-    ota_n          n     vss      {a b v1n o_v1nb o_vxn v2n o_crossc gn o_c o_nsplit out vss vcasn vsplitn vdd nclamp}
+    ota_n          n     vss      {a b - v1n o_v1nb o_vxn v2n o_crossc gn o_c o_nsplit out vss vcasn vsplitn vdd nclamp}
     upper_p        p     vdd      {gp u_d1 u_lsrc1 u_d2 u_lsrc2 u_csrc u_psrc u_cross u_nreg pcas pbias vdd}
     upper_pair     n     vss      {v1p u_tail v2p u_d1 u_d2 vss}
     upper_n        n     vss      {gp u_tail u_cross u_nsrc u_nreg nbias vss}
@@ -477,7 +478,7 @@ proc draw_row {row x0 y_top} {
     # tracks, one per net
     set index 0
     foreach net $::row_tracks($row) {
-        dict set track_y $row $net [expr {$yb - $track_offset - $index * $pitch}]
+        if {$net ne "-"} {dict set track_y $row $net [expr {$yb - $track_offset - $index * $pitch}]}
         incr index
     }
     foreach column $columns {
