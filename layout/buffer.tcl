@@ -113,31 +113,34 @@ set devices {
 # ---------------------------------------------------------------------------
 # Rows
 # ---------------------------------------------------------------------------
-# Rows stand in bands, one left and one right of the trunks. DEV/2 is one
-# half of a split device, dummy:DEV a one-finger copy of a finger of DEV with
-# every terminal on the row's bulk net. The input pair, the trim replica and
-# the sinks are cross-quads over two rows.
+# Rows stand in bands, one left and one right of the trunks. The OTA's own
+# rows and the trim DAC stand on the left, one under the other, so that a, b,
+# c, tail and the trim sources stay among them. DEV/2 is one half of a split
+# device, dummy:DEV a one-finger copy of a finger of DEV with every terminal
+# on the row's bulk net. The input pair, the trim replica and the sinks are
+# cross-quads over two rows. A - among the tracks leaves one free, to keep
+# a and b clear of their neighbours.
 
 #   row            type  bulk     tracks
 set rows {
-    ota_pair1      p     tail     {inp a tail b inn}
-    ota_pair2      p     tail     {inp a tail b inn}
-    ota_sink1      n     vss      {a nsink b vss}
-    ota_sink2      n     vss      {a nsink b vss}
-    ota_p          p     vdd      {vdd o_c v1p pbias v2p tail gp o_psplit out ncas}
-    ota_n          n     vss      {vss a v1n vcasn v2n b o_v1nb o_vxn o_crossc o_c gn o_nsplit out vsplitn vdd nclamp}
-    upper_p        p     vdd      {vdd u_lsrc1 u_lsrc2 u_csrc u_psrc u_d1 u_d2 pcas u_cross gp u_nreg pbias}
-    upper_pair     n     vss      {v1p vss v2p u_tail u_d1 u_d2}
-    upper_n        n     vss      {vss u_tail nbias u_cross u_nsrc u_nreg gp}
-    lower_p        p     vdd      {vdd l_tail l_d1 l_d2 v1n pbias v2n l_cross l_psrc l_preg gn}
-    lower_n        n     vss      {vss l_lsrc1 l_lsrc2 l_csrc l_nsrc l_d1 l_d2 ncas l_cross gn l_preg nbias}
+    ota_pair1      p     tail     {a - b - inn inp tail}
+    ota_pair2      p     tail     {a - b - inn inp tail}
+    ota_sink1      n     vss      {a - b - nsink vss}
+    ota_sink2      n     vss      {a - b - nsink vss}
+    ota_p          p     vdd      {o_c v2p tail v1p pbias gp o_psplit out ncas vdd}
+    ota_n          n     vss      {a b - v1n o_v1nb o_vxn v2n o_crossc gn o_c o_nsplit out vss vcasn vsplitn vdd nclamp}
+    upper_p        p     vdd      {gp u_d1 u_lsrc1 u_d2 u_lsrc2 u_csrc u_psrc u_cross u_nreg pcas pbias vdd}
+    upper_pair     n     vss      {v1p u_tail v2p u_d1 u_d2 vss}
+    upper_n        n     vss      {gp u_tail u_cross u_nsrc u_nreg nbias vss}
+    lower_p        p     vdd      {v1n l_d1 gn l_d2 v2n l_tail l_cross l_psrc l_preg pbias vdd}
+    lower_n        n     vss      {gn l_d1 l_lsrc1 l_d2 l_lsrc2 l_csrc l_nsrc l_cross l_preg ncas nbias vss}
     bias_p         p     vdd      {vdd pbias vcasn vsplitn ncas pcas b_rtail nsink nclamp}
     bias_pair1     p     b_rtail  {b_rtail b_rd1 tunit iref nbias}
     bias_pair2     p     b_rtail  {b_rtail b_rd1 tunit iref nbias}
     bias_n         n     vss      {vss nbias pbias vsplitn pcas vcasn b_casnm ncas nclamp b_clm nsink}
     bias_replica   n     vss      {vss b_rd1 tunit iref nbias}
-    trim_units     n     vss      {vss tunit t_src0 t_src1 t_src2 t_src3 t_src4 t_srcf}
-    trim_switches  n     vss      {vss a t_src0 t_src1 t_src2 t_src3 t_src4 t_srcf b trim0 trim1 trim2 trim3 trim4 vdd}
+    trim_units     n     vss      {t_src0 t_src1 t_src2 t_src3 t_src4 t_srcf tunit vss}
+    trim_switches  n     vss      {a b t_src0 t_src1 t_src2 t_src3 t_src4 t_srcf trim0 trim1 trim2 trim3 trim4 vdd vss}
 }
 
 set placement {
@@ -145,24 +148,24 @@ set placement {
     ota_pair2      {dummy:ota.xin1/2 ota.xin2/2 ota.xin1/2 dummy:ota.xin1/2}
     ota_sink1      {dummy:ota.xsinka/2 ota.xsinka/2 ota.xsinkb/2 dummy:ota.xsinka/2}
     ota_sink2      {dummy:ota.xsinka/2 ota.xsinkb/2 ota.xsinka/2 dummy:ota.xsinka/2}
-    ota_p          {dummy:ota.xrefp_bot ota.xrefp_top ota.xrefp_bot ota.xoutp_tri dummy:ota.xrefp_bot
-                    dummy:ota.xtail ota.xtail dummy:ota.xtail
+    ota_p          {dummy:ota.xtail ota.xtail dummy:ota.xtail
+                    dummy:ota.xrefp_bot ota.xrefp_top ota.xrefp_bot ota.xoutp_tri dummy:ota.xrefp_bot
                     dummy:ota.xoutp_cas ota.xoutp_cas ota.xoutp_spl dummy:ota.xoutp_spl}
-    ota_n          {dummy:ota.xrefa_bot ota.xrefa_top ota.xrefa_bot ota.xoutn_tri ota.xrefb_bot
-                    ota.xcross_bot ota.xrefb_top ota.xcross_top dummy:ota.xrefa_bot
-                    ota.xcross_cas dummy:ota.xoutn_cas ota.xoutn_cas ota.xoutn_spl dummy:ota.xoutn_spl
-                    dummy:ota.xclampa ota.xclampa ota.xclampb dummy:ota.xclampa}
+    ota_n          {dummy:ota.xrefa_bot ota.xrefa_top ota.xrefa_bot ota.xoutn_tri dummy:ota.xrefa_bot
+                    dummy:ota.xclampa ota.xclampa ota.xclampb dummy:ota.xclampa
+                    dummy:ota.xrefa_bot ota.xrefb_bot ota.xcross_bot ota.xrefb_top ota.xcross_top dummy:ota.xrefa_bot
+                    ota.xcross_cas dummy:ota.xoutn_cas ota.xoutn_cas ota.xoutn_spl dummy:ota.xoutn_spl}
     upper_p        {dummy:upper.xload1 upper.xload1 upper.xpout upper.xload2 upper.xcross dummy:upper.xload1
                     dummy:upper.xlcas1 upper.xlcas1 upper.xpcas upper.xlcas2 upper.xccas dummy:upper.xlcas1
                     upper.xnload}
     upper_pair     {dummy:upper.xin1/2 upper.xin1/2 upper.xin2/2 upper.xin2/2 upper.xin1/2 dummy:upper.xin1/2}
-    upper_n        {dummy:upper.xnref upper.xnref upper.xnout dummy:upper.xnref
-                    upper.xtail upper.xncas upper.xnboost}
+    upper_n        {upper.xncas upper.xnboost upper.xtail
+                    dummy:upper.xnref upper.xnref upper.xnout dummy:upper.xnref}
     lower_p        {dummy:lower.xin1/2 lower.xin1/2 lower.xin2/2 lower.xin2/2 lower.xin1/2 dummy:lower.xin1/2
-                    lower.xtail dummy:lower.xpref lower.xpref lower.xpout dummy:lower.xpref
-                    lower.xpcas lower.xpboost}
-    lower_n        {dummy:lower.xload1 lower.xload1 lower.xnout lower.xload2 lower.xcross dummy:lower.xload1
-                    dummy:lower.xlcas1 lower.xlcas1 lower.xncas lower.xlcas2 lower.xccas dummy:lower.xlcas1
+                    lower.xpcas lower.xpboost dummy:lower.xpref lower.xpref lower.xpout dummy:lower.xpref
+                    lower.xtail}
+    lower_n        {dummy:lower.xlcas1 lower.xlcas1 lower.xncas lower.xlcas2 lower.xccas dummy:lower.xlcas1
+                    dummy:lower.xload1 lower.xload1 lower.xnout lower.xload2 lower.xcross dummy:lower.xload1
                     lower.xpload}
     bias_p         {dummy:bias.xppb bias.xppb bias.xpcasn bias.xpsplit bias.xpncas bias.xpsink bias.xpcl
                     bias.xrtail dummy:bias.xrtail bias.xppcas}
@@ -176,61 +179,69 @@ set placement {
     trim_switches  {trim.xswitch0 trim.xswitch1 trim.xswitch2 trim.xswitch3 trim.xswitch4 trim.xswitchf}
 }
 
+# left rows placed by the local trunk of a net, with the row's first column
+# on that net over the trunk, or from the left edge (start), rather than
+# ending level with the longest
+set row_align {
+    ota_pair1      a
+    trim_switches  b
+    trim_units     start
+}
+
 #   left           right
 set bands {
-    ota_pair1      bias_pair1
-    ota_pair2      bias_pair2
-    ota_sink1      ota_n
-    ota_sink2      upper_pair
-    ota_p          lower_n
-    upper_p        bias_p
-    upper_n        trim_units
-    lower_p        trim_switches
-    bias_n         bias_replica
+    upper_p        upper_n
+    ota_p          upper_pair
+    ota_n          lower_p
+    ota_pair1      lower_n
+    ota_pair2      bias_pair1
+    ota_sink1      bias_pair2
+    ota_sink2      bias_replica
+    trim_switches  bias_p
+    trim_units     bias_n
 }
 
 # ---------------------------------------------------------------------------
 # Trunks
 # ---------------------------------------------------------------------------
 # Vertical Metal4 columns between the left and right rows. Every net on more
-# than one row, and every port, has one; nets that share a column lie in
-# different bands, top to bottom, so a resize cannot make them meet.
+# than one row, and every port, has one, either in this spine or as a local
+# trunk among the left rows; nets that share a column lie in different bands,
+# top to bottom, so a resize cannot make them meet.
 
 set trunks {
-    {a}
     {vss}
-    {b}
     {vdd}
-    {inp u_cross trim0}
-    {inn u_nreg trim1}
-    {u_tail trim2}
-    {gp trim3}
-    {o_c t_src3}
-    {out t_src4}
-    {v1p t_srcf}
-    {tail pcas}
-    {v2p trim4}
-    {b_rtail t_src0}
-    {u_d1 t_src1}
-    {u_d2 t_src2}
-    {nbias}
-    {iref}
+    {u_cross inp}
+    {u_nreg inn}
+    {gp trim4}
+    {v1p}
+    {v2p}
+    {out}
+    {u_d1 l_d1 trim0}
+    {u_d2 l_d2 trim1}
+    {u_tail l_cross trim2}
+    {l_preg trim3}
+    {b_rtail}
     {b_rd1}
+    {iref}
     {tunit}
-    {gn}
-    {v1n}
-    {pbias}
-    {v2n}
-    {l_d1}
-    {l_d2}
-    {l_cross}
-    {l_preg}
-    {ncas}
-    {vcasn}
-    {vsplitn}
     {nsink}
     {nclamp}
+    {vsplitn}
+    {vcasn}
+    {ncas}
+    {nbias}
+    {pcas}
+    {pbias}
+    {v1n}
+    {gn}
+    {v2n}
 }
+
+# high-impedance OTA nodes and the trim sources behind their switches, kept
+# out of the spine
+set local_trunks {a b tail o_c t_src0 t_src1 t_src2 t_src3 t_src4 t_srcf}
 
 set ports {inp inn out iref trim4 trim3 trim2 trim1 trim0 vdd vss}
 
@@ -239,8 +250,8 @@ set ports {inp inn out iref trim4 trim3 trim2 trim1 trim0 vdd vss}
 # passes under the cap beside, which must be the smaller one
 #   cap          beside       bottom  top
 set caps {
-    upper.xcomp  bias_pair1   1.5     5.5
-    lower.xcomp  upper.xcomp  3.6     below
+    upper.xcomp  upper_n      1.5     5.5
+    lower.xcomp  lower_p      1.5     5.5
 }
 
 # ---------------------------------------------------------------------------
@@ -256,6 +267,7 @@ set tap_height 1.0
 set tap_space  1.2
 set pitch      0.7
 set trunk_pitch 1.0
+set track_offset 1.0
 
 proc on_grid {value} {
     return [format %.3f [expr {round($value / $::grid) * $::grid}]]
@@ -340,17 +352,53 @@ foreach {row type bulk tracks} $rows {
     set row_bulk($row) $bulk
     set row_tracks($row) $tracks
     set height [finger_height [members $row $bulk]]
-    set row_height($row) [expr {$tap_height + $tap_space + $height + 3.0 + ([llength $tracks] - 1) * $pitch + 0.7}]
+    set row_height($row) [expr {$tap_height + $tap_space + $height + max($track_offset + ([llength $tracks] - 1) * $pitch + 0.7, 3.7)}]
+}
+
+# length from the row's start to its end, as draw_row steps along it
+proc row_length {row} {
+    set x 2.3
+    foreach member [members $row $::row_bulk($row)] {
+        lassign $member token kind w l nf
+        if {$kind eq "r"} {
+            set x [expr {$x + $w / 2.0 + 1.0 + $::gap}]
+        } else {
+            set x [expr {$x + $nf * ($l + 0.38) + $::gap}]
+        }
+    }
+    return [expr {$x - $::gap + ($::side($row) eq "left" ? 2.0 : 1.0)}]
+}
+
+# offset of the row's first source or drain column on a net
+proc first_column {row net} {
+    set x 2.3
+    foreach member [members $row $::row_bulk($row)] {
+        lassign $member token kind w l nf drain gate source
+        if {$kind eq "r"} {
+            set x [expr {$x + $w / 2.0 + 1.0 + $::gap}]
+            continue
+        }
+        set step [expr {$l + 0.38}]
+        set outer [expr {$nf % 2 == 0 ? $source : $drain}]
+        set inner [expr {$nf % 2 == 0 ? $drain : $source}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            if {($k % 2 == 0 ? $outer : $inner) eq $net} {return [expr {$x + $k * $step}]}
+        }
+        set x [expr {$x + $nf * $step + $::gap}]
+    }
+    error "row $row has no source or drain on $net"
 }
 
 # ---------------------------------------------------------------------------
 # Drawing a row
 # ---------------------------------------------------------------------------
 # From the top: tap, devices standing on yb, gate contacts, tap, tracks. The
-# stubs of gates, sources, drains and taps go down in Metal2 to their tracks.
+# tracks start over the bottom tap, where Metal3 is free, to keep the stubs
+# short. The stubs of gates, sources, drains and taps go down in Metal2 to
+# their tracks.
 
 proc draw_row {row x0 y_top} {
-    global gap tap_height tap_space pitch stubs track_y
+    global gap tap_height tap_space pitch track_offset stubs track_y
     set type $::row_type($row)
     set bulk $::row_bulk($row)
     set members [members $row $bulk]
@@ -399,23 +447,28 @@ proc draw_row {row x0 y_top} {
         rect m1 [expr {$xg - 0.2}] [expr {$yb - 0.30}] [expr {$nf == 1 ? $cx : $x}] [expr {$yb - 0.14}]
         via via1 m1 m2 $xg $yg
         lappend columns [list $xg $gate [expr {$yg + 0.2}]]
+        # with an even count the sources take the outer columns, as the
+        # schematic's drain and source areas assume
+        set outer [expr {$nf % 2 == 0 ? $source : $drain}]
+        set inner [expr {$nf % 2 == 0 ? $drain : $source}]
         for {set k 0} {$k <= $nf} {incr k} {
-            set net [expr {$k % 2 == 0 ? $drain : $source}]
+            set net [expr {$k % 2 == 0 ? $outer : $inner}]
             lappend columns [list [expr {$x + $k * $step}] $net [expr {$yb + 0.5}]]
         }
         set x [expr {$x + $nf * $step + $gap}]
     }
-    set x_end [expr {$x - $gap + 1.0}]
+    set x_end [expr {$x0 + [row_length $row]}]
 
-    # taps, tied by a stub at the near end
+    # taps, tied by a stub at the end nearer the trunks
     set top_tap [list [expr {$y_top - $tap_height}] $y_top]
     set bottom_tap [list [expr {$yb - 1.2 - $tap_height}] [expr {$yb - 1.2}]]
+    set x_tie [expr {$::side($row) eq "left" ? $x_end - 0.5 : $x0 + 0.5}]
     foreach ends [list $top_tap $bottom_tap] {
         lassign $ends y1 y2
         tap $type $x0 $y1 $x_end $y2
-        via via1 m1 m2 [expr {$x0 + 0.5}] [expr {($y1 + $y2) / 2.0}]
+        via via1 m1 m2 $x_tie [expr {($y1 + $y2) / 2.0}]
     }
-    lappend columns [list [expr {$x0 + 0.5}] $bulk [expr {$y_top - $tap_height / 2.0 + 0.2}]]
+    lappend columns [list $x_tie $bulk [expr {$y_top - $tap_height / 2.0 + 0.2}]]
     if {$type eq "p"} {
         set y1 [expr {[lindex $bottom_tap 0] - 0.62}]
         if {$::well_bottom($row) ne ""} {set y1 $::well_bottom($row)}
@@ -425,7 +478,7 @@ proc draw_row {row x0 y_top} {
     # tracks, one per net
     set index 0
     foreach net $::row_tracks($row) {
-        dict set track_y $row $net [expr {$yb - 3.0 - $index * $pitch}]
+        if {$net ne "-"} {dict set track_y $row $net [expr {$yb - $track_offset - $index * $pitch}]}
         incr index
     }
     foreach column $columns {
@@ -474,11 +527,74 @@ foreach {left right} $bands {
     set y_top [expr {$y_top - max($row_height($left), $row_height($right))}]
 }
 
-# left rows first, then the trunks' place, then right rows
+# left rows first, ending level with the longest, then the trunks' place,
+# then right rows
 set left_end 0
 foreach {left right} $bands {
-    set row_end($left) [draw_row $left 0 $band_top($left)]
-    set left_end [expr {max($left_end, $row_end($left))}]
+    set left_end [expr {max($left_end, [row_length $left])}]
+}
+# local trunks stand among their own left rows, where they leave the least
+# track; a via beside a stub's via would leave a notch in the track, and a
+# and b keep 6 um apart
+proc local_trunk_clear {net x} {
+    foreach stub $::stubs {
+        lassign $stub row stub_net cx
+        if {$stub_net eq $net && abs($cx - $x) > 0.001 && abs($cx - $x) < 0.75} {return 0}
+    }
+    foreach other $::local_trunks {
+        set space [expr {"$net $other" in {"a b" "b a"} ? 6.0 : 1.0}]
+        if {$other ne $net && [info exists ::trunk_x($other)] && abs($::trunk_x($other) - $x) < $space} {return 0}
+    }
+    return 1
+}
+
+proc place_local_trunk {net} {
+    set rows [dict create]
+    foreach stub $::stubs {
+        lassign $stub row stub_net cx
+        if {$stub_net eq $net && $::side($row) eq "left"} {dict lappend rows $row $cx}
+    }
+
+    # the stub column that leaves the least track in all
+    set best ""
+    dict for {row xs} $rows {
+        foreach x $xs {
+            set length 0
+            dict for {other others} $rows {
+                lappend others $x
+                set length [expr {$length + [tcl::mathfunc::max {*}$others] - [tcl::mathfunc::min {*}$others]}]
+            }
+            if {$best eq "" || $length < $best} {
+                set best $length
+                set middle $x
+            }
+        }
+    }
+    for {set step 0} {$step < 400} {incr step} {
+        set x [expr {$middle + ($step % 2 ? -1 : 1) * (($step + 1) / 2) * 0.05}]
+        if {[local_trunk_clear $net $x]} break
+    }
+    if {$step == 400} {error "no place for the local trunk of $net"}
+    set ::trunk_x($net) [on_grid $x]
+}
+
+foreach {left right} $bands {
+    if {[dict exists $row_align $left]} continue
+    set row_end($left) [draw_row $left [expr {$left_end - [row_length $left]}] $band_top($left)]
+}
+
+dict for {row net} $row_align {
+    if {$net eq "start"} {
+        set x0 0
+    } else {
+        if {![info exists trunk_x($net)]} {place_local_trunk $net}
+        set x0 [expr {$trunk_x($net) - [first_column $row $net]}]
+    }
+    if {$x0 < 0 || $x0 + [row_length $row] > $left_end} {error "row $row does not fit beside the trunk of $net ($x0)"}
+    set row_end($row) [draw_row $row $x0 $band_top($row)]
+}
+foreach net $local_trunks {
+    if {![info exists trunk_x($net)]} {place_local_trunk $net}
 }
 
 set x_spine [expr {$left_end + 2.0}]
@@ -540,6 +656,7 @@ foreach {token row bottom_depth top_depth} $caps {
 # Trunks and tracks
 # ---------------------------------------------------------------------------
 
+foreach net $local_trunks {lappend trunks [list $net]}
 set column 0
 foreach group $trunks {
     set last ""
