@@ -9,7 +9,7 @@ CORNER  ?= tt
 PYTHON_PACKAGES := build/.python-packages
 MAGICRC         := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all signoff test sim pending plots layout layout-plot
+.PHONY: all signoff test sim pending plots layout layout-plot layout-rules trim-sweep crossings offset-breakdown
 
 all: signoff
 
@@ -54,3 +54,27 @@ build/gds/buffer.gds: layout/buffer.tcl scripts/add_extblock.py
 layout-plot: build/gds/buffer.gds
 	mkdir -p doc/plots
 	klayout -zz -rd gds=build/gds/buffer.gds -rd png=doc/plots/buffer_layout.png -r scripts/plot_layout.py
+
+# LU.b and wide-metal spacing on the built core; fails on any violation
+# (stands in for the layout_rules rows of signoff/buffer.toml, see signoff/pending)
+layout-rules: $(PYTHON_PACKAGES) build/gds/buffer.gds
+	python3 scripts/layout_rules.py --strict build/gds/buffer.gds buffer
+
+# runs outside CI, each once, into its own folder under build/signoff
+JOBS ?= 8
+
+# 100 mismatch samples at tt: code searched at 3.3 V and 27 C, then measured
+# at 2.7 V and -40 C and at 3.6 V and 125 C in the same ngspice run
+trim-sweep: $(PYTHON_PACKAGES) build/gds/buffer.gds
+	signoff sim benches/trim_sweep.toml trim_sweep --corner tt -j $(JOBS) --out build/signoff/trim_sweep
+
+# shortest bench of each block at the crossings of the specification's ranges
+crossings: $(PYTHON_PACKAGES) build/gds/buffer.gds
+	signoff sim benches/crossings.toml ota function stress stability \
+	  --corner ss_cold_high,ff_hot_low,ss_cold_fast_passives,ff_hot_slow_passives \
+	  -j $(JOBS) --out build/signoff/crossings
+
+# buffer input offset by device group at every corner
+offset-breakdown: $(PYTHON_PACKAGES) build/gds/buffer.gds
+	signoff sim signoff/dolhold.toml offset --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
+	  -j $(JOBS) --out build/signoff/offset

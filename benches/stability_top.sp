@@ -56,6 +56,10 @@ lservo   servo   xreturn 1e12
 * The iref node went to nan in gmin stepping at the cold corners.
 .nodeset v(phi1)=0 v(phi1b)={vdd} v(phi1e)=0 v(phi1eb)={vdd} v(phi1r)=0 v(phi1rb)={vdd} v(phi2)={vdd} v(phi2b)=0
 .nodeset v(iref)=0.9 v(xbuffer.nbias)=0.88
+* At the cold corners gmin stepping also stalled in the junctions of the input
+* switch's isolated well; the hold state of the switch (well, gate and plate
+* at vss, the pump's top plate at vdd) lets source stepping converge.
+.nodeset v(xswitch.well)=0 v(xswitch.b)=0 v(xswitch.t)={vdd} v(xswitch.n)={vdd} v(bot)={vdd/2}
 
 .control
 set num_threads=1

@@ -359,6 +359,8 @@ def arguments(argv: Optional[Sequence[str]]) -> argparse.Namespace:
         description="Measure LU.b and the wide-metal spacing rules on a layout.")
     parser.add_argument("gds", type=Path, help="layout file")
     parser.add_argument("top", help="top cell")
+    parser.add_argument("--strict", action="store_true",
+                        help="exit with 1 when any rule has a violation (the stand-in gate of CI)")
     return parser.parse_args(argv)
 
 
@@ -371,7 +373,13 @@ def main(argv: Optional[Sequence[str]] = None, environment=None) -> int:
         print(f"layout_rules: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
     report(results, failures)
-    return 1 if failures else 0
+    if failures:
+        return 1
+    violated = [check for check in CHECKS if results[check].violations]
+    if options.strict and violated:
+        print(f"layout_rules: violations of {', '.join(violated)}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

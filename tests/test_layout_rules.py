@@ -264,6 +264,28 @@ def test_good_layout_passes(tmp_path, capsys):
     assert figures == {f"{figure}_violations": 0 for figure in FIGURES}
 
 
+def test_strict_passes_a_good_layout(tmp_path, capsys):
+    path = write_gds(tmp_path / "a.gds", good_shapes())
+    status, figures, err = run_main(capsys, path, "buffer", "--strict")
+    assert status == 0, err
+    assert figures == {f"{figure}_violations": 0 for figure in FIGURES}
+
+
+@pytest.mark.parametrize("tie, metal", [("tie_at_21um", "metal1_space_over"),
+                                       ("tie_at_19um", "metal1_space_under")])
+def test_strict_fails_on_one_violation(tmp_path, capsys, tie, metal):
+    shapes = (CASE_LIST[CASE_NAMES.index(tie)]["shapes"]
+              + CASE_LIST[CASE_NAMES.index(metal)]["shapes"])
+    path = write_gds(tmp_path / "a.gds", shapes)
+    status, figures, _ = run_main(capsys, path, "buffer")
+    assert status == 0
+    assert sum(figures.values()) == 1
+    status, figures, err = run_main(capsys, path, "buffer", "--strict")
+    assert status == 1
+    assert sum(figures.values()) == 1
+    assert "violations of" in err
+
+
 def test_missing_gds_fails(tmp_path, capsys):
     status, figures, err = run_main(capsys, tmp_path / "missing.gds", "buffer")
     assert status == 1
