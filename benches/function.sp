@@ -24,9 +24,11 @@ rtrim2   0       trim2   1k
 rtrim1   0       trim1   1k
 rtrim0   0       trim0   1k
 
-* eight levels in scrambled order, two clock cycles each, changed in mid-hold
+* eight levels in scrambled order, two clock cycles each, changed in mid-hold;
+* the input follows the supply during the ramp and stays within the pin's range
 .param span = {vdd - 0.4}
-vinsrc   vinsrc  0       pwl(0 {0.2 + 0.5*span}
+binsrc   vinsrc  0       v = min(v(levelsrc), v(vdd))
+vlevel   levelsrc 0      pwl(0 {0.2 + 0.5*span}
 +                            5.75u {0.2 + 0.5*span}    5.752u {0.2 + 0.5*span}
 +                            7.75u {0.2 + 0.5*span}    7.752u {0.2}
 +                            9.75u {0.2}               9.752u {0.2 + span}
@@ -48,7 +50,7 @@ tran 0.5n 22u 0 0.5n
 
 * an aborted transient fails every figure below
 let stop = time[length(time) - 1]
-let complete = stop > 21.99e-6
+let complete = stop gt 21.99e-6
 
 * held error of the second cycle of each level, 400 ns after the falling clock edge,
 * against the input at the end of its track
@@ -58,8 +60,10 @@ while cycle < 22
   let at = cycle*1e-6 + 901e-9
   let sampled = cycle*1e-6 + 490e-9
 
-  * A failed meas keeps its old value. Removed first, a failed one leaves
-  * no vector, and the let below stops the run.
+  * A failed meas keeps its old value, and a failed let leaves the old
+  * error in place without stopping the run. Removed first, a failed meas
+  * leaves no vector, the let fails, and the error stays at 1e6 mV.
+  let error = 1e6
   unlet held input
   meas tran held find v(vout) at=$&at
   meas tran input find v(vinsrc) at=$&sampled

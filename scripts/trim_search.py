@@ -205,8 +205,11 @@ class HeldErrorBench:
     """Codes, supply and temperature change inside one loaded circuit."""
 
     def __init__(self, session, deck: Path, cycles: int, step: str,
-                 timeout_s: float, log=None, operating_point: bool = False):
+                 timeout_s: float, log=None, operating_point: bool = False,
+                 reltol: Optional[float] = None, retry_reltol: Optional[float] = None):
         self.session = session
+        self.reltol = reltol
+        self.retry_reltol = retry_reltol
         self.deck = deck
         self.cycles = cycles
         self.step = step
@@ -256,7 +259,7 @@ class HeldErrorBench:
         analysis = f"tran {self.step} {nanoseconds(stop)}"
         if not self.operating_point:
             analysis += " uic"
-        lines = session.background(analysis, self.timeout_s)
+        lines = self._transient(tag, analysis)
         temps = analysis_temperatures(lines)
         if len(temps) != 1 or abs(temps[0] - temp) > 1e-6:
             raise MeasurementError(f"run {tag}: analysis temperatures {temps}, "
@@ -295,6 +298,24 @@ class HeldErrorBench:
                       f"{values['settle']:+.4f} mV")
         self.note(f"{tag} took {time.process_time() - started:.1f} CPU s")
         return result
+
+    def _transient(self, tag: str, analysis: str) -> List[str]:
+        """Runs the transient; one that stops on 'timestep too small' is
+        repeated once at the retry tolerance, and that one must finish."""
+        try:
+            return self.session.background(analysis, self.timeout_s)
+        except NgspiceError as error:
+            if (self.retry_reltol is None or self.reltol is None
+                    or "timestep too small" not in str(error).lower()):
+                raise
+            reason = " ".join(str(error).split())
+            self.note(f"{tag}: {reason}; repeated at reltol {self.retry_reltol:g}")
+        self.session.command("destroy all")
+        self.session.command(f"option reltol={self.retry_reltol:g}")
+        try:
+            return self.session.background(analysis, self.timeout_s)
+        finally:
+            self.session.command(f"option reltol={self.reltol:g}")
 
     def _measure_segment(self, tag: str, segment: int, vdd: float) -> List[str]:
         at = sample_time(segment, self.cycles)
@@ -418,7 +439,8 @@ def run(options: argparse.Namespace, environment: Mapping[str, str],
                   f"reltol {options.reltol:g} cycles {options.cycles}\n")
         session = session_factory(transcript=transcript, workdir=str(folder))
         bench = HeldErrorBench(session, deck, options.cycles, options.step,
-                               options.timeout, log, options.operating_point)
+                               options.timeout, log, options.operating_point,
+                               options.reltol, options.reltol / 10)
         bench.start(osdi)
 
         # Search at the trim point

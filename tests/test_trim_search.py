@@ -337,7 +337,7 @@ class FakeLibrary:
         self.stop = float(stop[:-1]) * 1e-9
         temp = 27.0 if self.fault == "temperature" and self.transients > 1 else self.temp
         self.say(f"Doing analysis at TEMP = {temp:f} and TNOM = 27.000000")
-        if self.fault == "timestep":
+        if self.fault == "timestep" or (self.fault == "timestep_once" and self.transients == 1):
             self.replay("trim_timestep.log")
         elif self.fault == "exit":
             self.exit_request(1, False, False, 0, None)
@@ -480,6 +480,28 @@ def test_failed_run_exits_non_zero(tmp_path, fake_kit, capsys, fault, reason):
     assert figure_lines(out.out) == []
     assert len(out.err.splitlines()) == 1
     assert reason in out.err
+
+
+def test_timestep_failure_is_repeated_once_at_a_tenth_of_reltol(tmp_path, fake_kit, capsys):
+    library = FakeLibrary(planted(1.0), "timestep_once")
+    assert run_script(tmp_path, fake_kit, library, ["--reltol", "1e-4"]) == 0
+    out = capsys.readouterr()
+    assert figure_lines(out.out)
+    tightened = library.commands.index("option reltol=1e-05")
+    restored = library.commands.index("option reltol=0.0001")
+    first, second = [i for i, c in enumerate(library.commands) if c.startswith("bg_tran ")][:2]
+    assert first < tightened < second < restored
+    log = (tmp_path / "run" / "trim_search.log").read_text()
+    assert "r1: " in log and "repeated at reltol 1e-05" in log
+
+
+def test_timestep_failure_on_the_repeat_fails(tmp_path, fake_kit, capsys):
+    library = FakeLibrary(planted(1.0), "timestep")
+    assert run_script(tmp_path, fake_kit, library, ["--reltol", "1e-4"]) == 1
+    out = capsys.readouterr()
+    assert "Timestep too small" in out.err
+    assert library.transients == 2
+    assert "option reltol=0.0001" in library.commands
 
 
 def test_time_out_exits_non_zero(tmp_path, fake_kit, capsys):
