@@ -74,7 +74,8 @@ crossings: $(PYTHON_PACKAGES) build/gds/buffer.gds
 	  --corner ss_cold_high,ff_hot_low,ss_cold_fast_passives,ff_hot_slow_passives \
 	  -j $(JOBS) --out build/signoff/crossings
 
-# buffer input offset by device group at every corner
-offset-breakdown: $(PYTHON_PACKAGES) build/gds/buffer.gds
-	signoff sim signoff/dolhold.toml offset --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
+# buffer input offset by device group at every corner, on the schematic,
+# whose instance names give the groups (the extracted netlist is flat)
+offset-breakdown: $(PYTHON_PACKAGES)
+	signoff sim signoff/dolhold.toml offset --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
 	  -j $(JOBS) --out build/signoff/offset

@@ -138,7 +138,8 @@ def servo_circuit(bench: str) -> str:
 
 def control(found: Sequence[Tuple[str, str, float, float]],
             constants: Mapping[str, Tuple[float, float]]) -> str:
-    lines = [".control", "set num_threads=1", "op",
+    # numdgt: the default six digits of a 1.65 V node resolve only 10 uV
+    lines = [".control", "set num_threads=1", "set numdgt=12", "op",
              f'echo "{RECORD_WORD} base none $&v(inn) $&v(vcm) {CLOSE_WORD}"']
     for path, model, w, l in found:
         threshold, factor = sigmas(model, w, l, constants)

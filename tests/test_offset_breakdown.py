@@ -120,3 +120,11 @@ def test_missing_environment_fails(capsys, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert breakdown.main() == 1
     assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err
+
+
+def test_records_print_beyond_six_digits():
+    # a 10 uV move of a 1.65 V node needs more than ngspice's six default digits
+    text = breakdown.control([("xota.xtail", "sg13_hv_pmos", 48.0, 2.0)], CONSTANTS)
+    lines = text.splitlines()
+    assert "set numdgt=12" in lines
+    assert lines.index("set numdgt=12") < lines.index("op")
