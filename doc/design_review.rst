@@ -4,9 +4,11 @@ dolhold design review
 
 The plan of the macro was reviewed before design work by reviewers who had
 only the requirements and the plan, and a second reading of the plan
-followed. The table below keeps each finding with the failing case, its
-severity, the fix that was made, and the test or run that covers it. Runs
-named here are schematic simulations unless stated otherwise.
+followed. After the first cut, the revised plan was reviewed again (R7 to
+R11). The table below keeps each finding with the failing case, its
+severity, the fix that was made, and the test or run that covers it. Each
+run named here says whether it simulated the schematic or the extracted
+buffer core; the switch, hold and clock cells are schematics in every run.
 
 1. Findings
 ===========
@@ -27,11 +29,12 @@ The findings are listed in the order they were raised.
        the planned slew put the hold-loop crossover at 25 to 32 MHz, close
        to the mirror pole, with boosters straddling it.
      - Breaks stability
-     - Input pair gm/I lowered to about 5 (24 um / 4 um at 12 uA a side),
-       booster outputs compensated to sit above the hold-loop crossover.
-     - stability bench at every corner: phase_margin_deg,
-       booster_margin_deg, and the recorded crossover, mirror pole and
-       booster unity-gain frequency (table 2).
+     - Input pair gm/I lowered (first cut 24 um / 4 um at 12 uA a side,
+       now 48 um / 5 um at 24 uA), booster outputs compensated to sit
+       above the hold-loop crossover.
+     - stability bench at every corner on the extracted core:
+       phase_margin_deg, booster_margin_deg, and the recorded crossover,
+       mirror lags and booster unity-gain frequency (table 2).
    * - R2
      - Trim steps proportional to the tail current grew by a third at 125 C
        while the dominant threshold offsets do not, and the error budget
@@ -41,8 +44,9 @@ The findings are listed in the order they were raised.
        driven by IREF across an rppd resistor, so one code is a fixed input
        voltage at every temperature.
      - trim command bench, midscale_trimmed at five corners with six
-       samples, on the hold network with its 1 kohm VCM source. Not yet
-       met: 10 of 30 runs exceed 1.5 mV (pending).
+       samples on the extracted core, on the hold network with its 1 kohm
+       VCM source (README), and the 100-sample trim sweep at both ends of
+       the temperature range (README, section 3.1).
    * - R3
      - With S4 closed to VCM through track, the buffer pushed Gm times its
        offset into the VCM source and shifted VCM at the sampling instant.
@@ -64,8 +68,10 @@ The findings are listed in the order they were raised.
        3.6 V with VIN near VDD, and no bench printed device voltages.
      - Risks function through stress
      - The gate pull-down returns to the bottom plate, so its cascode holds
-       at most the boost voltage (3.37 to 3.6 V). Not yet met: the boosted
-       gate of S1 still reaches 6.56 V above its grounded bulk (pending).
+       at most the boost voltage (3.37 to 3.6 V). S1's switched well
+       (R10) took the boosted gate's span to its bulk from 6.56 V to below
+       the supply. Not yet met at 3.6 V: 3.775 V at ff_hot, set by nodes
+       that overshoot a rail on their edges (pending).
      - stress bench on the whole macro, switch_stress
        (stress.max_device_v at most 3.6 V) at every corner.
    * - R6
@@ -73,7 +79,8 @@ The findings are listed in the order they were raised.
        time of the trim search and the sfdr record past the CI budget.
      - Risks CI
      - Two-code fit and one confirming code in the trim search, six
-       mismatch samples, the sfdr bench setting its own minutes.
+       mismatch samples, the sfdr bench setting its own minutes; the trim
+       search at reltol 1e-4 (R11).
      - recorded CPU time per bench and the reltol-divided-by-ten runs
        (table 3).
    * - S1
@@ -97,15 +104,75 @@ The findings are listed in the order they were raised.
        (stress.x_excursion_v at most 0.1 V, 0 V at every corner) and
        switch_stress.
 
+   * - R7
+     - The offset share of the triode mirrors could not be met by area
+       within the mirror-pole limit, and a booster offset reached the
+       input at 1.15 to 1.33 mV per mV.
+     - Breaks midscale_trimmed or the stability row
+     - Fixed sinks take three quarters of each pair current, so the
+       triode mirrors carry 6 uA of 24 uA; the mirrors and booster pairs
+       were halved at the same current density; starve clamps stop the
+       ringing that a starved mirror node caused (design failures,
+       entries 17 to 22).
+     - offset bench by device group, before and after (table 4);
+       midscale_trimmed and midscale_untrimmed at five corners with six
+       samples; the stability rows and settling at every corner; the
+       100-sample trim sweep (README).
+   * - R8
+     - The systematic drift of the held error (about -21 uV/K) had no
+       lever behind it, and the trim is flat over temperature.
+     - Breaks midscale_trimmed at ss_hot and ff_hot
+     - The drift was the buffer's own offset: the NMOS triode copy was a
+       12 um finger against a 6 um reference finger. The copy is now a
+       finger of the reference's width (design failures, entry 16). The
+       budget is stated at the output.
+     - drift split at the five corners without mismatch (table 5), and
+       midscale_trimmed.
+   * - R9
+     - The S4 park divider had no line in the supply budget.
+     - Breaks supply_current
+     - The divider has its line; the booster current was not raised (the
+       booster pairs were halved).
+     - supply bench, supply_current at tt (README).
+   * - R10
+     - A well of S1 taken to VIN forward-biases against the bottom plate
+       at turn-on, and a well at VSS puts VIN + VDD across gate and bulk.
+     - Breaks switch_stress
+     - S1 sits in the kit's isolbox; a cross-coupled pair takes its well
+       to the lower of its terminals in track, the well returns to VSS in
+       hold, and a clamp holds the bottom plate in the phase gaps (design
+       failures, entries 11 to 15). Not yet met at 3.6 V: switch_stress
+       3.775 V at ff_hot, and well_forward 0.383 V at ff_cold during the
+       supply ramp (pending).
+     - stress bench at every corner: switch_stress over every terminal
+       pair of every switch_boot and hold device, bulk pairs included,
+       and the project's row well_forward (stress.well_forward_v at most
+       0.3 V).
+   * - R11
+     - CI time was timed on the schematic only, and the trim search's
+       0.15 mV residual lies near reltol times the node voltage at 1e-4.
+     - Risks CI
+     - Every bench was timed again on the extracted core (table 3). The
+       trim search runs at reltol 1e-4, which its reltol-divided-by-ten
+       runs support (table 3), and repeats a transient that stops on
+       'timestep too small' once at a tenth of it.
+     - CPU table of the clean-clone CI run on the extracted core, and the
+       trim runs at 1e-4 and 1e-5 (table 3).
+
 2. Stability record
 ===================
 
-The stability bench opens the hold loop at the buffer's inverting input
-and each booster loop at the booster output, and combines voltage and
-current injection (the double-injection method) into the loop gain at
-three output levels. The table gives, for each corner, the worst margins
-and the frequencies that the first finding asked to be recorded. The
-figures come from the schematic, in the sign-off run the clean-clone sign-off run of commit caa2c46 on 25 December 2026.
+The stability bench opens the hold loop outside the buffer, at its
+inverting input, and each booster loop inside a copy of the extracted
+buffer netlist, where it moves the output cascode gates to probe nets and
+fails unless it finds exactly the devices that it expects. It combines
+voltage and current injection (the double-injection method) into the loop
+gain at three output levels. The table gives, for each corner, the worst
+margins and the frequencies that the first finding asked to be recorded;
+the lag columns are the phase that each mirror node adds at the hold-loop
+crossover. The figures come from the extracted buffer core with the
+schematics of the other cells (`signoff sim signoff/dolhold.toml
+stability` at the five corners, commit c85cf28).
 
 .. list-table::
    :header-rows: 1
@@ -113,56 +180,62 @@ figures come from the schematic, in the sign-off run the clean-clone sign-off ru
    * - Corner
      - Hold-loop margin (deg)
      - Crossover (MHz)
-     - Mirror pole (MHz)
-     - Cross-path pole (MHz)
+     - Pull-down mirror lag (deg)
+     - Cross-path lag (deg)
      - Booster margin (deg)
      - Booster unity gain, lowest (MHz)
    * - tt
-     - 61.9
-     - 5.3 to 6.8
-     - 63.4
-     - 37.1
-     - 50.9
-     - 11.8
+     - 63.9
+     - 4.86 to 5.12
+     - 13.1
+     - 18.0
+     - 49.5
+     - 11.6
    * - ss_cold
-     - 60.5
-     - 6.3 to 7.4
-     - 77.5
-     - 39.3
-     - 51.7
-     - 14.0
+     - 60.7
+     - 5.12 to 5.38
+     - 14.4
+     - 20.6
+     - 48.1
+     - 12.4
    * - ss_hot
-     - 61.3
-     - 3.4 to 5.3
-     - 60.5
-     - 30.3
-     - 54.5
-     - 6.0
-   * - ff_cold
-     - 62.0
-     - 6.7 to 8.0
-     - 69.5
-     - 40.9
-     - 46.5
-     - 16.0
-   * - ff_hot
-     - 63.8
-     - 3.8 to 5.5
-     - 53.0
-     - 31.9
-     - 50.6
+     - 62.1
+     - 3.56 to 3.80
+     - 13.2
+     - 19.0
+     - 50.5
      - 7.9
+   * - ff_cold
+     - 64.4
+     - 5.71 to 6.02
+     - 13.5
+     - 18.6
+     - 46.4
+     - 15.4
+   * - ff_hot
+     - 65.5
+     - 3.91 to 4.22
+     - 12.5
+     - 17.1
+     - 49.4
+     - 9.1
 
-The mirror pole is the -3 dB point of the pull-down mirror node against
-the loop input, and the cross-path pole is that of the pull-up mirror
-node, which carries two poles in series.
+The margins against the rows are 0.7 degrees for the hold loop at ss_cold
+and 1.4 degrees for the boosters at ff_cold. On the schematic of the same
+circuit the hold loop read 62.2 to 66.7 degrees and the boosters 50.3 to
+54.9 degrees (stability bench, schematic); the first drawn core lost up to
+9 degrees to its wiring (design failures, entry 23).
 
-The hold-loop crossover came out between about 4 and 8 MHz, below the
-planned 8 to 12 MHz. The input pair was narrowed to reach 60 degrees with
-boosters compensated above the crossover, and settling still meets its row
-(settle bench). The booster unity-gain frequency at ss_hot is close to the
-hold-loop crossover, so the doublet lies near the crossover at that
-corner.
+The lowest booster unity-gain frequency lies 2.1 to 2.6 times above the hold-loop
+crossover at every corner, and the hold-loop crossover (3.6 to 6.0 MHz)
+lies below the plan's 8 to 12 MHz; settling meets its row at every corner
+(settle bench, table 3 and README).
+
+At the cold corners the operating point used to come through ngspice's
+transient fallback (first cut) and then failed outright on the extracted
+core (design failures, entry 24). The bench now starts Newton from the hold
+state of the switch, source stepping converges at every corner, and the
+bench fails if the operating point falls back to a transient run.
 
 3. CPU time and tolerance
 =========================
@@ -257,3 +330,208 @@ reltol divided by ten, on the schematic, outside CI.
      - 0.13 mV
 
 The sfdr run took 13.2 CPU minutes at reltol 1e-6.
+
+4. Offset breakdown by device group (R7)
+========================================
+
+The offset bench (`make offset-breakdown`, schematic of the buffer, whose
+instance names give the groups; commit 5fb41be with the records formed in
+mV) holds the buffer in the ota bench's servo with its output at
+mid-supply, moves each device's threshold and then its current factor by
+the kit's Pelgrom sigma for its area, and adds the moves of the input
+offset in squares within each group. The table gives each group's two
+figures at the buffer input at tt, in mV, for the first cut and for the
+final circuit, beside the plan's share (the larger of the two figures
+counts). The first cut's figures come from the same method on the first
+cut's schematic, with the records then resolving 10 uV; for its bias and
+trim groups only the larger figure was kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - First cut: threshold / current factor
+     - Final: threshold / current factor
+     - Plan's share
+   * - input pair
+     - 0.66 / 0.12
+     - 0.42 / 0.08
+     - 0.5
+   * - fixed sinks and clamps
+     - (none in the first cut)
+     - 0.35 / 0.06
+     - (not in the plan)
+   * - OTA NMOS mirrors and references
+     - 3.78 / 0.51
+     - 1.41 / 0.18
+     - 1.0 with the PMOS mirror
+   * - OTA PMOS mirror and reference
+     - 1.34 / 0.27
+     - 0.55 / 0.10
+     - (see above)
+   * - booster_lower
+     - 3.19 / 0.36
+     - 1.03 / 0.12
+     - 0.7
+   * - booster_upper
+     - 3.23 / 0.39
+     - 1.05 / 0.13
+     - 0.7
+   * - bias
+     - 0.03
+     - 0.01 / 0.00
+     - (not in the plan)
+   * - trim DAC and replica
+     - 0.17
+     - 0.18 / 0.01
+     - 0.4
+   * - all, in squares
+     - 6.14
+     - 2.21
+     - 1.7 (2 mV at the output)
+
+Over the five corners the final total is 1.82 mV (ss_cold) to 2.25 mV
+(ff_hot) at the input. The spread fell by a factor of 2.8, mostly in the
+mirrors and boosters (design failures, entries 10 and 17), but it does not
+meet the plan's line: the OTA mirrors (1.51 mV together) and each booster
+(1.03 and 1.05 mV) stay above their shares, and the total of 2.21 mV at the
+input is about 2.65 mV at the output with the plan's 1/beta of 1.2, a third
+above the plan's 2 mV. The levers left are those named in R7: the mirrors'
+share of the pair current and the booster current, both bounded by the
+stability margins of table 2 (0.7 degrees at ss_cold, 1.4 degrees at
+ff_cold), and the tried variants are in the design failures (entries 18
+to 22).
+
+The trim is sized from this spread. One code moves the input by about
+0.5 mV (0.59 to 0.64 mV at the output in the trim search's fitted lines,
+extracted core), so 16 codes either side cover 8 mV at the input, 3.6
+times the tt total. The row that the spread serves, midscale_trimmed, is
+met in every CI run (README), and the 100-sample trim sweep shows how
+often a sample runs out of codes (README, section 3.1).
+
+5. Drift split without mismatch (R8)
+====================================
+
+The table splits the held error at code 16 without mismatch into the
+buffer's own offset and the rest (the pedestal of S2 and the hold
+network). The buffer offset is the input of the ota servo at mid-supply
+(offset bench, schematic, as in table 4), taken to the output with the
+plan's 1/beta of 1.2; the held error comes from the trim search without
+mismatch at the corner's supply and temperature (schematic and extracted
+core, commit 5fb41be; the extracted figure is also each corner's nominal
+error before trim). Figures in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Buffer offset at the input
+     - Buffer offset at the output (x 1.2)
+     - Held error, schematic
+     - Rest, schematic
+     - Held error, extracted core
+   * - tt
+     - -0.148
+     - -0.178
+     - -0.198
+     - -0.021
+     - -0.191
+   * - ss_cold
+     - -0.063
+     - -0.075
+     - -0.071
+     - +0.004
+     - -0.069
+   * - ss_hot
+     - -0.066
+     - -0.079
+     - -0.095
+     - -0.015
+     - -0.092
+   * - ff_cold
+     - -0.174
+     - -0.209
+     - -0.276
+     - -0.067
+     - -0.258
+   * - ff_hot
+     - -0.205
+     - -0.246
+     - -0.346
+     - -0.100
+     - -0.335
+
+The first cut held -1.05, +0.55, -2.8, +0.19 and -3.1 mV at the same
+corners, with a buffer offset at the input of -0.92, +0.48, -2.48, +0.27
+and -2.68 mV (design failures, entry 16). The held error now spans 0.27 mV
+over the corners on the extracted core, within the plan's 0.3 mV for the
+systematic drift, and a part trimmed at tt moves by at most +0.12 mV
+(ss_cold) and -0.14 mV (ff_hot) from it. The buffer offset dominates at
+every corner; the rest grows to -0.1 mV at the fast corners. No
+temperature-dependent cancelling current was needed: the drift was
+removed at its cause.
+
+6. Crossings
+============
+
+Each block's shortest bench was run once outside CI (`make crossings`,
+commit c85cf28, extracted buffer core, other cells schematic) at the
+crossings of the specification's ranges: ss at -40 C and 3.6 V
+(ss_cold_high), ff at 125 C and 2.7 V (ff_hot_low), and the passives at the
+extreme opposite to the transistors at the two process corners
+(ss_cold_fast_passives, ff_hot_slow_passives, at the supplies of ss_cold
+and ff_hot). The corners are defined in benches/crossings.toml. The table
+gives the figures of the rows that each bench judges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - ota: gain at the edges / mid-scale (dB)
+     - stability: hold loop / boosters (deg)
+     - function: held error (mV) / clock gap (ns)
+     - stress: switch_stress (V) / well_forward (V)
+   * - ss_cold_high
+     - 96.6 / 138.2
+     - 62.1 / 50.4
+     - 0.205 / 4.31
+     - 3.737 (missed) / 0.185
+   * - ff_hot_low
+     - 87.2 / 122.9
+     - 65.0 / 49.2
+     - 0.284 / 3.70 (after the bench was mended)
+     - 2.826 / 0.208
+   * - ss_cold_fast_passives
+     - 104.3 / 137.8
+     - 63.3 / 46.4
+     - 0.078 / 3.41
+     - 2.990 / 0.182
+   * - ff_hot_slow_passives
+     - 82.2 / 113.5
+     - 63.2 / 51.6
+     - 0.403 / 4.56 (after the bench was mended)
+     - 3.770 (missed) / 0.238
+
+Two findings came from these runs:
+
+- The function bench stopped at ff_hot_low (timestep too small 63 ns into
+  the supply ramp) and stalled at ff_hot_slow_passives. Its input source
+  held the first level (1.35 V and 1.8 V) from time zero while the supply
+  still ramped from 0 V, so the input pin lay far above the supply and
+  forward-biased the switch's junctions, outside the pin's range. The same
+  run showed that the bench printed error_mv = 0 for the aborted
+  transient: its guard compared with '>', which ngspice read as an output
+  redirection, and a failed measure left the previous level's error in
+  place. The input now follows the supply during the ramp, the guard uses
+  'gt', a failed measure voids the figure (tests/test_function_deck.py),
+  and both crossings were run again with the mended bench (figures
+  above). The stress bench already scaled its input with the supply. The
+  other two crossings completed with the earlier deck and were not run
+  again.
+- switch_stress misses at both crossings with a 3.6 V supply, as at
+  ff_cold and ff_hot, for the cause given in the design failures (entry
+  15): the row stands in signoff/pending with these figures.
+
+No crossing adds a row of the project's own: the stability, gain, function
+and well figures are met with at least the margins of the five sign-off
+corners, and the one miss is the pending switch_stress row.

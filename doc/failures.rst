@@ -2,9 +2,11 @@
 dolhold design failures
 =======================
 
-Each entry is a failure met while the first cut was simulated, with its
-cause and the fix that was made. Figures name the bench and corner that
-showed them; all are schematic simulations.
+Each entry is a failure met while the macro was designed, with its cause
+and the fix that was made. Figures name the bench and corner that showed
+them and say whether they come from the schematic or from the extracted
+buffer core. Entries 1 to 15 are schematic simulations. The attempts at the
+rows midscale_trimmed and switch_stress are numbered in their entries.
 
 1. Output gain lost near the upper rail
 =======================================
@@ -260,3 +262,163 @@ b, is forward-biased. A pair holding that well at the lower of g and b
 was tried and left the well floating 0.4 V above both in hold.
 
 Not fixed yet. Both rows stay open.
+
+16. Systematic drift of the held error (midscale_trimmed, attempt 2)
+====================================================================
+
+Without mismatch, at code 16, the function bench held -1.05 mV at tt,
++0.55 mV at ss_cold, +0.19 mV at ff_cold, -2.8 mV at ss_hot and -3.1 mV at
+ff_hot, flat over the eight levels: about -21 uV/K, which no trim code can
+absorb. The ota bench's servo (no mismatch, output at 1.65 V) needed
+-0.92, +0.48, -2.48, +0.27 and -2.68 mV at the input at the same corners,
+so the drift was the buffer's own offset and not the pedestal (schematic).
+Its cause was the NMOS triode copy under the output cascode, one 12 um
+finger for the ratio of two against a 6 um finger in its reference: the
+narrow-width shift of the threshold differs between the two widths and
+changes with temperature.
+
+Fix: the output copy is a finger of the reference's own width (the output
+mirror ratio became one, entry 17). With that change alone the servo's
+offset read -0.52, -0.46, -0.46, -0.63 and -0.65 mV at tt, ss_cold,
+ss_hot, ff_cold and ff_hot, a spread of 0.19 mV over the corners in place
+of 3.2 mV (schematic). The split of the final design is kept in the design
+review document (R8).
+
+17. Offset spread beyond the trim range (midscale_trimmed, attempt 2)
+=====================================================================
+
+After entry 10 the breakdown by device group gave 6.1 mV sigma at the
+input, with the NMOS mirrors (3.8 mV) and the two boosters (3.2 mV each)
+in front (ota bench servo, schematic, tt). The mirror and booster shares
+fall only with the pair's I/gm or with the part of the pair current that
+the triode mirrors carry, so area alone could not meet them within the
+mirror-pole limit.
+
+Fix: the tail was doubled to 48 uA and the input pair lengthened to
+48 um / 5 um (24 uA a side), and long fixed sinks (24 um / 16 um, 18 uA)
+take three quarters of each pair current, so the triode mirrors carry
+6 uA and their current errors reach the input through twice the pair's
+gm over their own current. The mirrors, the booster pairs and loads were
+halved in width at the same current density, the output mirror ratio
+became one, and starve clamps hold each mirror node near 0.65 V when the
+pair steers its whole tail to the other side (entry 21). The trim unit
+became 0.5 mV a code at the input. The breakdown fell to 2.25 mV sigma at
+the input (table 4 of the design review document), and midscale_trimmed
+was met in all 30 runs on the schematic (worst 1.063 mV at ss_hot).
+
+18. Output mirror ratio of two with the sinks
+=============================================
+
+With the sinks in place, an output mirror ratio of two (B = 2) gave the
+hold loop 28.6 degrees of margin (stability bench, schematic).
+
+Fix: B = 1; settling still meets its row (settle bench).
+
+19. Larger booster compensation
+===============================
+
+Raising both booster compensation capacitors by half, to move the
+boosters' unity-gain frequency away from the hold-loop crossover, cut the
+booster margin to 41 degrees (stability bench, schematic).
+
+Fix: not kept; the boosters stayed at 15 um and 18 um square capacitors.
+
+20. Larger tail current with a longer tail device
+=================================================
+
+A tail of 60 uA at L = 6 um, tried for a larger pair gm, left too little
+headroom across the tail at the slow corners (2.7 V with VCM = 1.35 V):
+the tail left saturation and the pair current collapsed (schematic).
+
+Fix: not kept; the tail stays at 48 uA, L = 2 um, with 0.45 V across it
+at ss_cold.
+
+21. Narrow NMOS mirrors and a shorter pair without clamps
+=========================================================
+
+Narrower NMOS mirrors, tried for a higher mirror pole, settled the
+falling step to 1.01 mV at ss_hot and lost the operating point at ff_cold
+(settle bench, schematic). A pair at L = 4.5 um without clamps rang after
+each large step and settled to 0.79 mV at ss_hot: while the pair steers
+its whole tail to one side, that side's sink pulls its mirror node to
+ground, and the recovery rang for about 200 ns.
+
+Fix: the mirrors kept their width, and the starve clamps (10 um / 1 um,
+gate on a bias that tracks the mirror nodes) hold the starved node near
+0.65 V and stay off above 0.8 V.
+
+22. Wider booster loads and a longer pair
+=========================================
+
+Booster loads wider by half, for less booster offset, cut the upper
+booster's margin to 42.9 degrees (stability bench, schematic). A pair at
+L = 7 um slewed too slowly: the settle bench read
+71 mV at the slow process corner (schematic).
+
+Fix: neither was kept; the booster loads stay at their sizes and the pair
+at L = 5 um.
+
+23. Hold-loop margin lost to the wiring of the first drawn core
+===============================================================
+
+The first layout of the buffer ran the high-impedance nodes of the OTA on
+long shared trunks. Extracted, the mirror nodes a and b carried 121 fF and
+134 fF of wiring, the tail 139 fF and the cascode gates gn and gp 91 fF and
+70 fF, and the hold loop's margin fell to 57.0 degrees at tt, 53.1 at
+ss_cold, 54.8 at ss_hot, 57.5 at ff_cold and 58.9 at ff_hot, against
+65.2, 62.2, 63.5, 65.7 and 66.7 degrees on the schematic (stability bench
+on the extracted core); the booster margins were 46.6 to 51.5 degrees.
+
+Fix: the core was redrawn with the pair, sinks, NMOS mirrors and clamps in
+rows beside the trunks of a and b, and the boosters' cascode gates and
+sources on short local tracks. Extracted wiring now reads a 36.6 fF,
+b 37.2 fF, gn 37.3 fF, gp 35.7 fF, v2n 33.4 fF, v2p 37.4 fF and tail
+101.8 fF (scripts/net_capacitance.py on the extracted netlist), and the
+hold loop's margin is 60.7 degrees or more at every corner (design review
+document, table 2).
+
+24. Stability bench's operating point lost at the cold corners
+==============================================================
+
+With the extracted core and the isolated-well input switch, the stability
+bench found no operating point at ss_cold: gmin stepping, source stepping
+and the transient fallback all stopped on a junction of the switch's
+isolated well, and every node read nan (stability bench, extracted core).
+The bench fails when the operating point falls back to a transient one,
+so it gave no figure.
+
+Fix: the bench sets the hold state of the switch as a starting point (the
+well, the boosted gate and its plate at vss, the pump's top plate at vdd,
+the bottom plate at mid-supply). Source stepping then converges at every
+corner, without the transient fallback.
+
+
+25. Function bench at the fast, hot crossings
+=============================================
+
+The function bench stopped 63 ns into its supply ramp at ff_hot_low (ff,
+125 C, 2.7 V) with 'timestep too small', and stalled at
+ff_hot_slow_passives (crossings run, extracted core). Its input source
+held the first level from time zero while the supply ramped from 0 V, so
+the input pin lay up to 1.8 V above the supply and forward-biased the
+junctions of the input switch. The same run showed that the bench printed
+error_mv = 0 for the aborted transient: its guard 'let complete = stop >
+21.99e-6' was read by ngspice as an output redirection, and a failed
+measure left the previous level's error in place.
+
+Fix: the input follows the supply during the ramp, the guard uses 'gt',
+each level's error starts at 1e6 mV so that a failed measure voids the
+figure, and tests/test_function_deck.py runs the measurement lines on
+stand-in sources (a known offset of either sign, a short transient, a
+missing node). Both crossings then gave 0.284 mV and 0.403 mV.
+
+26. Offset breakdown resolved only 10 uV
+========================================
+
+The offset bench echoed the servo's input node and VCM as two numbers of
+six digits each, so each device's move of the offset was rounded to 10 uV
+(offset bench, schematic, first run at the final sizes: the input offset
+at rest read exactly -0.15 mV at tt, and small groups read zero).
+
+Fix: the deck forms the offset in mV before it is echoed, and the records
+carry that one number.
