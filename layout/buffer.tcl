@@ -71,7 +71,7 @@ set devices {
     lower.xncas       n     24    1     2    gn        ncas      l_nsrc
     lower.xcomp       c     18    18    -    gn        vss       -
 
-    bias.xstep        r     1     11.5  -    iref      nbias     vss
+    bias.xstep        r     1     12.5  -    iref      nbias     vss
     bias.xnref        n     5     2     1    nbias     nbias     vss
     bias.xnpb         n     5     2     1    pbias     nbias     vss
     bias.xppb         p     10    2     1    pbias     pbias     vdd
@@ -92,8 +92,8 @@ set devices {
     bias.xrtail       p     12    2     1    b_rtail   pbias     vdd
     bias.xrin1        p     12    5     2    b_rd1     iref      b_rtail
     bias.xrin2        p     12    5     2    tunit     nbias     b_rtail
-    bias.xrdiode      n     4     2     1    b_rd1     b_rd1     vss
-    bias.xrmirror     n     4     2     1    tunit     b_rd1     vss
+    bias.xrdiode      n     16    8     2    b_rd1     b_rd1     vss
+    bias.xrmirror     n     16    8     2    tunit     b_rd1     vss
     bias.xunit        n     16    4     2    tunit     tunit     vss
 
     trim.xunit0       n     1     4     1    t_src0    tunit     vss
