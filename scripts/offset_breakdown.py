@@ -138,16 +138,18 @@ def servo_circuit(bench: str) -> str:
 
 def control(found: Sequence[Tuple[str, str, float, float]],
             constants: Mapping[str, Tuple[float, float]]) -> str:
-    # numdgt: the default six digits of a 1.65 V node resolve only 10 uV
-    lines = [".control", "set num_threads=1", "set numdgt=12", "op",
-             f'echo "{RECORD_WORD} base none $&v(inn) $&v(vcm) {CLOSE_WORD}"']
+    # The offset is formed in mV inside ngspice: echo gives six digits, which
+    # resolve only 10 uV of a 1.65 V node.
+    offset = "let offset_mv = 1000*(v(inn) - v(vcm))"
+    lines = [".control", "set num_threads=1", "op", offset,
+             f'echo "{RECORD_WORD} base none $&offset_mv {CLOSE_WORD}"']
     for path, model, w, l in found:
         threshold, factor = sigmas(model, w, l, constants)
         device = f"@n.xdut.{path}.n{model}"
         for kind, parameter, moved, rest in (("vth", "delvto", threshold, 0),
                                              ("beta", "factuo", 1 + factor, 1)):
             lines += [f"alter {device}[{parameter}] = {moved:.6g}", "op",
-                      f'echo "{RECORD_WORD} {kind} {path} $&v(inn) $&v(vcm) {CLOSE_WORD}"',
+                      offset, f'echo "{RECORD_WORD} {kind} {path} $&offset_mv {CLOSE_WORD}"',
                       f"alter {device}[{parameter}] = {rest}"]
     return "\n".join(lines + [".endc", ".end", ""])
 
@@ -160,13 +162,13 @@ def parse(lines: Sequence[str], found: Sequence[Tuple[str, str, float, float]]
         fields = line.split()
         if not fields or fields[0] != RECORD_WORD:
             continue
-        if fields[-1] != CLOSE_WORD or len(fields) != 6:
+        if fields[-1] != CLOSE_WORD or len(fields) != 5:
             raise BreakdownError(f"record '{line.strip()}' is cut or garbled")
         key = (fields[1], fields[2])
         if key in offsets:
             raise BreakdownError(f"record {key} is repeated")
         try:
-            value = (float(fields[3]) - float(fields[4])) * 1e3
+            value = float(fields[3])
         except ValueError:
             raise BreakdownError(f"record '{line.strip()}' holds no numbers") from None
         if not math.isfinite(value):

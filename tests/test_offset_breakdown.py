@@ -67,12 +67,13 @@ def test_kit_constants_read():
 FOUND = [("xota.xin1", "sg13_hv_pmos", 48.0, 5.0), ("xlower.xload1", "sg13_hv_nmos", 5.0, 2.0)]
 
 
-def records(base=1.65001, moves=(0.0003, -0.00001, 0.0004, 0.00002)):
-    lines = [f"offset_record base none {base} 1.65 done"]
+def records(base=0.01, moves=(0.3, -0.01, 0.4, 0.02)):
+    """Offsets in mV, as the deck forms them."""
+    lines = [f"offset_record base none {base} done"]
     keys = [("vth", "xota.xin1"), ("beta", "xota.xin1"),
             ("vth", "xlower.xload1"), ("beta", "xlower.xload1")]
     for (kind, path), move in zip(keys, moves):
-        lines.append(f"offset_record {kind} {path} {base + move} 1.65 done")
+        lines.append(f"offset_record {kind} {path} {base + move:.6g} done")
     return lines
 
 
@@ -98,9 +99,10 @@ def test_groups_add_in_squares_whatever_the_order():
     (lambda r: r[:-1], "no record"),
     (lambda r: r + [r[1]], "repeated"),
     (lambda r: r[:1] + [r[1][:-6]] + r[2:], "cut or garbled"),
-    (lambda r: r[:1] + [r[1].replace("1.65 done", "done")] + r[2:], "cut or garbled"),
-    (lambda r: r[:1] + [r[1].replace("1.65 done", "x done")] + r[2:], "no numbers"),
-    (lambda r: r[:1] + [r[1].replace("1.65 done", "nan done")] + r[2:], "not finite"),
+    (lambda r: r[:1] + [r[1].replace(" done", " 0.31 done")] + r[2:], "cut or garbled"),
+    (lambda r: r[:1] + [r[1].rsplit(" ", 2)[0] + " done"] + r[2:], "cut or garbled"),
+    (lambda r: r[:1] + [r[1].rsplit(" ", 2)[0] + " x done"] + r[2:], "no numbers"),
+    (lambda r: r[:1] + [r[1].rsplit(" ", 2)[0] + " nan done"] + r[2:], "not finite"),
 ])
 def test_garbled_records_fail(change, reason):
     with pytest.raises(BreakdownError, match=reason):
@@ -123,8 +125,8 @@ def test_missing_environment_fails(capsys, monkeypatch):
 
 
 def test_records_print_beyond_six_digits():
-    # a 10 uV move of a 1.65 V node needs more than ngspice's six default digits
+    # a 10 uV move of a 1.65 V node needs more than the six digits of echo
     text = breakdown.control([("xota.xtail", "sg13_hv_pmos", 48.0, 2.0)], CONSTANTS)
     lines = text.splitlines()
-    assert "set numdgt=12" in lines
-    assert lines.index("set numdgt=12") < lines.index("op")
+    assert lines.count("let offset_mv = 1000*(v(inn) - v(vcm))") == 3
+    assert sum("$&offset_mv done" in line for line in lines) == 3
