@@ -60,6 +60,11 @@ lservo   servo   xreturn 1e12
 * switch's isolated well; the hold state of the switch (well, gate and plate
 * at vss, the pump's top plate at vdd) lets source stepping converge.
 .nodeset v(xswitch.well)=0 v(xswitch.b)=0 v(xswitch.t)={vdd} v(xswitch.n)={vdd} v(bot)={vdd/2}
+* The trim replica's nodes, under their extracted and schematic names (a
+* nodeset on a missing node is ignored with a warning); without them source
+* stepping also stalled at ss_cold.
+.nodeset v(xbuffer.xbias_rd1)=0.9 v(xbuffer.tunit)=0.7 v(xbuffer.xbias_rtail)=2.1
+.nodeset v(xbuffer.xbias.rd1)=0.9 v(xbuffer.xbias.rtail)=2.1
 
 .control
 set num_threads=1

@@ -422,3 +422,25 @@ at rest read exactly -0.15 mV at tt, and small groups read zero).
 
 Fix: the deck forms the offset in mV before it is echoed, and the records
 carry that one number.
+
+27. Trim step spread by the replica's mirror
+============================================
+
+The first 100-sample trim sweep (`make trim-sweep`, commit fa29103,
+extracted core) met midscale_trimmed in every sample at both ends of the
+range, but the trim search's fitted lines spread from 0.34 to 0.95 mV a
+code at the output (mean 0.65 mV, 19 % sigma), and sample 34, with an
+offset of +7.7 mV at the output and 0.48 mV a code, ran out of codes
+(code 0; 0.975 mV after trim at 3.6 V and 125 C). The offset breakdown
+could not show this, since at code 16 the switched and fixed units cancel.
+The unit current is the difference of the two replica-pair currents, and
+the replica's NMOS mirror (4 um / 2 um, 8 um2 a device) copies one of
+them: its threshold mismatch of about 2.5 mV a device moved the unit by
+about 14 % sigma.
+
+Fix: the replica mirror is 16 um / 8 um in two fingers (128 um2 a device,
+same W/L). Eight mismatch samples at tt then gave 0.57 to 0.66 mV a code
+(4.7 % sigma, schematic), and four samples at tt and ss_hot 0.58 to 0.74
+mV a code (extracted core). The trim resistor was lengthened from 11.5 um
+to 12.5 um, so that 16 codes cover 3.6 times the measured offset sigma.
+The sweep was run again on the new circuit (README, section 3.1).
