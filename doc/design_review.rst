@@ -155,7 +155,9 @@ The findings are listed in the order they were raised.
      - Every bench was timed again on the extracted core (table 3). The
        trim search runs at reltol 1e-4, which its reltol-divided-by-ten
        runs support (table 3), and repeats a transient that stops on
-       'timestep too small' once at a tenth of it.
+       'timestep too small' once at a tenth of it. Not met: the extracted
+       core doubled the transients' time, and the whole run's 158 CPU
+       minutes keep 12 % of the 180-minute budget in hand, not a fifth.
      - CPU table of the clean-clone CI run on the extracted core, and the
        trim runs at 1e-4 and 1e-5 (table 3).
 
@@ -171,8 +173,9 @@ gain at three output levels. The table gives, for each corner, the worst
 margins and the frequencies that the first finding asked to be recorded;
 the lag columns are the phase that each mirror node adds at the hold-loop
 crossover. The figures come from the extracted buffer core with the
-schematics of the other cells (`signoff sim signoff/dolhold.toml
-stability` at the five corners, commit c85cf28).
+schematics of the other cells, in the clean-clone CI run of commit a6cb666
+(the same bench at commit c85cf28, before the trim-replica change, gave
+the same margins within 0.1 degree).
 
 .. list-table::
    :header-rows: 1
@@ -185,31 +188,31 @@ stability` at the five corners, commit c85cf28).
      - Booster margin (deg)
      - Booster unity gain, lowest (MHz)
    * - tt
-     - 63.9
+     - 63.8
      - 4.86 to 5.12
      - 13.1
      - 18.0
      - 49.5
      - 11.6
    * - ss_cold
-     - 60.7
-     - 5.12 to 5.38
-     - 14.4
-     - 20.6
-     - 48.1
+     - 60.6
+     - 5.11 to 5.38
+     - 14.3
+     - 20.8
+     - 48.0
      - 12.4
    * - ss_hot
-     - 62.1
-     - 3.56 to 3.80
-     - 13.2
-     - 19.0
+     - 62.2
+     - 3.55 to 3.79
+     - 13.0
+     - 19.1
      - 50.5
      - 7.9
    * - ff_cold
-     - 64.4
+     - 64.3
      - 5.71 to 6.02
-     - 13.5
-     - 18.6
+     - 13.4
+     - 18.7
      - 46.4
      - 15.4
    * - ff_hot
@@ -220,16 +223,17 @@ stability` at the five corners, commit c85cf28).
      - 49.4
      - 9.1
 
-The margins against the rows are 0.7 degrees for the hold loop at ss_cold
+The margins against the rows are 0.6 degrees for the hold loop at ss_cold
 and 1.4 degrees for the boosters at ff_cold. On the schematic of the same
 circuit the hold loop read 62.2 to 66.7 degrees and the boosters 50.3 to
 54.9 degrees (stability bench, schematic); the first drawn core lost up to
 9 degrees to its wiring (design failures, entry 23).
 
-The lowest booster unity-gain frequency lies 2.1 to 2.6 times above the hold-loop
-crossover at every corner, and the hold-loop crossover (3.6 to 6.0 MHz)
-lies below the plan's 8 to 12 MHz; settling meets its row at every corner
-(settle bench, table 3 and README).
+The lowest booster unity-gain frequency lies 2.1 to 2.6 times above the
+hold-loop crossover at every corner, and the hold-loop crossover (3.6 to
+6.0 MHz) lies below the plan's 8 to 12 MHz. Settling misses its row on the
+extracted core at ss_cold and ss_hot (0.557 and 0.530 mV, falling step;
+design failures, entry 28), and stands in signoff/pending.
 
 At the cold corners the operating point used to come through ngspice's
 transient fallback (first cut) and then failed outright on the extracted
@@ -240,66 +244,99 @@ bench fails if the operating point falls back to a transient run.
 3. CPU time and tolerance
 =========================
 
-The table below gives the run time of each bench in the sign-off run
-the clean-clone sign-off run of commit caa2c46 on 25 December 2026, in which eight runs shared eight cores, so the time of a run is
-close to its CPU time. The sign-off part of that run took 13 minutes of wall-clock time.
+The table below gives the run time of each bench in the clean-clone CI run
+of commit a6cb666 on 25 December 2026, on the extracted buffer core, in
+which eight runs shared eight cores, so that the time of a run is close to
+its CPU time. The first cut's figures on the schematic (clean-clone run of
+commit caa2c46) stand beside them. The whole CI run took 24.0 minutes of
+wall-clock time and 158 CPU minutes (user time of `.ci/run`, tests, layout
+build and both configurations).
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - Minutes in all
+     - Minutes in all, extracted core
      - Longest run (s)
+     - Minutes in all, first cut (schematic)
      - reltol
    * - function
      - 5
+     - 21.8
+     - 280
      - 11.0
-     - 139
      - 1e-4, 0.5 ns step
    * - stability
      - 5
+     - 7.5
+     - 152
      - 5.6
-     - 83
      - 1e-4
    * - settle
      - 5
+     - 5.8
+     - 73
      - 2.7
-     - 34
      - 1e-4
    * - sfdr
      - 1
+     - 19.2
+     - 1153
      - 8.5
-     - 510
      - 1e-5
    * - ota
      - 5
+     - 0.6
+     - 7
      - 0.2
-     - 3
      - 1e-4
    * - droop
      - 1
+     - 1.6
+     - 96
      - 0.8
-     - 51
      - 1e-4
    * - supply
      - 1
+     - 2.8
+     - 168
      - 1.4
-     - 84
      - 1e-4
    * - stress
      - 5
+     - 21.9
+     - 278
      - 9.8
-     - 123
      - 1e-4
    * - trim
      - 30
+     - 76.1
+     - 192
      - 55.0
-     - 154
-     - 1e-5
+     - 1e-4 (first cut 1e-5)
+   * - signoff/buffer.toml (DRC, LVS, extraction, ota, layout_rules, fault)
+     - 
+     - about 0.5
+     - 11
+     - (not drawn)
+     - 1e-4
+
+The benches took 157 minutes in all, against 84 on the schematic: the
+extracted core roughly doubled the time of every transient of the macro,
+well beyond the fifth that the plan allowed for. The whole run's 158 CPU
+minutes lie 12 % under the plan's budget of 180, so the fifth in hand that
+R11 asked for is not kept; the sfdr record (19 minutes) and the trim search
+(76 minutes, 30 runs, at most 192 s a run against the plan's 180 s) are
+the largest items. The run took 24 minutes on eight cores against the
+specification's aim of 30; on two cores it would take about 80 minutes.
 
 Each bench that judges fractions of a millivolt was run once more with its
-reltol divided by ten, on the schematic, outside CI.
+reltol divided by ten, outside CI. The settle and sfdr checks were made on
+the schematic of the first cut and were not repeated on the extracted
+core; the trim check was made on the extracted core (commit c85cf28, two
+mismatch samples at tt and two at ss_hot, `signoff sim` with the trim
+command at each tolerance).
 
 .. list-table::
    :header-rows: 1
@@ -310,33 +347,50 @@ reltol divided by ten, on the schematic, outside CI.
      - reltol / 10
      - Moved by
      - Tenth of the margin
-   * - settle, ff_hot
+   * - settle, ff_hot (schematic)
      - 1e-4
      - 0.360 mV
      - 0.361 mV
      - 0.001 mV
      - 0.014 mV
-   * - sfdr, tt
+   * - sfdr, tt (schematic)
      - 1e-5
      - 88.174 dB
      - 88.196 dB
      - 0.022 dB
      - 1.8 dB
-   * - trim, tt (no mismatch), error after trim
-     - 1e-5
-     - 0.1556 mV
-     - 0.1557 mV
-     - 0.0001 mV
+   * - trim, tt sample 1, error after trim (extracted core)
+     - 1e-4
+     - 0.2080 mV
+     - 0.2075 mV
+     - 0.0005 mV
      - 0.13 mV
+   * - trim, ss_hot sample 1 (extracted core)
+     - 1e-4
+     - 0.0182 mV
+     - 0.0176 mV
+     - 0.0006 mV
+     - 0.15 mV
+   * - trim, ss_hot sample 2 (extracted core)
+     - 1e-4
+     - 0.0064 mV
+     - 0.0059 mV
+     - 0.0005 mV
+     - 0.15 mV
 
-The sfdr run took 13.2 CPU minutes at reltol 1e-6.
+At reltol 1e-4 one transient of tt sample 2 stopped on 'timestep too small'
+in a junction of the input switch's isolated well; the search now repeats
+such a transient once at a tenth of its reltol (tests/test_trim_search.py),
+and the repeated transient (at 1e-5) gave 0.0994 mV, as the run at 1e-5
+did. The search at 1e-4
+took 195 CPU s for that sample against 257 s at 1e-5.
 
 4. Offset breakdown by device group (R7)
 ========================================
 
 The offset bench (`make offset-breakdown`, schematic of the buffer, whose
-instance names give the groups; commit 5fb41be with the records formed in
-mV) holds the buffer in the ota bench's servo with its output at
+instance names give the groups; the circuit of commit 5fb41be, before the
+trim replica's mirror was enlarged, and the bench of commit d1e7717) holds the buffer in the ota bench's servo with its output at
 mid-supply, moves each device's threshold and then its current factor by
 the kit's Pelgrom sigma for its area, and adds the moves of the input
 offset in squares within each group. The table gives each group's two
@@ -398,7 +452,7 @@ meet the plan's line: the OTA mirrors (1.51 mV together) and each booster
 input is about 2.65 mV at the output with the plan's 1/beta of 1.2, a third
 above the plan's 2 mV. The levers left are those named in R7: the mirrors'
 share of the pair current and the booster current, both bounded by the
-stability margins of table 2 (0.7 degrees at ss_cold, 1.4 degrees at
+stability margins of table 2 (0.6 degrees at ss_cold, 1.4 degrees at
 ff_cold), and the tried variants are in the design failures (entries 18
 to 22).
 
@@ -418,8 +472,10 @@ network). The buffer offset is the input of the ota servo at mid-supply
 (offset bench, schematic, as in table 4), taken to the output with the
 plan's 1/beta of 1.2; the held error comes from the trim search without
 mismatch at the corner's supply and temperature (schematic and extracted
-core, commit 5fb41be; the extracted figure is also each corner's nominal
-error before trim). Figures in mV.
+core, the circuit of commit 5fb41be, before the trim replica's mirror was
+enlarged, which at code 16 leaves the held error alone to first order; the
+extracted figure is also each corner's nominal error before trim). Figures
+in mV.
 
 .. list-table::
    :header-rows: 1

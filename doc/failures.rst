@@ -444,3 +444,34 @@ same W/L). Eight mismatch samples at tt then gave 0.57 to 0.66 mV a code
 mV a code (extracted core). The trim resistor was lengthened from 11.5 um
 to 12.5 um, so that 16 codes cover 3.6 times the measured offset sigma.
 The sweep was run again on the new circuit (README, section 3.1).
+
+28. Falling step on the extracted core (settling)
+=================================================
+
+The first whole CI run on the extracted core (commit 389413a) read
+0.557 mV at ss_cold and 0.530 mV at ss_hot on the falling full-scale step
+of the settle bench, against 0.062 mV and 0.178 mV on the schematic of the
+same circuit. While the output slews down, the pair steers its whole tail
+to side a, the cross mirror and the pull-up reference c starve, and the
+upper booster drives the PMOS cascode gate gp up to 2.51 V (2.40 V on the
+schematic) to hold v2p at v1p. At the end of the slew gp returns, the
+output undershoots by about 20 mV, and on the extracted core that recovery
+ends 40 to 50 ns later, so the read instant falls on its tail (waveforms of
+the settle bench at ss_cold, both netlists). Three attempts, each on the
+extracted core:
+
+- Attempt 1: the starve clamp's bias from 1 uA to 3 uA, so that the
+  starved side keeps some current. The clamps then conducted during the
+  slew: 1.74 mV at ss_cold and 8.0 mV at ss_hot.
+- Attempt 2: the clamp bias at 0.5 uA, so that the clamps engage later:
+  3.17 mV at ss_cold and 4.60 mV at ss_hot.
+- Attempt 3: the upper booster's compensation capacitor from 15 um to
+  13 um square, for a faster return of gp. Settling was met at every corner
+  (0.167 mV at ss_hot, 0.015 mV at ss_cold) and the hold-loop margin rose
+  by about 1 degree, but the booster margin fell to 41.9 degrees at
+  ff_cold (45.4 at tt), below booster_stability.
+
+None was kept. The row stands in signoff/pending with 0.557 mV at ss_cold.
+A lever left is a starved-side current that keeps the pull-up mirror alive
+without conducting at rest, or more booster phase margin that would allow
+the smaller capacitor.

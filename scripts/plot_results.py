@@ -13,6 +13,17 @@ import loop_gain  # noqa: E402
 import spectrum   # noqa: E402
 
 
+def buffer_source(folder):
+    """'extracted buffer core' or 'schematic', from the run's cell netlist."""
+    for name in ("cells.spice", "cells_probe.spice"):
+        path = os.path.join(folder, name)
+        if os.path.isfile(path):
+            with open(path) as handle:
+                head = handle.read(4000)
+            return "extracted buffer core" if "buffer, extracted" in head else "schematic"
+    raise SystemExit(f"plot_results: no cell netlist in {folder}")
+
+
 def plot_spectrum(run_log, output, axes_module):
     with open(run_log) as handle:
         samples = spectrum.read_samples(handle.read().splitlines())
@@ -25,7 +36,8 @@ def plot_spectrum(run_log, output, axes_module):
     axes.set_ylabel("dBc")
     axes.set_ylim(-130, 5)
     axes.grid(True, alpha=0.3)
-    axes.set_title("held samples, 64-point record, tt (schematic)", fontsize=9)
+    source = buffer_source(os.path.dirname(run_log))
+    axes.set_title(f"held samples, 64-point record, tt ({source})", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
 
@@ -48,7 +60,7 @@ def plot_loop(folder, output, axes_module):
     axes[0].legend(fontsize=8)
     for axis in axes:
         axis.grid(True, alpha=0.3)
-    axes[0].set_title("loops at mid-scale output, tt (schematic)", fontsize=9)
+    axes[0].set_title(f"loops at mid-scale output, tt ({buffer_source(folder)})", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
 

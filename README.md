@@ -55,15 +55,44 @@ and VDD.
 
 The table below lists every row of the specification and of the project's
 configurations with its worst figure over the corners and samples of the
-last whole sign-off run, @@RUN@@. The buffer core is drawn and extracted
-(capacitance only); the switch, hold and clock cells are schematics with
-estimated wire loads. The Source column says which netlist of the buffer
-each figure comes from. The real-number model does not exist yet. Rows that
-are not met stand in `signoff/pending`.
+last whole sign-off run, the clean-clone CI run of commit a6cb666 on
+25 December 2026. The buffer core is drawn and extracted (capacitance
+only); the switch, hold and clock cells are schematics with estimated wire
+loads. In the Source column, "extracted core" means a simulation of the
+macro or the buffer with the extracted buffer netlist; where a row judges
+only the other cells, the column names them. The real-number model does
+not exist yet. Rows that are not met stand in `signoff/pending`.
 
-@@TABLE@@
+| Row | Bench | Limit | Worst figure | Where | Source | Status |
+|---|---|---|---|---|---|---|
+| function_typical | function | at most 10 mV | 0.193 mV | tt | extracted core | met |
+| function | function | at most 10 mV | 0.532 mV | ss_cold | extracted core | met |
+| stability | stability | at least 60 deg | 60.6 deg | ss_cold | extracted core | met |
+| booster_stability | stability | at least 45 deg | 46.4 deg | ff_cold | extracted core | met |
+| settling | settle | at most 0.5 mV | 0.557 mV (falling step) | ss_cold; 0.530 mV at ss_hot | extracted core | missed at ss_cold and ss_hot, pending (0.062 and 0.178 mV on the schematic) |
+| sfdr | sfdr | at least 70 dB | 82.7 dB | tt | extracted core | met |
+| midscale_trimmed | trim | at most 1.5 mV | 0.987 mV | ss_cold, sample 6 | extracted core | met in 30 of 30 runs |
+| midscale_untrimmed (stretch) | trim | none | 2.98 mV | 30 runs at five corners | extracted core | printed |
+| ota_gain_edge | ota | at least 66 dB | 82.1 dB | ff_hot | extracted core | met (also in signoff/buffer.toml) |
+| ota_gain_mid (stretch) | ota | at least 100 dB | 113.6 dB | ff_hot | extracted core | met |
+| droop | droop | at most 0.5 mV | 0.101 mV | ff_hot | extracted core | met |
+| supply_current | supply | at most 350 uA | 224.4 uA | tt | extracted core | met |
+| model_agreement | model | at most 0.3 mV | none | | no model yet | pending |
+| sfdr_model (stretch) | model | at least 74 dB | none | | no model yet | pending |
+| clock_gap (own) | function | at least 2 ns | 2.90 ns | ff_cold | schematic clock cell | met |
+| switch_stress (own) | stress | at most 3.6 V | 3.800 V | ff_cold; 3.776 V at ff_hot | schematic switch and hold | missed at ff_cold and ff_hot, pending |
+| top_plate_excursion (own) | stress | at most 0.1 V | 0 V | every corner | schematic switch and hold | met |
+| well_forward (own) | stress | at most 0.3 V | 0.376 V | ff_cold; 0.344 V at tt | schematic switch | missed at ff_cold and tt during the supply ramp, pending |
+| DRC, LVS, extraction (buffer) | signoff/buffer.toml | zero errors, match | 0 errors, match | | drawn core | met |
+| layout fault (buffer) | signoff/buffer.toml | caught by DRC | caught | | drawn core | met |
+| lu_b and four wide-metal spacing rows (own, buffer) | layout_rules | 0 violations | 0 in each | | drawn core | met by `make layout-rules`; signoff cannot judge the rows (tool row in pending) |
 
-Other figures printed by the same run, for reference: @@OTHER@@
+Other figures printed by the same run, for reference: the function bench's
+reset_margin_ns (end of phi1r before the fall of phi1e) is 362 ns at
+ss_hot and more elsewhere; the settle bench's case with the input moving
+fast at the sampling instant gives at most 0.147 mV (ff_hot); the stress
+bench's largest span at the 2.7 V corners is 2.833 V. The extracted
+buffer's wiring comes to 1441 fF in all (signoff/buffer.toml).
 
 The hold-loop and booster figures of the stability bench at each corner,
 the CPU time of each bench, the offset breakdown by device group, the
@@ -81,13 +110,23 @@ core). @@SWEEP@@
 
 The core is drawn by `layout/buffer.tcl` in Magic from the kit's device
 generators and built by `make layout`; its GDS is never committed.
-@@LAYOUT@@
+It covers 36 710 um2. The input pair and the trim replica are
+common-centroid cross-quads with dummies, the sinks a cross-quad, the
+mirrors and self-cascode pairs interdigitated with dummies, the triode
+devices beside their references, and substrate and well ties lie within
+20 um of every N+ area. In the last CI run (the clean-clone CI run of commit a6cb666 on 25 December 2026) the kit's DRC deck
+reported no error, LVS matched `cells/buffer.spice`, and the project's rule
+script found no LU.b or wide-metal spacing violation. The wiring
+capacitance of the extracted high-impedance nodes (`scripts/net_capacitance.py`
+on the extracted netlist of commit a6cb666) is 36.6 fF on a, 37.3 fF on b,
+37.3 fF on gn, 35.7 fF on gp, 29.0 to 37.4 fF on v1n, v2n, v1p and v2p,
+101.8 fF on the tail, 161 fF on the sink gate and 112 fF on pbias.
 
 ![buffer core layout](doc/plots/buffer_layout.png)
 
 The spectrum of the 64 held samples and the three loop gains at mid-scale
 output, both at tt, are shown below (generated by `make plots` with
-`scripts/plot_results.py`, @@PLOTRUN@@).
+`scripts/plot_results.py`, from the clean-clone CI run of commit a6cb666 on 25 December 2026, extracted buffer core).
 
 ![spectrum of the held samples](doc/plots/sfdr_spectrum.png)
 
@@ -122,7 +161,7 @@ output sits a splitting device with a fixed gate, because impact ionisation
 in a cascode holding 3 V bypasses the boosting. The trim DAC sinks 0 to 31
 units from one mirror node against a fixed 16 units on the other; one unit
 comes from a quarter-size replica of the input pair driven by IREF across
-an rppd resistor, about 0.5 mV a code at the buffer input at every
+an rppd resistor, about 0.54 mV a code at the buffer input at every
 temperature.
 
 ## 5. Verification
@@ -196,5 +235,5 @@ the IHP SG13G2 kit under `PDK_ROOT` and `signoff` installed:
 | `make test` | installs the same packages, then runs the tests of the project's own measurements (pytest) |
 
 `.ci/run` checks the tools, prints the pending list, runs `make test`,
-`make layout-rules` and then `make`. @@CITIME@@ While designing, one bench
+`make layout-rules` and then `make`. In the clean-clone CI run of commit a6cb666 on this machine (8 cores, empty HOME) `.ci/run` took 24.0 minutes of wall-clock time and 158 CPU minutes (user time of the whole run). While designing, one bench
 at one corner runs with `make sim BENCH=function CORNER=tt`.
