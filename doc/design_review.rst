@@ -1,6 +1,6 @@
-====================
+=====================
 dolhold design review
-====================
+=====================
 
 The plan of the macro was reviewed before design work by reviewers who had
 only the requirements and the plan, and a second reading of the plan
@@ -316,7 +316,7 @@ build and both configurations).
      - 55.0
      - 1e-4 (first cut 1e-5)
    * - signoff/buffer.toml (DRC, LVS, extraction, ota, layout_rules, fault)
-     - 
+     - 10 bench runs and 4 checks
      - about 0.5
      - 11
      - (not drawn)
@@ -456,12 +456,15 @@ stability margins of table 2 (0.6 degrees at ss_cold, 1.4 degrees at
 ff_cold), and the tried variants are in the design failures (entries 18
 to 22).
 
-The trim is sized from this spread. One code moves the input by about
-0.5 mV (0.59 to 0.64 mV at the output in the trim search's fitted lines,
-extracted core), so 16 codes either side cover 8 mV at the input, 3.6
-times the tt total. The row that the spread serves, midscale_trimmed, is
-met in every CI run (README), and the 100-sample trim sweep shows how
-often a sample runs out of codes (README, section 3.1).
+The trim is sized from this spread. After the trim replica's mirror was
+enlarged (design failures, entry 27), the 100-sample trim sweep of commit
+a6cb666 (extracted core, tt) fitted 0.58 to 0.76 mV a code at the output
+(mean 0.67 mV, 5.3 % sigma) and an offset at the output of 2.60 mV sigma at
+code 16, about 30 % above the plan's 2 mV, so 16 codes either side cover
+4.1 sigma at the mean step. The codes found ran from 6 to 24, and
+midscale_trimmed was met in every sample at 2.7 V and -40 C and at 3.6 V
+and 125 C (worst 0.767 mV), and in all 30 runs of CI (worst 0.987 mV at
+ss_cold; README).
 
 5. Drift split without mismatch (R8)
 ====================================

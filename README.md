@@ -103,8 +103,30 @@ document (`doc/design_review.rst`).
 
 `make trim-sweep` searched the trim code of 100 mismatch samples on the tt
 process at 3.3 V and 27 C and measured each at 2.7 V and -40 C and at
-3.6 V and 125 C in the same ngspice run (@@SWEEPRUN@@, extracted buffer
-core). @@SWEEP@@
+3.6 V and 125 C in the same ngspice run (`make trim-sweep` of commit a6cb666, about 45 minutes on eight cores,
+extracted buffer core). The table gives the result; the first sweep, run
+before the trim replica's mirror was enlarged (commit fa29103), stands
+beside it, and design failure 27 gives its cause.
+
+| Figure | Commit a6cb666 | Commit fa29103 |
+|---|---|---|
+| samples over 1.5 mV after trim, 2.7 V and -40 C | 0 of 100 | 0 of 100 |
+| samples over 1.5 mV after trim, 3.6 V and 125 C | 0 of 100 | 0 of 100 |
+| worst after trim, 2.7 V and -40 C | 0.767 mV (sample 9) | 0.826 mV (sample 46) |
+| worst after trim, 3.6 V and 125 C | 0.646 mV (sample 78) | 0.975 mV (sample 34) |
+| samples over 0.5 mV after trim (cold / hot) | 11 / 11 | not counted |
+| untrimmed error over 1.5 mV (cold / hot) | 58 / 64 of 100 | 56 / 59 of 100 |
+| worst untrimmed error (cold / hot) | 6.33 / 7.09 mV | 7.60 / 8.21 mV |
+| codes found | 6 to 24 (sigma 3.9 codes) | 0 to 28 (sample 34 at the end of the range) |
+| trim step at the output, fitted between codes 8 and 24 | 0.577 to 0.762 mV (mean 0.666, sigma 5.3 %) | 0.336 to 0.954 mV (mean 0.648, sigma 19 %) |
+| offset at the output at code 16, sigma | 2.60 mV | 2.81 mV |
+| 16 codes at the mean step, in sigma | 4.1 | 3.7 |
+| CPU time a sample | 122 to 305 s (mean 203 s) | 118 to 295 s |
+| transients repeated at reltol 1e-5 after 'timestep too small' | 13 in 13 samples | 9 in 9 samples |
+
+No sample failed. The offset sigma at the output is that of the fitted
+lines' zero crossings times their slopes; it is 30 % above the plan's 2 mV
+(design review document, table 4).
 
 ### 3.2 Layout of the buffer core
 
@@ -212,7 +234,8 @@ The design review findings and the run that covers each are kept in
 
 Everything not yet built or not yet met is listed in `signoff/pending`,
 which CI prints: the real-number model and its rows, the two planted
-circuit faults, the switch stress row (at 3.6 V some logic and signal
+circuit faults, the settling row on the extracted core (the falling step
+at the slow corners, 0.557 mV against 0.5 mV), the switch stress row (at 3.6 V some logic and signal
 nodes of the switch overshoot a rail on their edges, which sets the span
 of devices on the other rail), the well forward-bias row (during the
 supply ramp only), and the five layout rule rows that signoff cannot judge
