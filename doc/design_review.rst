@@ -238,8 +238,10 @@ design failures, entry 28), and stands in signoff/pending.
 At the cold corners the operating point used to come through ngspice's
 transient fallback (first cut) and then failed outright on the extracted
 core (design failures, entry 24). The bench now starts Newton from the hold
-state of the switch, source stepping converges at every corner, and the
-bench fails if the operating point falls back to a transient run.
+state of the switch and near the trim replica's levels, source stepping
+converges at every corner, and the bench fails if the operating point falls
+back to a transient run. These starting values depend on the circuit: a
+change of the replica needed new ones.
 
 3. CPU time and tolerance
 =========================

@@ -390,7 +390,10 @@ so it gave no figure.
 Fix: the bench sets the hold state of the switch as a starting point (the
 well, the boosted gate and its plate at vss, the pump's top plate at vdd,
 the bottom plate at mid-supply). Source stepping then converges at every
-corner, without the transient fallback.
+corner, without the transient fallback. After the trim replica's mirror
+was enlarged (entry 27), source stepping stalled again at ss_cold in the
+first CI run of that circuit; starting values on the replica's three nodes
+mended it (clean-clone CI run of commit a6cb666).
 
 
 25. Function bench at the fast, hot crossings
