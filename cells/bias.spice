@@ -5,7 +5,7 @@
 .subckt bias iref pbias nbias nsink nclamp vcasn vsplitn ncas pcas tunit vdd vss
 
 * reference diode and trim step
-xstep    iref   nbias  vss   rppd w=1u l=12.5u b=0                            ; IREF across it is the trim step, about 35 mV: 0.54 mV a code at the input, 16 codes cover 3.6 sigma
+xstep    iref   nbias  vss   rppd w=1u l=12.5u b=0                            ; IREF across it is the trim step: 0.58 to 0.76 mV a code at the output in the 100-sample trim sweep, 16 codes cover 4.1 sigma
 xnref    nbias  nbias  vss   vss   sg13_hv_nmos w=5u   l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 10 uA
 
 * p bias
@@ -40,7 +40,7 @@ xcl2     clm    clm    vss   vss   sg13_hv_nmos w=3u   l=1.5u ng=1 as=1.02p ad=1
 xrtail   rtail  pbias  vdd   vdd   sg13_hv_pmos w=12u  l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; an eighth of the pair's tail
 xrin1    rd1    iref   rtail rtail sg13_hv_pmos w=12u  l=5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; a quarter of the input pair at its current density and length
 xrin2    tunit  nbias  rtail rtail sg13_hv_pmos w=12u  l=5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-xrdiode  rd1    rd1    vss   vss   sg13_hv_nmos w=16u  l=8u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 128 um2: its mismatch moves the unit by about 4 % sigma
+xrdiode  rd1    rd1    vss   vss   sg13_hv_nmos w=16u  l=8u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 128 um2: the step spread 5.3 % sigma in the trim sweep, 19 % at 4u/2u
 xrmirror tunit  rd1    vss   vss   sg13_hv_nmos w=16u  l=8u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; leaves gm times the step for the unit diode
 xunit    tunit  tunit  vss   vss   sg13_hv_nmos w=16u  l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 16 trim units
 

@@ -183,7 +183,7 @@ output sits a splitting device with a fixed gate, because impact ionisation
 in a cascode holding 3 V bypasses the boosting. The trim DAC sinks 0 to 31
 units from one mirror node against a fixed 16 units on the other; one unit
 comes from a quarter-size replica of the input pair driven by IREF across
-an rppd resistor, about 0.54 mV a code at the buffer input at every
+an rppd resistor, 0.58 to 0.76 mV a code at the output in the trim sweep, at every
 temperature.
 
 ## 5. Verification
