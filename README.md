@@ -183,8 +183,9 @@ output sits a splitting device with a fixed gate, because impact ionisation
 in a cascode holding 3 V bypasses the boosting. The trim DAC sinks 0 to 31
 units from one mirror node against a fixed 16 units on the other; one unit
 comes from a quarter-size replica of the input pair driven by IREF across
-an rppd resistor, 0.58 to 0.76 mV a code at the output in the trim sweep, at every
-temperature.
+an rppd resistor, so that a code is a fixed input voltage over
+temperature (0.58 to 0.76 mV a code at the output in the trim sweep at
+27 C).
 
 ## 5. Verification
 
