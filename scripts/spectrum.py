@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# spectrum.py - SFDR of the 64-sample held record
+# spectrum.py - SFDR of held records
 # ---------------------------------------------------------------------------
 import math
 import os
@@ -52,8 +52,41 @@ def read_samples(lines: Sequence[str]) -> numpy.ndarray:
 def amplitudes(samples: numpy.ndarray) -> numpy.ndarray:
     """Single-sided sine amplitude of each bin, DC to Nyquist."""
     spectrum = numpy.abs(numpy.fft.rfft(samples)) / samples.size
-    spectrum[1:-1] *= 2.0
+
+    # An odd record has no Nyquist bin, so its last bin is doubled too
+    if samples.size % 2:
+        spectrum[1:] *= 2.0
+    else:
+        spectrum[1:-1] *= 2.0
     return spectrum
+
+
+def fundamental_and_spur(samples: numpy.ndarray, fundamental_bin: int) -> tuple:
+    """Amplitude of the fundamental and of the largest other bin, DC left out."""
+    if samples.ndim != 1 or samples.size < 8:
+        raise RecordError(f"a record of shape {samples.shape} is not a list of 8 or more samples")
+    if not numpy.all(numpy.isfinite(samples)):
+        raise RecordError("the record holds a value that is not finite")
+    if not 1 <= fundamental_bin < samples.size / 2:
+        raise RecordError(f"bin {fundamental_bin} is not between DC and Nyquist "
+                          f"of {samples.size} samples")
+    amplitude = amplitudes(samples)
+    fundamental = float(amplitude[fundamental_bin])
+    spur = float(numpy.delete(amplitude[1:], fundamental_bin - 1).max())
+    if fundamental == 0.0:
+        raise RecordError("the record has no fundamental")
+    if spur == 0.0:
+        raise RecordError("the record has no spur to compare with")
+    return fundamental, spur
+
+
+def sfdr_db(samples: Sequence[float], fundamental_bin: int) -> float:
+    """SFDR of a coherent record of any length; no window."""
+    if isinstance(fundamental_bin, bool) or not isinstance(fundamental_bin, (int, numpy.integer)):
+        raise RecordError(f"fundamental bin {fundamental_bin!r} is not a whole number")
+    fundamental, spur = fundamental_and_spur(numpy.asarray(samples, dtype=float),
+                                             int(fundamental_bin))
+    return 20.0 * math.log10(fundamental / spur)
 
 
 def spectrum_figures(samples: numpy.ndarray,
@@ -61,13 +94,7 @@ def spectrum_figures(samples: numpy.ndarray,
     """SFDR against the largest other bin, DC left out; no window."""
     if samples.shape != (RECORD_LENGTH,):
         raise RecordError(f"{samples.size} samples, not {RECORD_LENGTH}")
-    amplitude = amplitudes(samples)
-    fundamental = float(amplitude[FUNDAMENTAL_BIN])
-    spur = float(numpy.delete(amplitude[1:], FUNDAMENTAL_BIN - 1).max())
-    if fundamental == 0.0:
-        raise RecordError("the record has no fundamental")
-    if spur == 0.0:
-        raise RecordError("the record has no spur to compare with")
+    fundamental, spur = fundamental_and_spur(samples, FUNDAMENTAL_BIN)
     figures = {"sfdr_db": 20.0 * math.log10(fundamental / spur)}
 
     # Fundamental against a sine of 0.2 V to VDD - 0.2 V
