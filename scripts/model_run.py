@@ -104,6 +104,29 @@ def write_params(path, mapping: Mapping[str, float]) -> Path:
     return path
 
 
+def read_params(path) -> dict:
+    """Entries of a parameter file that write_params wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"no parameter file {path}")
+    entries = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        name, equal, value = (part.strip() for part in text.partition("="))
+        if not equal or not name:
+            raise ModelError(f"{path} line {number}: '{line.strip()}' is not 'name = value'")
+        if name in entries:
+            raise ModelError(f"{path} line {number}: {name} repeated")
+        entries[name] = finite(value, f"{path} line {number}: {name}")
+    points = whole_number(entries.get("gain_points", float("nan")), f"{path}: gain_points")
+    missing = [name for name in parameter_names(points) if name not in entries]
+    if missing:
+        raise ModelError(f"{path}: parameters missing: {', '.join(missing)}")
+    return entries
+
+
 # ---------------------------------------------------------------------------
 # Build and run
 # ---------------------------------------------------------------------------
