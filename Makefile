@@ -9,7 +9,7 @@ CORNER  ?= tt
 PYTHON_PACKAGES := build/.python-packages
 MAGICRC         := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all signoff test sim pending plots layout layout-plot layout-rules trim-sweep crossings offset-breakdown
+.PHONY: all signoff test sim pending plots layout layout-plot layout-rules trim-sweep crossings offset-breakdown model-records model-plots
 
 all: signoff
 
@@ -79,3 +79,17 @@ crossings: $(PYTHON_PACKAGES) build/gds/buffer.gds
 offset-breakdown: $(PYTHON_PACKAGES)
 	signoff sim signoff/dolhold.toml offset --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
 	  -j $(JOBS) --out build/signoff/offset
+
+# 1024-sample SFDR and the held error over 4096 levels on the real-number
+# model, with the parameters that the model bench takes at every corner
+MODEL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+model-records: $(PYTHON_PACKAGES) build/gds/buffer.gds
+	signoff sim signoff/dolhold.toml model --corner $(MODEL_CORNERS) -j $(JOBS) --out build/signoff/model
+	python3 scripts/model_records.py build/signoff/model/spec/model --corners $(MODEL_CORNERS) \
+	  --folder build/model_records | tee build/model_records.md
+
+# gain against output level and the model's held error over 4096 levels
+model-plots: $(PYTHON_PACKAGES)
+	PIP_DISABLE_PIP_VERSION_CHECK=1 python3 -m pip install -q matplotlib
+	python3 scripts/plot_model.py build/signoff/model/spec/model build/model_records doc/plots

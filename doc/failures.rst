@@ -478,3 +478,18 @@ None was kept. The row stands in signoff/pending with 0.557 mV at ss_cold.
 A lever left is a starved-side current that keeps the pull-up mirror alive
 without conducting at rest, or more booster phase margin that would allow
 the smaller capacitor.
+
+29. Model bench records rounded to six digits
+=============================================
+
+The first run of the model bench at tt and ss_cold (extracted core) read the
+top-plate step at the sampling instant as -5 uV, 10 uV and -62 uV, and the
+held output at the read instant of the rising step as 3.09981 V against
+3.09982 V at the end of the lengthened hold. Both were differences of node voltages near 1.65 V and 3.1 V that
+meas and echo had printed to six or seven digits, so the pedestal and the
+settling residual were rounded away. The bench now forms the top plate
+against VCM in uV and the held output against the input in mV before
+measuring, which resolves both to well under 1 uV. The settling residual
+at the read instant then turned out to be below 2 uV at tt and ff_cold,
+where the tail rings through its final value before 400 ns, and 0.45 to
+0.57 mV at the slow corners on the falling step.

@@ -261,10 +261,13 @@ def measure_servo(session, deck: Path, vdd: float) -> Dict[str, float]:
     return parse_records(out, names)
 
 
-def measure_macro(session, deck: Path, vdd: float, timeout_s: float) -> Dict[str, float]:
+def measure_macro(session, deck: Path, vdd: float, timeout_s: float,
+                  reltol: Optional[float] = None) -> Dict[str, float]:
     """Held errors, offsets per code, pedestal, delays, slew, settling and
     droop from one transient of the whole macro."""
     session.command(f"source {deck}")
+    if reltol is not None:
+        session.command(f"option reltol={reltol:g}")
     stop = stop_time()
     lines = session.background(f"tran 1n {ns(stop)} uic", timeout_s)
     del lines
@@ -504,6 +507,8 @@ def arguments(argv: Optional[Sequence[str]]) -> argparse.Namespace:
     parser.add_argument("--macro", type=Path, default=ROOT / "cells" / "dolhold.spice")
     parser.add_argument("--timeout", type=float, default=1800.0,
                         help="seconds before the transient counts as failed")
+    parser.add_argument("--reltol", type=float, default=None,
+                        help="reltol of the macro transient in place of the header's")
     return parser.parse_args(argv)
 
 
@@ -538,7 +543,7 @@ def run(options: argparse.Namespace, environment: Mapping[str, str],
         for path in osdi:
             session.command(f"osdi {path}")
         servo_figures = measure_servo(session, servo, vdd)
-        macro_figures = measure_macro(session, macro, vdd, options.timeout)
+        macro_figures = measure_macro(session, macro, vdd, options.timeout, options.reltol)
         for name, value in {**servo_figures, **macro_figures}.items():
             log.write(f"{name} = {value:.9g}\n")
         parameters, diagnostics = derive_parameters(servo_figures, macro_figures, vdd)

@@ -80,6 +80,8 @@ def main(argv: Optional[Sequence[str]] = None) -> int:
         absent = [name for name in wanted if name not in dict(found)]
         if absent:
             raise model_run.ModelError(f"no parameters for {', '.join(absent)}")
+        if wanted:
+            found = [(name, dict(found)[name]) for name in wanted]
         print("| Corner | SFDR, 1024 samples | Largest held error, 4096 levels "
               "| At input level | Spread over the levels |")
         print("|---|---|---|---|---|")
