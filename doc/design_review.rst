@@ -55,7 +55,9 @@ The findings are listed in the order they were raised.
        case 1), so no buffer current reaches VCM. The phi1r pulse remains
        for the top-plate clamp S5 and ends long before sampling.
      - function bench, reset_margin_ns (end of phi1r to the fall of
-       phi1e); the trim bench drives VCM through 1 kohm.
+       phi1e); the trim bench drives VCM through 1 kohm; the model bench
+       takes the offset per code from the whole macro with its 1 kohm VCM
+       source (model_agreement and trim_step at every corner).
    * - R4
      - The fastest corner (ff, 3.6 V, -40 C, bcs) was not simulated, where
        the crossover is highest and the phase gaps shortest.

@@ -245,3 +245,72 @@ def test_reference_cycles_hold_code_16_at_their_levels():
     for code, cycle in OFFSET_CYCLES.items():
         assert model_bench.SCHEDULE[cycle][:2] == ("mid", code)
         assert model_bench.SCHEDULE[cycle - 1][:2] == ("mid", code)
+
+
+# ---------------------------------------------------------------------------
+# Command
+# ---------------------------------------------------------------------------
+
+class SilentSession:
+    """A session whose transient stops with an ngspice error."""
+
+    def __init__(self, **_):
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+        return []
+
+    def background(self, text, timeout_s):
+        from ngspice_shared import NgspiceError
+        raise NgspiceError("doAnalyses: TRAN: Timestep too small")
+
+
+def environment(tmp_path, fake_kit):
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {fake_kit / 'models' / 'cornerMOShv.lib'} mos_tt\n.param vdd=3.3\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+            "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "3.3", "SIGNOFF_TEMP": "27",
+            "SIGNOFF_CORNER": "tt"}
+
+
+def test_a_setup_without_netlist_fails(tmp_path, fake_kit, capsys):
+    broken = environment(tmp_path, fake_kit)
+    del broken["SIGNOFF_NETLIST"]
+    assert model_bench.main([], broken, SilentSession) == 1
+    assert "SIGNOFF_NETLIST" in capsys.readouterr().err
+
+
+def test_a_failed_simulation_fails_the_command(tmp_path, fake_kit, capsys):
+    assert model_bench.main([], environment(tmp_path, fake_kit), SilentSession) == 1
+    assert "model_bench:" in capsys.readouterr().err
+
+
+def test_a_failed_model_run_fails_the_command(tmp_path, fake_kit, monkeypatch, capsys):
+    servo, macro = planted()
+    monkeypatch.setattr(model_bench, "measure_servo", lambda *a, **k: servo)
+    monkeypatch.setattr(model_bench, "measure_macro", lambda *a, **k: macro)
+
+    def broken_compile(folder):
+        raise model_bench.model_run.ModelError("iverilog failed")
+    monkeypatch.setattr(model_bench.model_run, "compile", broken_compile)
+    assert model_bench.main([], environment(tmp_path, fake_kit), SilentSession) == 1
+    assert "iverilog failed" in capsys.readouterr().err
+
+
+def test_agreement_is_the_worst_level_in_either_order(tmp_path, fake_kit, monkeypatch, capsys):
+    servo, macro = planted()
+    for first, second in ((0.05, -0.20), (-0.20, 0.05)):
+        macro["held_2"], macro["held_8"], macro["held_10"] = 0.2, first, second
+        monkeypatch.setattr(model_bench, "measure_servo", lambda *a, **k: servo)
+        monkeypatch.setattr(model_bench, "measure_macro", lambda *a, **k: dict(macro))
+        assert model_bench.main([], environment(tmp_path, fake_kit), SilentSession) == 0
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        model_low, model_high = float(printed["model_low_mv"]), float(printed["model_high_mv"])
+        expected = max(abs(model_low - first), abs(model_high - second),
+                       abs(float(printed["model_mid_mv"]) - float(printed["transistor_mid_mv"])))
+        assert float(printed["error_mv"]) == pytest.approx(expected, abs=2e-4)
+        assert float(printed["error_mv"]) > 0.35
+        assert float(printed["trim_step_mv"]) == pytest.approx(STEP_V * 1e3, rel=1e-3)

@@ -8,7 +8,10 @@ by a current-mirror OTA whose output cascodes are double gain-boosted. The
 mirror devices under the cascodes run in triode, so the gain holds to within
 0.2 V of either rail. A 5-bit current trim, set by pins, nulls the mid-scale
 error once at 3.3 V and 27 C. Every device is sg13_hv on one 2.7 V to 3.6 V
-supply.
+supply. A real-number model in SystemVerilog, whose parameters come from
+simulations of the transistors at each corner, runs the records that are
+too long for transistor-level simulation. The datasheet is
+`doc/datasheet.rst`.
 
 ## 1. Block diagram
 
@@ -60,8 +63,11 @@ last whole sign-off run, the clean-clone CI run of commit a6cb666 on
 only); the switch, hold and clock cells are schematics with estimated wire
 loads. In the Source column, "extracted core" means a simulation of the
 macro or the buffer with the extracted buffer netlist; where a row judges
-only the other cells, the column names them. The real-number model does
-not exist yet. Rows that are not met stand in `signoff/pending`.
+only the other cells, the column names them, and "model" means the
+real-number model with the parameters that the model bench took from the
+extracted core at that corner. Rows that are not met stand in
+`signoff/pending`. The datasheet (`doc/datasheet.rst`, section 5) gives the
+same rows with their conditions.
 
 | Row | Bench | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|---|
