@@ -239,12 +239,12 @@ in the following table.
    * - gain against output level
      - buffer alone in a DC servo, AC gain at seven output levels from
        0.2 V to VDD - 0.2 V
-   * - offset per trim code and noise gain
+   * - offset per trim code and offset gain
      - whole macro at mid-scale with codes 8 and 24, against the buffer's
-       input difference in the servo at the same codes (their ratio is the
-       hold loop's 1/beta, 1.25 to 1.28)
+       input difference in the servo at the same codes (their ratio, the
+       offset gain, is 1.25 to 1.28)
    * - pedestal
-     - step of the top plate when S2 opens, times 1/beta
+     - step of the top plate when S2 opens, times the offset gain
    * - sampling and hold delays
      - phi1e and phi2 against the falling clock edge at the pin
    * - slew rate

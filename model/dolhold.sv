@@ -127,7 +127,7 @@ module dolhold_model #(
   real vdd_v, vcm_v, park_v;
   real sample_delay_s, hold_delay_s;
   real pedestal_v, offset_v, offset_step_v;
-  real noise_gain;
+  real offset_gain;
   real slew_rise_vps, slew_fall_vps, tau_rise_s, tau_fall_s;
   real droop_low_level_v, droop_low_vps, droop_high_level_v, droop_high_vps;
   int  gain_points;
@@ -224,7 +224,7 @@ module dolhold_model #(
     pedestal_v         = required("pedestal_v");
     offset_v           = required("offset_v");
     offset_step_v      = required("offset_step_v");
-    noise_gain         = required("noise_gain");
+    offset_gain         = required("offset_gain");
     slew_rise_vps      = required("slew_rise_vps");
     slew_fall_vps      = required("slew_fall_vps");
     tau_rise_s         = required("tau_rise_s");
@@ -251,7 +251,7 @@ module dolhold_model #(
     check(vdd_v > 0.0, "vdd_v must be positive");
     check(vcm_v > 0.0 && vcm_v < vdd_v, "vcm_v must lie between 0 and vdd_v");
     check(park_v >= 0.0 && park_v <= vdd_v, "park_v must lie between 0 and vdd_v");
-    check(noise_gain >= 1.0, "noise_gain must be at least 1");
+    check(offset_gain >= 1.0, "offset_gain must be at least 1");
     check(slew_rise_vps > 0.0, "slew_rise_vps must be positive");
     check(slew_fall_vps > 0.0, "slew_fall_vps must be positive");
     check(tau_rise_s > 0.0, "tau_rise_s must be positive");
@@ -301,12 +301,12 @@ module dolhold_model #(
     return inverse_gain_area(output_level) - inverse_gain_area(vcm_v);
   endfunction
 
-  // fixed point of v = h - noise_gain * gain_error(v)
+  // fixed point of v = h - offset_gain * gain_error(v)
   function automatic real settled_output(real held_value);
     real guess = held_value;
     real next;
     for (int n = 0; n < ITERATIONS_MAX; n++) begin
-      next = held_value - noise_gain * gain_error(guess);
+      next = held_value - offset_gain * gain_error(guess);
       if (next - guess < CONVERGED_V && guess - next < CONVERGED_V) return next;
       guess = next;
     end

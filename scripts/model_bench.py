@@ -392,19 +392,21 @@ def derive_parameters(servo: Mapping[str, float], macro: Mapping[str, float],
     bounded("sampling delay", sample_delay, 0.0, 50e-9)
     bounded("hold delay", hold_delay, sample_delay, 100e-9)
 
-    # offset per code: held errors through the hold network, input differences
-    # of the buffer alone; their ratio is the hold loop's 1/beta
+    # Offset per code from the held errors through the hold network. Their
+    # ratio to the buffer's own input differences at the same codes is the
+    # offset gain, which also scales the buffer's gain error. It comes out
+    # near 1.25, above the hold loop's small-signal 1/beta of about 1.04.
     held_low = macro[f"held_{OFFSET_CYCLES[CODE_LOW]}"] / 1000
     held_high = macro[f"held_{OFFSET_CYCLES[CODE_HIGH]}"] / 1000
     input_low = servo[f"servo_code_{CODE_LOW}"]
     input_high = servo[f"servo_code_{CODE_HIGH}"]
     if input_high == input_low:
         raise ParameterError("the two trim codes give the same buffer input")
-    noise_gain = bounded("noise gain", (held_high - held_low) / (input_high - input_low), 1.0, 2.0)
+    offset_gain = bounded("offset gain", (held_high - held_low) / (input_high - input_low), 1.0, 2.0)
     offset_step = (held_high - held_low) / (CODE_HIGH - CODE_LOW)
 
     step_uv = [macro[f"x_step_uv_{c}"] for c in PEDESTAL_CYCLES]
-    pedestal = -noise_gain * mean(step_uv) * 1e-6
+    pedestal = -offset_gain * mean(step_uv) * 1e-6
 
     # droop over the second half of each lengthened hold, from the held error
     droop = {}
@@ -452,7 +454,7 @@ def derive_parameters(servo: Mapping[str, float], macro: Mapping[str, float],
         "vdd_v": vdd, "vcm_v": vcm,
         "sample_delay_s": sample_delay, "hold_delay_s": hold_delay,
         "park_v": park, "pedestal_v": pedestal, "offset_v": offset,
-        "offset_step_v": offset_step, "noise_gain": noise_gain,
+        "offset_step_v": offset_step, "offset_gain": offset_gain,
         "droop_low_level_v": droop_low_level, "droop_low_vps": droop["fall"],
         "droop_high_level_v": droop_high_level, "droop_high_vps": droop["rise"],
         "gain_points": GAIN_POINTS,
@@ -557,7 +559,7 @@ def run(options: argparse.Namespace, environment: Mapping[str, str],
     figures["trim_step_mv"] = abs(parameters["offset_step_v"]) * 1000
     figures["pedestal_mv"] = parameters["pedestal_v"] * 1000
     figures["offset_mv"] = parameters["offset_v"] * 1000
-    figures["noise_gain"] = parameters["noise_gain"]
+    figures["offset_gain"] = parameters["offset_gain"]
     figures["slew_rise_v_per_us"] = parameters["slew_rise_vps"] * 1e-6
     figures["slew_fall_v_per_us"] = parameters["slew_fall_vps"] * 1e-6
     figures["tau_rise_ns"] = parameters["tau_rise_s"] * 1e9

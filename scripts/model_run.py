@@ -25,7 +25,7 @@ HELD_NAME      = "held.txt"
 
 SCALAR_NAMES = (
     "vdd_v", "vcm_v", "sample_delay_s", "hold_delay_s", "park_v",
-    "pedestal_v", "offset_v", "offset_step_v", "noise_gain",
+    "pedestal_v", "offset_v", "offset_step_v", "offset_gain",
     "slew_rise_vps", "slew_fall_vps", "tau_rise_s", "tau_fall_s",
     "droop_low_level_v", "droop_low_vps", "droop_high_level_v", "droop_high_vps",
 )

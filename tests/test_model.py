@@ -25,7 +25,7 @@ BASE = {
     "pedestal_v":         0.0,
     "offset_v":           0.0,
     "offset_step_v":      0.0,
-    "noise_gain":         1.0,
+    "offset_gain":         1.0,
     "slew_rise_vps":      20e6,
     "slew_fall_vps":      20e6,
     "tau_rise_s":         10e-9,
@@ -52,7 +52,7 @@ def held(bench, tmp_path, levels, code=16, read_ns=400.0, **changes):
     return [value for _, value in model_run.run_levels(params, levels, code, bench, read_ns)]
 
 
-def reference_output(held_value, levels_v, gains_db, noise_gain, vcm):
+def reference_output(held_value, levels_v, gains_db, offset_gain, vcm):
     """Output solving v = h - n * integral from vcm to v of 10^(-gain/20)."""
     def inverse_gain(x):
         return 10 ** (-numpy.interp(x, levels_v, gains_db) / 20)
@@ -60,7 +60,7 @@ def reference_output(held_value, levels_v, gains_db, noise_gain, vcm):
     def residue(v):
         area, _ = integrate.quad(inverse_gain, vcm, v, points=levels_v, epsabs=1e-15,
                                  epsrel=1e-12, limit=200)
-        return v - held_value + noise_gain * area
+        return v - held_value + offset_gain * area
 
     return optimize.brentq(residue, held_value - 0.5, held_value + 0.5, xtol=1e-13)
 
@@ -85,7 +85,7 @@ def test_input_at_sampling_is_reported(bench, tmp_path):
 def test_flat_low_gain_by_hand(bench, tmp_path):
     # 40 dB is a gain of 100, so v - vcm = (h - vcm) / (1 + 1.5 / 100)
     levels = [0.4, 2.9]
-    values = held(bench, tmp_path, levels, 20, noise_gain=1.5, **PLANTED,
+    values = held(bench, tmp_path, levels, 20, offset_gain=1.5, **PLANTED,
                   **model_run.gain_curve([0.2, 3.1], [40.0, 40.0]))
     expected = [1.65 + (v + 3.9e-3 - 1.65) / 1.015 for v in levels]
     assert values == pytest.approx(expected, abs=1e-7)
@@ -94,7 +94,7 @@ def test_flat_low_gain_by_hand(bench, tmp_path):
 def test_sloped_gain_curve_against_quadrature(bench, tmp_path):
     levels_v, gains_db = [0.4, 1.65, 2.9], [40.0, 60.0, 34.0]
     inputs = [0.25, 1.0, 2.2, 3.05]
-    values = held(bench, tmp_path, inputs, noise_gain=1.2,
+    values = held(bench, tmp_path, inputs, offset_gain=1.2,
                   **model_run.gain_curve(levels_v, gains_db))
     expected = [reference_output(v, levels_v, gains_db, 1.2, 1.65) for v in inputs]
     assert values == pytest.approx(expected, abs=1e-7)
@@ -103,7 +103,7 @@ def test_sloped_gain_curve_against_quadrature(bench, tmp_path):
 
 def test_gain_below_one_does_not_converge(bench, tmp_path):
     with pytest.raises(ModelError, match="does not converge"):
-        held(bench, tmp_path, [2.5], noise_gain=2.0,
+        held(bench, tmp_path, [2.5], offset_gain=2.0,
              **model_run.gain_curve([0.2, 3.1], [0.0, 0.0]))
 
 
@@ -218,15 +218,15 @@ BROKEN = {
     "nan value":              (lambda: replaced("pedestal_v", "nan"), "pedestal_v is not a number"),
     "inf value":              (lambda: replaced("pedestal_v", "-inf"), "pedestal_v is not a number"),
     "overflow value":         (lambda: replaced("pedestal_v", "1e999"), "pedestal_v is not finite"),
-    "repeated entry":         (lambda: base_text() + "noise_gain = 1.2\n", "noise_gain repeated"),
-    "unknown entry":          (lambda: base_text() + "noise_gain_2 = 1.2\n", "unknown entry noise_gain_2"),
+    "repeated entry":         (lambda: base_text() + "offset_gain = 1.2\n", "offset_gain repeated"),
+    "unknown entry":          (lambda: base_text() + "offset_gain_2 = 1.2\n", "unknown entry offset_gain_2"),
     "gain beyond points":     (lambda: base_text() + "gain_db_5 = 60\n", "unknown entry gain_db_5"),
     "no equal sign":          (lambda: base_text() + "vdd_v 3.3\n", "is not 'name = value'"),
     "bad name":               (lambda: base_text() + "vdd v = 3.3\n", "is not an entry name"),
     "one gain point":         (lambda: replaced("gain_points", "1"), "gain_points"),
     "seventeen gain points":  (lambda: replaced("gain_points", "17"), "gain_points"),
     "fractional gain points": (lambda: replaced("gain_points", "4.5"), "gain_points"),
-    "noise gain below one":   (lambda: replaced("noise_gain", "0.9"), "noise_gain"),
+    "offset gain below one":   (lambda: replaced("offset_gain", "0.9"), "offset_gain"),
     "zero slew":              (lambda: replaced("slew_fall_vps", "0"), "slew_fall_vps"),
     "negative tau":           (lambda: replaced("tau_rise_s", "-2e-8"), "tau_rise_s"),
     "negative delay":         (lambda: replaced("sample_delay_s", "-1e-9"), "sample_delay_s"),
@@ -459,7 +459,7 @@ def test_sine_record_against_reference(bench, tmp_path):
     # vin moves on the bench's 1 ns grid, and the sampling instant 502 ns into
     # each cycle falls on a grid point, so the model keeps the value set at 501 ns
     levels_v, gains_db = [0.2, 0.6, 1.65, 2.7, 3.1], [46.0, 70.0, 90.0, 66.0, 40.0]
-    changes = {**PLANTED, "noise_gain": 1.3, **model_run.gain_curve(levels_v, gains_db)}
+    changes = {**PLANTED, "offset_gain": 1.3, **model_run.gain_curve(levels_v, gains_db)}
     params = model_run.write_params(tmp_path / "params.txt", {**BASE, **changes})
     frequency = 29e6 / 64
     stimulus = ["code 18", f"sine 1.45 1.65 {frequency!r} 0.3 64"]

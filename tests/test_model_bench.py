@@ -106,7 +106,7 @@ def test_settling_tau_refuses_a_step_still_slewing():
 
 def test_parameters_of_a_planted_macro():
     parameters, diagnostics = model_bench.derive_parameters(*planted(), VDD)
-    assert parameters["noise_gain"] == pytest.approx(GAIN, rel=1e-6)
+    assert parameters["offset_gain"] == pytest.approx(GAIN, rel=1e-6)
     assert parameters["offset_step_v"] == pytest.approx(STEP_V, rel=1e-6)
     assert parameters["pedestal_v"] == pytest.approx(PEDESTAL_V, rel=1e-6)
     assert parameters["offset_v"] == pytest.approx(OFFSET_V, rel=1e-6)
@@ -125,7 +125,7 @@ def test_parameters_of_a_planted_macro():
 
 def test_parameters_follow_a_doubled_gain_and_a_reversed_step():
     parameters, _ = model_bench.derive_parameters(*planted(gain=1.6, step=-1.2e-3), VDD)
-    assert parameters["noise_gain"] == pytest.approx(1.6, rel=1e-6)
+    assert parameters["offset_gain"] == pytest.approx(1.6, rel=1e-6)
     assert parameters["offset_step_v"] == pytest.approx(-1.2e-3, rel=1e-6)
     assert parameters["pedestal_v"] == pytest.approx(PEDESTAL_V, rel=1e-6)
 
@@ -148,7 +148,7 @@ def test_a_tail_past_its_final_value_takes_the_floor():
     assert parameters["tau_fall_s"] == pytest.approx(floor, rel=1e-3)
 
 
-def test_a_noise_gain_below_one_fails():
+def test_a_offset_gain_below_one_fails():
     with pytest.raises(ParameterError):
         model_bench.derive_parameters(*planted(gain=0.8), VDD)
 

@@ -213,11 +213,25 @@ IREF from a separate bench supply.
 | supply | mean VDD current over 16 clocked cycles with a full-scale sine | supply_current |
 | stress | whole macro over a full-scale sine, alternating full-scale samples and vin at 0 and VDD; largest voltage between any two terminals of every switch_boot and hold device (bulk pairs included, devices found in the netlist), and the forward bias of each junction of the isolated wells (post script `scripts/device_stress.py`) | switch_stress, top_plate_excursion, well_forward |
 | offset | command `scripts/offset_breakdown.py`: the buffer's input offset in the ota servo, and each device group's threshold and current factor moved by the kit's sigma (`make offset-breakdown`, schematic, outside CI) | none |
+| model | command `scripts/model_bench.py`: the buffer in a DC servo at seven output levels and two trim codes, and one transient of the whole macro (offset at codes 8 and 24, top-plate step at the sampling instant, delays, two lengthened holds after steps from the park level, held errors at three levels with code 16) at reltol 1e-5; it writes the model's parameters, runs the model in Icarus, and prints the model against the transistors and the model's 64-sample SFDR | model_agreement, sfdr_model, trim_step |
 | trim_sweep | the trim search over 100 mismatch samples at tt, measured at both ends of the range (`make trim-sweep`, outside CI) | none in CI |
+| model records | `make model-records`: the model bench at every corner, then a 1024-sample coherent SFDR and the held error over 4096 levels on the model (outside CI) | none |
 
 The transient benches of the whole macro start with every node at zero and
 the supply on, and spend their first cycles as warm-up; the function and
 stress benches ramp the supply, with every bench source following it.
+
+Two planted circuit faults are [[fault]] entries of `signoff/dolhold.toml`,
+each a patch that signoff applies to a copy, made alike in the schematic
+and the layout script so that LVS still matches, and rebuilt with `make
+layout`. `tests/faults/half_width_trim_units.patch` draws the trim DAC's
+units at half width, which halves the offset per code, a parameter of the
+model, and the trim_step row must catch it. `tests/faults/swapped_booster_inputs.patch`
+exchanges the lower booster's inputs, and ota_gain_edge must catch it.
+
+The macro has no synthesised logic (every gate switches at VDD on sg13_hv
+devices, for which the kit has no standard cells), so no OpenROAD flow
+applies.
 
 The drawn core has a configuration of its own, `signoff/buffer.toml` (kind
 analog): the kit's DRC deck, LVS against `cells/buffer.spice`, extraction
