@@ -9,7 +9,8 @@ CORNER  ?= tt
 PYTHON_PACKAGES := build/.python-packages
 MAGICRC         := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all signoff test sim pending plots layout layout-plot layout-rules trim-sweep crossings offset-breakdown
+.PHONY: all signoff test sim pending plots layout layout-plot layout-rules trim-sweep crossings offset-breakdown \
+        noise psrr trim-temperature settling-plot
 
 all: signoff
 
@@ -79,3 +80,36 @@ crossings: $(PYTHON_PACKAGES) build/gds/buffer.gds
 offset-breakdown: $(PYTHON_PACKAGES)
 	signoff sim signoff/dolhold.toml offset --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
 	  -j $(JOBS) --out build/signoff/offset
+
+# ---------------------------------------------------------------------------
+# Datasheet figures, outside CI
+# ---------------------------------------------------------------------------
+DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+RUN_COMMIT        = $(shell git rev-parse --short HEAD)
+
+# held-output noise: kT/C of the top plate and .noise of the hold loop
+noise: $(PYTHON_PACKAGES) build/gds/buffer.gds
+	signoff sim benches/noise.toml noise --corner $(DATASHEET_CORNERS) -j $(JOBS) --out build/signoff/noise
+
+# held output against a step and two sine bursts on VDD during hold
+psrr: $(PYTHON_PACKAGES) build/gds/buffer.gds
+	signoff sim benches/psrr.toml psrr --corner $(DATASHEET_CORNERS) -j $(JOBS) --out build/signoff/psrr
+
+# six mismatch samples and the nominal circuit, trimmed at 27 C, measured
+# at 3.3 V from -40 C to 125 C
+trim-temperature: $(PYTHON_PACKAGES) build/gds/buffer.gds
+	PIP_DISABLE_PIP_VERSION_CHECK=1 python3 -m pip install -q matplotlib
+	signoff sim benches/trim_temperature.toml trim_temperature --corner tt -j $(JOBS) \
+	  --out build/signoff/trim_temperature
+	signoff sim benches/trim_temperature.toml trim_temperature --corner tt --samples 0 \
+	  --out build/signoff/trim_temperature_nominal
+	python3 scripts/plot_datasheet.py trim-temperature build/signoff/trim_temperature/spec \
+	  build/signoff/trim_temperature_nominal/spec --out doc/plots/midscale_temperature.png \
+	  --name "make trim-temperature at $(RUN_COMMIT)"
+
+# settle bench at tt with its waveform kept
+settling-plot: $(PYTHON_PACKAGES) build/gds/buffer.gds
+	PIP_DISABLE_PIP_VERSION_CHECK=1 python3 -m pip install -q matplotlib
+	signoff sim benches/settling_plot.toml settle_wave --corner tt --out build/signoff/settling_plot
+	python3 scripts/plot_datasheet.py settling build/signoff/settling_plot/spec \
+	  --out doc/plots/settling.png --name "make settling-plot at $(RUN_COMMIT)"
