@@ -5,7 +5,7 @@
 * supplies and reference
 * The bench resistors are noiseless (noisy=0), so that the figures hold only
 * the macro's own noise and not that of the bench's VCM source.
-vdd      vdd     0       {vdd}
+vdd      vdd     0       {vdd} ac 0
 vref     vref    0       {vdd}
 iref     vref    iref    dc 10u
 vcmsrc   vcmsrc  0       {vdd/2}
@@ -70,6 +70,15 @@ ac lin 1 10k 10k
 let cs = 1 / (2 * pi * 10e3 * mag(v(out)))
 echo "noise_cs $&cs"
 alter @iprobe[acmag] = 0
+
+* supply to out in hold, small signal, beside the psrr bench's transient
+alter @vdd[acmag] = 1
+ac dec 1 10k 10meg
+meas ac supply_10khz_db  find vdb(out) at=10k
+meas ac supply_100khz_db find vdb(out) at=100k
+meas ac supply_1mhz_db   find vdb(out) at=1meg
+meas ac supply_10mhz_db  find vdb(out) at=10meg
+alter @vdd[acmag] = 0
 alter @vprobe[acmag] = 1
 
 * output noise density, then each generator's share integrated by ngspice,
