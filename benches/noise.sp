@@ -73,7 +73,7 @@ alter @iprobe[acmag] = 0
 
 * supply to out in hold, small signal, beside the psrr bench's transient
 alter @vdd[acmag] = 1
-ac dec 1 10k 10meg
+ac dec 1 10k 11meg
 meas ac supply_10khz_db  find vdb(out) at=10k
 meas ac supply_100khz_db find vdb(out) at=100k
 meas ac supply_1mhz_db   find vdb(out) at=1meg
