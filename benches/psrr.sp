@@ -61,7 +61,10 @@ save vout vdd
 tran 1n 15.5u uic
 wrdata psrr_quiet.txt v(vout) v(vdd)
 destroy all
-alterparam ripple = 0.05
+* 50 mV compressed the response by 2.4 dB at ss_cold against the small-signal
+* figure, so the ripple stays at 10 mV; the difference still lies 100 times
+* above the numerical noise of about 1 uV
+alterparam ripple = 0.01
 reset
 tran 1n 15.5u uic
 wrdata psrr_ripple.txt v(vout) v(vdd)

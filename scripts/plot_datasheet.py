@@ -155,7 +155,7 @@ def plot_settling(folder: str, output: str, name: str, pyplot) -> None:
         axes[1, column].set_xlabel("ns after clock fall", fontsize=7)
     axes[0, 0].set_ylabel("vout (V)", fontsize=7)
     axes[1, 0].set_ylabel("vout - final (mV)", fontsize=7)
-    figure.suptitle(f"settling, tt, {source}, run {name}", fontsize=8)
+    figure.suptitle(f"settling, tt, {source}\nrun {name}", fontsize=7)
     figure.tight_layout()
     figure.savefig(output)
 
@@ -187,8 +187,8 @@ def plot_trim_temperature(runs: Sequence[str], output: str, name: str, pyplot) -
         axis.set_xlabel("temperature (C)", fontsize=7)
         axis.tick_params(labelsize=7)
     axes[0].set_ylabel("mid-scale error (mV)", fontsize=7)
-    axes[1].legend(fontsize=5, loc="best")
-    figure.suptitle(f"mid-scale error at 3.3 V, tt, {sources.pop()}, run {name}", fontsize=8)
+    axes[1].legend(fontsize=5, loc="upper center", ncol=2)
+    figure.suptitle(f"mid-scale error at 3.3 V, tt, {sources.pop()}\nrun {name}", fontsize=7)
     figure.tight_layout()
     figure.savefig(output)
 

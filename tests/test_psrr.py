@@ -9,7 +9,7 @@ import pytest
 import psrr
 from psrr import RecordError
 
-RIPPLE_V = 0.05
+RIPPLE_V = 0.01
 SUPPLY_V = 3.3
 
 
