@@ -126,4 +126,5 @@ model-records: $(PYTHON_PACKAGES) build/gds/buffer.gds
 # gain against output level and the model's held error over 4096 levels
 model-plots: $(PYTHON_PACKAGES)
 	PIP_DISABLE_PIP_VERSION_CHECK=1 python3 -m pip install -q matplotlib
-	python3 scripts/plot_model.py build/signoff/model/spec/model build/model_records doc/plots
+	python3 scripts/plot_model.py build/signoff/model/spec/model build/model_records doc/plots \
+	  --label "(make model-records at $(RUN_COMMIT))"

@@ -137,7 +137,150 @@ mismatch samples. Each figure names its run and whether it comes from the
 extracted buffer core, the schematic or the real-number model. "CI run"
 is the clean-clone run of `.ci/run` named in the README.
 
-@@ELECTRICAL@@
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 14 12 12 14
+
+   * - Characteristic (row)
+     - Conditions
+     - Limit
+     - Worst figure
+     - Where
+     - Source
+     - Status
+   * - Held error, whole macro from a supply ramp, eight levels, code 16 (function_typical)
+     - tt
+     - at most 10 mV
+     - 0.193 mV
+     - tt
+     - extracted core
+     - met
+   * - Held error as above (function)
+     - every corner
+     - at most 10 mV
+     - 0.532 mV
+     - ss_cold
+     - extracted core
+     - met
+   * - Hold-loop phase margin, three output levels (stability)
+     - every corner
+     - at least 60 deg
+     - 60.6 deg
+     - ss_cold
+     - extracted core
+     - met
+   * - Booster loop phase margin (booster_stability)
+     - every corner
+     - at least 45 deg
+     - 46.4 deg
+     - ff_cold
+     - extracted core
+     - met
+   * - Settling, full-scale step, 400 ns against 2 us into hold (settling)
+     - every corner
+     - at most 0.5 mV
+     - 0.557 mV, falling step
+     - ss_cold
+     - extracted core
+     - pending (0.530 mV at ss_hot)
+   * - SFDR, full-scale sine at 29/64 of 1 MS/s, 64 samples (sfdr)
+     - tt
+     - at least 70 dB
+     - 82.7 dB
+     - tt
+     - extracted core
+     - met
+   * - Mid-scale error after trim (midscale_trimmed)
+     - every corner, 6 samples
+     - at most 1.5 mV
+     - 0.987 mV
+     - ss_cold, sample 6
+     - extracted core
+     - met in 30 of 30 runs
+   * - Mid-scale error at code 16 (midscale_untrimmed, stretch)
+     - every corner, 6 samples
+     - printed
+     - 2.98 mV
+     - 30 runs
+     - extracted core
+     - printed
+   * - OTA open-loop gain, output 0.2 V from either rail (ota_gain_edge)
+     - every corner
+     - at least 66 dB
+     - 82.1 dB
+     - ff_hot
+     - extracted core
+     - met
+   * - OTA open-loop gain, output at mid-scale (ota_gain_mid, stretch)
+     - every corner
+     - at least 100 dB
+     - 113.6 dB
+     - ff_hot
+     - extracted core
+     - met
+   * - Droop over 1 us of a lengthened hold, three levels (droop)
+     - ff_hot
+     - at most 0.5 mV
+     - 0.101 mV
+     - ff_hot
+     - extracted core
+     - met
+   * - Supply current, 16 clocked cycles, reference excluded (supply_current)
+     - tt
+     - at most 350 uA
+     - 224.4 uA
+     - tt
+     - extracted core
+     - met
+   * - Model against transistors on held error, three levels (model_agreement)
+     - every corner
+     - at most 0.3 mV
+     - @@AGREE@@
+     - ff_hot
+     - model and extracted core
+     - met
+   * - Model SFDR, 64 samples (sfdr_model, stretch)
+     - every corner
+     - at least 74 dB
+     - @@SFDRM@@
+     - ss_cold
+     - model
+     - met
+   * - Held offset per trim code, codes 8 and 24 (trim_step, own)
+     - every corner
+     - 0.45 to 1.0 mV
+     - @@STEP@@
+     - ff_cold and ss_hot
+     - extracted core
+     - met
+   * - Smallest gap between clock phases (clock_gap, own)
+     - every corner
+     - at least 2 ns
+     - 2.90 ns
+     - ff_cold
+     - schematic clock cell
+     - met
+   * - Largest voltage across a switch device (switch_stress, own)
+     - every corner
+     - at most 3.6 V
+     - 3.800 V
+     - ff_cold
+     - schematic switch and hold
+     - pending (3.776 V at ff_hot), out of reach
+   * - Top plate beyond the supplies (top_plate_excursion, own)
+     - every corner
+     - at most 0.1 V
+     - 0 V
+     - every corner
+     - schematic switch and hold
+     - met
+   * - Forward bias of the isolated wells of S1 (well_forward, own)
+     - every corner
+     - at most 0.3 V
+     - 0.376 V
+     - ff_cold
+     - schematic switch
+     - pending (supply ramp only), out of reach
 
 Rows marked pending stand in ``signoff/pending`` with their best figure.
 The settling row misses on the falling step at the slow corners of the
@@ -207,12 +350,140 @@ no sample was over 1.5 mV after trim at 2.7 V and -40 C or at 3.6 V and
 8. Noise
 ========
 
-@@NOISE@@
+The noise of the held output is an estimate. ngspice has no periodic noise
+analysis and its devices are silent in transient, so the figures come from
+kT/C and from a .noise analysis of the hold configuration (``make noise``,
+``benches/noise.sp``, run at commit 2c8db55, extracted core). The bench holds
+the macro's cells in hold with the output at mid-scale. The floating top
+plate takes its DC level from a servo through a noiseless 1 TH choke, which
+is open above 1 Hz, and the bench resistors are noiseless, so the VCM
+source's own noise is not included.
+
+The sampled kT/C noise is kT over the top plate's capacitance, referred to
+the output by 1/beta, which gives kT/(Cs beta). Cs and the small-signal
+1/beta are measured on the simulated netlist at 10 kHz. The hold-loop noise
+is the output spectrum from .noise integrated from 1 kHz to 10 GHz, plus the
+buffer's own generators (mostly flicker) from 1 Hz to 1 kHz. The results are
+given in the following table, in uV rms at the output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Cs (pF)
+     - 2.004
+     - 2.204
+     - 2.205
+     - 1.804
+     - 1.805
+   * - small-signal 1/beta
+     - 1.036
+     - 1.107
+     - 1.114
+     - 1.037
+     - 1.038
+   * - kT/C at the output
+     - 46.3
+     - 40.2
+     - 52.7
+     - 43.0
+     - 56.2
+   * - hold loop, buffer and hold cell
+     - 178.9
+     - 136.4
+     - 186.1
+     - 162.3
+     - 246.3
+   * - of which buffer flicker below 1 kHz
+     - 34.7
+     - 23.8
+     - 58.7
+     - 29.8
+     - 129.3
+   * - total, root-sum-square
+     - 184.7
+     - 142.2
+     - 193.4
+     - 167.9
+     - 252.6
+   * - output density at 100 kHz (nV per root Hz)
+     - 54.3
+     - 39.7
+     - 62.6
+     - 45.5
+     - 71.0
+
+The hold cell's noise below 1 kHz is left out. At the hot corners the
+junction of the off clamp S5p injects shot noise into the floating top
+plate, which .noise integrates into 460 uV (ss_hot) and 680 uV (ff_hot),
+but the macro resets that node in every track phase. The kit's rppd
+resistors make thermal noise in .noise (checked against an ideal resistor),
+and no generator of the kit's switches reads negative at any corner.
+
+The small-signal 1/beta of 1.04 to 1.11 is below the offset gain of 1.25 to
+1.28 that the model bench measures between two trim codes (section 10).
+The difference was not resolved further.
 
 9. Supply rejection during hold
 ===============================
 
-@@PSRR@@
+The supply rejection of the held output during hold was measured on the
+whole macro (``make psrr``, ``benches/psrr.sp``, run at commit 71b61c9,
+extracted core). In each of three lengthened holds, at 0.2 V, VDD/2 and
+VDD - 0.2 V, VDD carries a 10 mV step up and back, then one period at 1 MHz
+and six at 10 MHz. VCM, the reference supply and the input stay quiet, and
+the high trim pin follows VDD as it would from logic. The same transient is
+run without ripple, and the difference of the two held outputs gives the
+figures in the following table (worst of the three levels).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - held change for a supply step, mid-scale (mV/V)
+     - -12.1
+     - -79.0
+     - -86.6
+     - -13.0
+     - -13.5
+   * - supply step (dB)
+     - -38.4
+     - -22.0
+     - -21.3
+     - -37.7
+     - -37.4
+   * - 1 MHz ripple (dB)
+     - -31.5
+     - -20.9
+     - -19.7
+     - -33.1
+     - -29.0
+   * - 10 MHz ripple (dB)
+     - -12.6
+     - -10.0
+     - -9.5
+     - -14.3
+     - -11.5
+
+A small-signal analysis of the hold configuration in the noise bench agrees
+within 0.1 dB at tt and the fast corners and within 0.6 dB at the slow
+corners, and is flat from 10 kHz to 100 kHz. The held output falls when VDD
+rises.
+
+The rejection is poor at 2.7 V. At ss_cold the input pair's tail node sits
+at 2.50 V, so the tail source has 0.20 V across it and runs in triode, and
+its current follows VDD (0.56 V across it at tt). The specification sets no
+limit on supply rejection, and the tail has not been changed.
 
 10. Real-number model
 =====================
@@ -278,7 +549,171 @@ missing, repeated, unknown or non-numeric entry. ``scripts/model_run.py``
 runs the model's own testbench (``model/dolhold_tb.sv``) for a list of
 levels or a sine.
 
-@@MODEL@@
+The parameters at each corner, from ``make model-records`` at commit
+479ae2d (model bench at reltol 1e-5, extracted core, no mismatch), are given
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - offset per code (mV)
+     - 0.666
+     - 0.744
+     - 0.779
+     - 0.612
+     - 0.642
+   * - offset at code 16, pedestal excluded (mV)
+     - -0.160
+     - 0.001
+     - -0.567
+     - -0.226
+     - -0.615
+   * - pedestal (mV)
+     - -0.033
+     - -0.060
+     - 0.504
+     - -0.033
+     - 0.318
+   * - offset gain
+     - 1.247
+     - 1.260
+     - 1.260
+     - 1.282
+     - 1.279
+   * - sampling delay (ns)
+     - 0.79
+     - 0.91
+     - 1.11
+     - 0.68
+     - 0.79
+   * - hold delay (ns)
+     - 8.9
+     - 10.6
+     - 12.3
+     - 6.9
+     - 7.9
+   * - slew rate, rising and falling (V/us)
+     - 9.55, 8.86
+     - 9.37, 4.95
+     - 8.72, 4.48
+     - 9.82, 9.37
+     - 9.49, 8.83
+   * - settling time constant, rising and falling (ns)
+     - 21.3, 21.6
+     - 23.6, 33.3
+     - 22.8, 28.1
+     - 21.3, 19.9
+     - 28.9, 19.1
+   * - droop at mid-scale (uV/us)
+     - 8.5
+     - 6.3
+     - -50.1
+     - 10.0
+     - -100.8
+   * - lowest gain, 0.2 V from a rail (dB)
+     - 101.2
+     - 105.0
+     - 95.4
+     - 106.9
+     - 82.1
+
+At the hot corners the top plate's step at the sampling instant varies with
+the input level by up to 0.23 mV (ff_hot), so the pedestal is the mean of
+three levels. The split between pedestal and offset does not move the
+held value, whose sum the model takes from the same transient.
+
+The model's agreement with the transistors is given in the following
+table: the held error 400 ns into hold at code 16, in mV, at mid-scale and
+0.2 V from each rail, from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors, low / mid / high
+     - Model, low / mid / high
+     - Largest difference
+     - Model SFDR, 64 samples
+   * - tt
+     - -0.178 / -0.190 / -0.192
+     - -0.185 / -0.189 / -0.191
+     - 0.007
+     - 124.1 dB
+   * - ss_cold
+     - 0.472 / -0.066 / -0.068
+     - 0.495 / -0.057 / -0.059
+     - 0.023
+     - 79.3 dB
+   * - ss_hot
+     - 0.380 / -0.092 / -0.063
+     - 0.372 / -0.082 / -0.087
+     - 0.023
+     - 81.6 dB
+   * - ff_cold
+     - -0.222 / -0.256 / -0.260
+     - -0.252 / -0.255 / -0.258
+     - 0.030
+     - 127.0 dB
+   * - ff_hot
+     - -0.271 / -0.338 / -0.436
+     - -0.324 / -0.335 / -0.397
+     - 0.053
+     - 102.7 dB
+
+The largest difference (model_agreement) moved from 0.0234 mV to 0.0231 mV
+at ss_hot and from @@FFHOT@@ at ff_hot when the transient's reltol was divided
+by ten. At reltol 1e-4 it read 0.067 mV at ss_hot, because the held level
+of the falling step moved by 60 uV, so the bench runs at 1e-5.
+
+The long records of ``make model-records`` (same run) are given in the
+following table. The SFDR is that of a 1024-sample coherent record of a
+full-scale sine at 463/1024 of the sample rate. The held error is taken over
+4096 input levels from 0.2 V to VDD - 0.2 V at code 16, without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SFDR, 1024 samples
+     - Largest held error
+     - At input level
+     - Spread over the levels
+   * - tt
+     - 124.1 dB
+     - -0.191 mV
+     - 3.100 V
+     - 0.007 mV
+   * - ss_cold
+     - 79.3 dB
+     - +0.495 mV
+     - 0.200 V
+     - 0.553 mV
+   * - ss_hot
+     - 81.6 dB
+     - +0.372 mV
+     - 0.200 V
+     - 0.459 mV
+   * - ff_cold
+     - 127.0 dB
+     - -0.258 mV
+     - 3.400 V
+     - 0.006 mV
+   * - ff_hot
+     - 102.7 dB
+     - -0.397 mV
+     - 3.400 V
+     - 0.073 mV
+
+At the slow corners the falling step from the park level is still 0.45 to
+0.55 mV short of its final value at the read instant, so the error grows
+toward the low end of the range and sets the SFDR. The model's SFDR is
+79.3 dB at the worst corner against the stretch row's 74 dB.
 
 11. Layout
 ==========

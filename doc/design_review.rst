@@ -598,3 +598,32 @@ Two findings came from these runs:
 No crossing adds a row of the project's own: the stability, gain, function
 and well figures are met with at least the margins of the five sign-off
 corners, and the one miss is the pending switch_stress row.
+
+7. Supply rejection during hold
+===============================
+
+No row of the specification covers supply rejection, and the plan does not
+discuss it. The datasheet benches (``make psrr`` at commit 71b61c9 and the
+small-signal check of ``make noise`` at commit 2c8db55, extracted core)
+found the held output moving by 12 to 13 mV per volt of VDD at 3.3 V and
+3.6 V (-38 dB), and by 79 to 87 mV per volt at 2.7 V (-21 dB). At ss_cold
+the input pair's tail node sits at 2.50 V, so the tail source has 0.20 V
+across it, runs in triode, and its current follows VDD. A converter whose
+supply moves by 10 mV during a conversion at 2.7 V would see the held
+output move by about 0.8 mV. The finding is recorded in the datasheet
+(section 9) and the README's open items. The tail has not been changed,
+because a new tail would change the layout and every row that the slow
+corners hold near its limit (stability at 60.6 degrees, settling).
+
+8. Model bench tolerance
+========================
+
+The model bench judges the model against the transistors on the held
+error to 0.3 mV. At reltol 1e-4 the transistors' held level after the
+falling step moved by 60 uV at ss_hot between two identical steps of the
+same transient, and model_agreement read 0.067 mV against 0.023 mV at
+reltol 1e-5. The bench therefore runs its macro transient at reltol 1e-5
+(200 to 230 CPU s a corner against 135 to 150 s at 1e-4). Divided by ten
+again (reltol 1e-6, one recorded run each), model_agreement moved from
+0.0234 mV to 0.0231 mV at ss_hot and from @@FFHOT@@ at ff_hot, well within
+a tenth of its margin.

@@ -14,9 +14,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_run                                         # noqa: E402
 import spectrum                                          # noqa: E402
 from ngspice_shared import NgspiceError, Session         # noqa: E402
-from trim_search import (OSDI_FILES, MeasurementError, SetupError,  # noqa: E402
-                         environment_file, environment_number,
-                         ngspice_folder, parse_number)
+from trim_search import (MeasurementError, SetupError,  # noqa: E402
+                         bench_environment, environment_number, parse_number,
+                         prepare_session)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -67,6 +67,14 @@ CLOSE_WORD     = "done"
 MODEL_SFDR_BIN = 29
 MODEL_SFDR_LENGTH = 64
 SINE_FREQUENCY = MODEL_SFDR_BIN / MODEL_SFDR_LENGTH / PERIOD_S
+
+
+SUPPLIES = ("vdd     vdd    0     {vdd}\n"
+            "vss     vss    0     0\n"
+            "vref    vref   0     {vdd}\n"
+            "iref    vref   iref  dc 10u\n"
+            "vcmsrc  vcmsrc 0     {vdd/2}\n"
+            "rcm     vcmsrc vcm   1k\n")
 
 
 class ParameterError(RuntimeError):
@@ -142,12 +150,7 @@ def macro_deck(header: Path, netlist: Path, macro_text: str) -> str:
             "* Harness\n"
             "* ---------------------------------------------------------------------------\n"
             f".save {saved}\n\n"
-            "vdd     vdd    0     {vdd}\n"
-            "vss     vss    0     0\n"
-            "vref    vref   0     {vdd}\n"
-            "iref    vref   iref  dc 10u\n"
-            "vcmsrc  vcmsrc 0     {vdd/2}\n"
-            "rcm     vcmsrc vcm   1k\n"
+            f"{SUPPLIES}"
             f"{clock_source()}"
             "rclk    clksrc clk   100\n"
             f"{stepped_source('vinsrc  vinsrc 0    ', inputs)}\n"
@@ -168,12 +171,7 @@ def servo_deck(header: Path, netlist: Path) -> str:
             f".include {netlist}\n\n"
             ".param vtarget = {vdd/2}\n"
             f"{trims}\n"
-            "vdd     vdd    0     {vdd}\n"
-            "vss     vss    0     0\n"
-            "vref    vref   0     {vdd}\n"
-            "iref    vref   iref  dc 10u\n"
-            "vcmsrc  vcmsrc 0     {vdd/2}\n"
-            "rcm     vcmsrc vcm   1k\n"
+            f"{SUPPLIES}"
             "ccm     vcm    0     10p\n"
             f"{pins}\n"
             "* servo holds the output at vtarget and opens above 1 mHz\n"
@@ -516,18 +514,10 @@ def arguments(argv: Optional[Sequence[str]]) -> argparse.Namespace:
 
 def run(options: argparse.Namespace, environment: Mapping[str, str],
         session_factory=Session) -> Dict[str, float]:
-    header = environment_file(environment, "SIGNOFF_HEADER")
-    netlist = environment_file(environment, "SIGNOFF_NETLIST")
-    folder = Path(environment.get("SIGNOFF_DIR", ""))
-    if not str(folder) or not folder.is_dir():
-        raise SetupError(f"SIGNOFF_DIR is not a folder: '{folder}'")
+    header, netlist, folder, osdi = bench_environment(environment)
     vdd = environment_number(environment, "SIGNOFF_VDD")
     if not options.macro.is_file():
         raise SetupError(f"no macro netlist at {options.macro}")
-    osdi = [ngspice_folder(header.read_text()) / "osdi" / name for name in OSDI_FILES]
-    missing = [str(p) for p in osdi if not p.is_file()]
-    if missing:
-        raise SetupError(f"OSDI models not found: {', '.join(missing)}")
 
     servo = folder / "model_servo.sp"
     servo.write_text(servo_deck(header.resolve(), netlist.resolve()))
@@ -539,11 +529,7 @@ def run(options: argparse.Namespace, environment: Mapping[str, str],
     with open(folder / "ngspice.log", "w") as transcript, \
             open(folder / "model_bench.log", "w") as log:
         session = session_factory(transcript=transcript, workdir=str(folder))
-        for line in ("set num_threads=1", "set ng_nomodcheck", "set norefvalue",
-                     "set numdgt=10"):
-            session.command(line)
-        for path in osdi:
-            session.command(f"osdi {path}")
+        prepare_session(session, osdi)
         servo_figures = measure_servo(session, servo, vdd)
         macro_figures = measure_macro(session, macro, vdd, options.timeout, options.reltol)
         for name, value in {**servo_figures, **macro_figures}.items():

@@ -40,30 +40,27 @@ def main(argv=None) -> int:
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    try:
+    def draw(series, xlabel, ylabel, title, name, marker=None):
         figure, axes = pyplot.subplots(figsize=(5, 3), dpi=100)
-        for corner in CORNERS:
-            levels, gains = gain_points(options.runs / corner / "model.params")
-            axes.plot(levels, gains, marker="o", markersize=3, label=corner)
-        axes.set_xlabel("output level (V)")
-        axes.set_ylabel("open-loop gain (dB)")
+        for corner, (x, y) in series.items():
+            axes.plot(x, y, marker=marker, markersize=3, linewidth=1, label=corner)
+        axes.set_xlabel(xlabel)
+        axes.set_ylabel(ylabel)
         axes.grid(True, alpha=0.3)
         axes.legend(fontsize=7)
-        axes.set_title(f"buffer gain, DC servo, extracted core {options.label}", fontsize=9)
+        axes.set_title(f"{title} {options.label}", fontsize=9)
         figure.tight_layout()
-        figure.savefig(options.out / "gain_level.png")
+        figure.savefig(options.out / name)
 
-        figure, axes = pyplot.subplots(figsize=(5, 3), dpi=100)
-        for corner in CORNERS:
-            levels, errors = held_errors(options.records / corner / model_run.HELD_NAME, 4096)
-            axes.plot(levels, errors, linewidth=1, label=corner)
-        axes.set_xlabel("input level (V)")
-        axes.set_ylabel("held error (mV)")
-        axes.grid(True, alpha=0.3)
-        axes.legend(fontsize=7)
-        axes.set_title(f"held error, 4096 levels, code 16, model {options.label}", fontsize=9)
-        figure.tight_layout()
-        figure.savefig(options.out / "model_error_level.png")
+    try:
+        gains = {corner: gain_points(options.runs / corner / "model.params")
+                 for corner in CORNERS}
+        errors = {corner: held_errors(options.records / corner / model_run.HELD_NAME, 4096)
+                  for corner in CORNERS}
+        draw(gains, "output level (V)", "open-loop gain (dB)",
+             "buffer gain, DC servo, extracted core", "gain_level.png", marker="o")
+        draw(errors, "input level (V)", "held error (mV)",
+             "held error, 4096 levels, code 16, model", "model_error_level.png")
     except (model_run.ModelError, KeyError, ValueError) as error:
         print(f"plot_model: {error}", file=sys.stderr)
         return 1

@@ -224,11 +224,7 @@ class HeldErrorBench:
             self.log.flush()
 
     def start(self, osdi: Sequence[Path]) -> None:
-        for line in ("set num_threads=1", "set ng_nomodcheck", "set norefvalue",
-                     "set numdgt=10"):
-            self.session.command(line)
-        for path in osdi:
-            self.session.command(f"osdi {path}")
+        prepare_session(self.session, osdi)
         self.session.command(f"source {self.deck}")
 
     def measure(self, codes: Sequence[int], vdd: float,
@@ -410,22 +406,37 @@ def environment_file(environment: Mapping[str, str], name: str) -> Path:
     return path
 
 
-def run(options: argparse.Namespace, environment: Mapping[str, str],
-        session_factory=Session) -> Dict[str, float]:
+def bench_environment(environment: Mapping[str, str]
+                      ) -> Tuple[Path, Path, Path, List[Path]]:
+    """Header, cell netlist, run folder and the kit's OSDI models of a
+    command bench."""
     header = environment_file(environment, "SIGNOFF_HEADER")
     netlist = environment_file(environment, "SIGNOFF_NETLIST")
     folder = Path(environment.get("SIGNOFF_DIR", ""))
     if not str(folder) or not folder.is_dir():
         raise SetupError(f"SIGNOFF_DIR is not a folder: '{folder}'")
-    corner_vdd = environment_number(environment, "SIGNOFF_VDD")
-    corner_temp = environment_number(environment, "SIGNOFF_TEMP")
-    if not options.macro.is_file():
-        raise SetupError(f"no macro netlist at {options.macro}")
-
     osdi = [ngspice_folder(header.read_text()) / "osdi" / name for name in OSDI_FILES]
     missing = [str(p) for p in osdi if not p.is_file()]
     if missing:
         raise SetupError(f"OSDI models not found: {', '.join(missing)}")
+    return header, netlist, folder, osdi
+
+
+def prepare_session(session, osdi: Sequence[Path]) -> None:
+    for line in ("set num_threads=1", "set ng_nomodcheck", "set norefvalue",
+                 "set numdgt=10"):
+        session.command(line)
+    for path in osdi:
+        session.command(f"osdi {path}")
+
+
+def run(options: argparse.Namespace, environment: Mapping[str, str],
+        session_factory=Session) -> Dict[str, float]:
+    header, netlist, folder, osdi = bench_environment(environment)
+    corner_vdd = environment_number(environment, "SIGNOFF_VDD")
+    corner_temp = environment_number(environment, "SIGNOFF_TEMP")
+    if not options.macro.is_file():
+        raise SetupError(f"no macro netlist at {options.macro}")
 
     deck = folder / "trim_search.sp"
     deck.write_text(build_deck(header.resolve(), netlist.resolve(),
