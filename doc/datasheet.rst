@@ -667,7 +667,7 @@ table: the held error 400 ns into hold at code 16, in mV, at mid-scale and
      - 102.7 dB
 
 The largest difference (model_agreement) moved from 0.0234 mV to 0.0231 mV
-at ss_hot and from @@FFHOT@@ at ff_hot when the transient's reltol was divided
+at ss_hot and from 0.0529 mV to 0.0529 mV at ff_hot when the transient's reltol was divided
 by ten. At reltol 1e-4 it read 0.067 mV at ss_hot, because the held level
 of the falling step moved by 60 uV, so the bench runs at 1e-5.
 

@@ -625,5 +625,5 @@ same transient, and model_agreement read 0.067 mV against 0.023 mV at
 reltol 1e-5. The bench therefore runs its macro transient at reltol 1e-5
 (200 to 230 CPU s a corner against 135 to 150 s at 1e-4). Divided by ten
 again (reltol 1e-6, one recorded run each), model_agreement moved from
-0.0234 mV to 0.0231 mV at ss_hot and from @@FFHOT@@ at ff_hot, well within
+0.0234 mV to 0.0231 mV at ss_hot and from 0.0529 mV to 0.0529 mV at ff_hot, well within
 a tenth of its margin.
