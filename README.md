@@ -285,8 +285,8 @@ nodes of the switch overshoot a rail on their edges, which sets the span
 of devices on the other rail), the well forward-bias row (during the
 supply ramp only), and the five layout rule rows that signoff cannot judge
 (their stand-in `make layout-rules` gates CI). The switch stress and well
-rows carry three recorded attempts each (`out_of_reach` in
-`signoff/dolhold.toml`). No row covers supply rejection, which is poor at
+rows each have three or more recorded attempts (design failures, entries 9
+and 11 to 15). No row covers supply rejection, which is poor at
 2.7 V (about -21 dB during hold, datasheet section 9) because the input
 pair's tail source runs in triode there. A fully differential version is
 later work.
