@@ -133,9 +133,12 @@ The held output is read 400 ns after the falling clock edge at the pin.
 
 The table below gives every row of the specification and of the project's
 own configuration with its limit and its worst figure over the corners and
-mismatch samples. Each figure names its run and whether it comes from the
-extracted buffer core, the schematic or the real-number model. "CI run"
-is the clean-clone run of `.ci/run` named in the README.
+mismatch samples, and says whether the figure comes from the extracted
+buffer core, the schematic or the real-number model. Every figure comes
+from the clean-clone run of ``.ci/run`` at commit c87e4f7 on 25 December
+2026. That run judged switch_stress and well_forward as errors, because of
+a configuration key that was removed afterwards, and their figures are
+taken from the same run's values table.
 
 .. list-table::
    :header-rows: 1
@@ -235,21 +238,21 @@ is the clean-clone run of `.ci/run` named in the README.
    * - Model against transistors on held error, three levels (model_agreement)
      - every corner
      - at most 0.3 mV
-     - @@AGREE@@
+     - 0.053 mV
      - ff_hot
      - model and extracted core
      - met
    * - Model SFDR, 64 samples (sfdr_model, stretch)
      - every corner
      - at least 74 dB
-     - @@SFDRM@@
+     - 79.3 dB
      - ss_cold
      - model
      - met
    * - Held offset per trim code, codes 8 and 24 (trim_step, own)
      - every corner
      - 0.45 to 1.0 mV
-     - @@STEP@@
+     - 0.612 to 0.779 mV
      - ff_cold and ss_hot
      - extracted core
      - met

@@ -158,8 +158,9 @@ The findings are listed in the order they were raised.
        trim search runs at reltol 1e-4, which its reltol-divided-by-ten
        runs support (table 3), and repeats a transient that stops on
        'timestep too small' once at a tenth of it. Not met: the extracted
-       core doubled the transients' time, and the whole run's 158 CPU
-       minutes keep 12 % of the 180-minute budget in hand, not a fifth.
+       core doubled the transients' time, and with the model bench and
+       its fault the whole run's 174 CPU minutes keep 3 % of the
+       180-minute budget in hand, not a fifth.
      - CPU table of the clean-clone CI run on the extracted core, and the
        trim runs at 1e-4 and 1e-5 (table 3).
 
@@ -249,12 +250,13 @@ change of the replica needed new ones.
 =========================
 
 The table below gives the run time of each bench in the clean-clone CI run
-of commit a6cb666 on 25 December 2026, on the extracted buffer core, in
-which eight runs shared eight cores, so that the time of a run is close to
-its CPU time. The first cut's figures on the schematic (clean-clone run of
-commit caa2c46) stand beside them. The whole CI run took 24.0 minutes of
-wall-clock time and 158 CPU minutes (user time of `.ci/run`, tests, layout
-build and both configurations).
+of commit c87e4f7 on 25 December 2026, on the extracted buffer core, taken
+from the file times of each run folder. Eight runs shared eight cores, so
+that the time of a run is close to its CPU time. The first cut's figures on
+the schematic (clean-clone run of commit caa2c46) stand beside them. The
+whole CI run took 28.2 minutes of wall-clock time and 174 CPU minutes (user
+time of `.ci/run`, tests, layout build, both configurations and the
+faults).
 
 .. list-table::
    :header-rows: 1
@@ -267,58 +269,70 @@ build and both configurations).
      - reltol
    * - function
      - 5
-     - 21.8
-     - 280
+     - 19.5
+     - 248
      - 11.0
      - 1e-4, 0.5 ns step
    * - stability
      - 5
-     - 7.5
-     - 152
+     - 6.9
+     - 139
      - 5.6
      - 1e-4
    * - settle
      - 5
-     - 5.8
-     - 73
+     - 5.1
+     - 65
      - 2.7
      - 1e-4
    * - sfdr
      - 1
-     - 19.2
-     - 1153
+     - 16.2
+     - 973
      - 8.5
      - 1e-5
    * - ota
      - 5
-     - 0.6
+     - 0.5
      - 7
      - 0.2
      - 1e-4
    * - droop
      - 1
-     - 1.6
-     - 96
+     - 1.5
+     - 89
      - 0.8
      - 1e-4
    * - supply
      - 1
      - 2.8
-     - 168
+     - 165
      - 1.4
      - 1e-4
    * - stress
      - 5
-     - 21.9
-     - 278
+     - 19.5
+     - 244
      - 9.8
      - 1e-4
    * - trim
      - 30
-     - 76.1
-     - 192
+     - 65.4
+     - 161
      - 55.0
      - 1e-4 (first cut 1e-5)
+   * - model
+     - 5
+     - 17.7
+     - 226
+     - (not built)
+     - 1e-5 (macro transient)
+   * - faults of signoff/dolhold.toml (model and ota at five corners each, two layout builds)
+     - 10
+     - about 20
+     - 388 for the whole check
+     - (not built)
+     - as their benches
    * - signoff/buffer.toml (DRC, LVS, extraction, ota, layout_rules, fault)
      - 10 bench runs and 4 checks
      - about 0.5
@@ -326,14 +340,13 @@ build and both configurations).
      - (not drawn)
      - 1e-4
 
-The benches took 157 minutes in all, against 84 on the schematic: the
-extracted core roughly doubled the time of every transient of the macro,
-well beyond the fifth that the plan allowed for. The whole run's 158 CPU
-minutes lie 12 % under the plan's budget of 180, so the fifth in hand that
-R11 asked for is not kept; the sfdr record (19 minutes) and the trim search
-(76 minutes, 30 runs, at most 192 s a run against the plan's 180 s) are
-the largest items. The run took 24 minutes on eight cores against the
-specification's aim of 30; on two cores it would take about 80 minutes.
+The benches took about 175 minutes in all. The model bench and the faults
+that this run added cost about 38 minutes, and the run's 174 CPU minutes
+lie just under the plan's budget of 180 (model 20 and faults 10 in the
+plan), so the fifth in hand that R11 asked for is not kept. The trim search
+(65 minutes, 30 runs) and the model bench with its fault are the largest
+items. The run took 28 minutes on eight cores against the specification's
+aim of 30; on two cores it would take about 90 minutes.
 
 Each bench that judges fractions of a millivolt was run once more with its
 reltol divided by ten, outside CI. The settle and sfdr checks were made on

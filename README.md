@@ -58,7 +58,7 @@ and VDD.
 
 The table below lists every row of the specification and of the project's
 configurations with its worst figure over the corners and samples of the
-last whole sign-off run, the clean-clone CI run of commit a6cb666 on
+last whole sign-off run, the clean-clone CI run of commit c87e4f7 on
 25 December 2026. The buffer core is drawn and extracted (capacitance
 only); the switch, hold and clock cells are schematics with estimated wire
 loads. In the Source column, "extracted core" means a simulation of the
@@ -67,7 +67,9 @@ only the other cells, the column names them, and "model" means the
 real-number model with the parameters that the model bench took from the
 extracted core at that corner. Rows that are not met stand in
 `signoff/pending`. The datasheet (`doc/datasheet.rst`, section 5) gives the
-same rows with their conditions.
+same rows with their conditions. That run judged switch_stress and
+well_forward as errors because of a configuration key that was removed
+afterwards; their figures below are from the same run's values table.
 
 | Row | Bench | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|---|
@@ -83,16 +85,16 @@ same rows with their conditions.
 | ota_gain_mid (stretch) | ota | at least 100 dB | 113.6 dB | ff_hot | extracted core | met |
 | droop | droop | at most 0.5 mV | 0.101 mV | ff_hot | extracted core | met |
 | supply_current | supply | at most 350 uA | 224.4 uA | tt | extracted core | met |
-| model_agreement | model | at most 0.3 mV | @@AGREE@@ | ff_hot | model against extracted core | met |
-| sfdr_model (stretch) | model | at least 74 dB | @@SFDRM@@ | ss_cold | model | met |
-| trim_step (own) | model | 0.45 to 1.0 mV | @@STEP@@ | ff_cold, ss_hot | extracted core | met |
+| model_agreement | model | at most 0.3 mV | 0.053 mV | ff_hot | model against extracted core | met |
+| sfdr_model (stretch) | model | at least 74 dB | 79.3 dB | ss_cold | model | met |
+| trim_step (own) | model | 0.45 to 1.0 mV | 0.612 to 0.779 mV | ff_cold, ss_hot | extracted core | met |
 | clock_gap (own) | function | at least 2 ns | 2.90 ns | ff_cold | schematic clock cell | met |
 | switch_stress (own) | stress | at most 3.6 V | 3.800 V | ff_cold; 3.776 V at ff_hot | schematic switch and hold | missed at ff_cold and ff_hot, pending |
 | top_plate_excursion (own) | stress | at most 0.1 V | 0 V | every corner | schematic switch and hold | met |
 | well_forward (own) | stress | at most 0.3 V | 0.376 V | ff_cold; 0.344 V at tt | schematic switch | missed at ff_cold and tt during the supply ramp, pending |
 | DRC, LVS, extraction (buffer) | signoff/buffer.toml | zero errors, match | 0 errors, match | | drawn core | met |
 | layout fault (buffer) | signoff/buffer.toml | caught by DRC | caught | | drawn core | met |
-| circuit faults (half_width_trim_units, swapped_booster_inputs) | signoff/dolhold.toml | caught by trim_step and ota_gain_edge | @@FAULTS@@ | every corner | extracted core | met |
+| circuit faults (half_width_trim_units, swapped_booster_inputs) | signoff/dolhold.toml | caught by trim_step and ota_gain_edge | both caught at every corner (0.297 to 0.383 mV a code; -214 to -106 dB) | every corner | extracted core | met |
 | lu_b and four wide-metal spacing rows (own, buffer) | layout_rules | 0 violations | 0 in each | | drawn core | met by `make layout-rules`; signoff cannot judge the rows (tool row in pending) |
 
 The project's row trim_step bounds the held offset per trim code. At
@@ -149,7 +151,7 @@ It covers 36 710 um2. The input pair and the trim replica are
 common-centroid cross-quads with dummies, the sinks a cross-quad, the
 mirrors and self-cascode pairs interdigitated with dummies, the triode
 devices beside their references, and substrate and well ties lie within
-20 um of every N+ area. In the last CI run (the clean-clone CI run of commit a6cb666 on 25 December 2026) the kit's DRC deck
+20 um of every N+ area. In the last CI run (the clean-clone CI run of commit c87e4f7 on 25 December 2026) the kit's DRC deck
 reported no error, LVS matched `cells/buffer.spice`, and the project's rule
 script found no LU.b or wide-metal spacing violation. The wiring
 capacitance of the extracted high-impedance nodes (`scripts/net_capacitance.py`
@@ -307,5 +309,5 @@ the IHP SG13G2 kit under `PDK_ROOT` and `signoff` installed:
 | `make test` | installs the same packages, then runs the tests of the project's own measurements (pytest) |
 
 `.ci/run` checks the tools, prints the pending list, runs `make test`,
-`make layout-rules` and then `make`. In the clean-clone CI run of commit a6cb666 on this machine (8 cores, empty HOME) `.ci/run` took 24.0 minutes of wall-clock time and 158 CPU minutes (user time of the whole run). While designing, one bench
+`make layout-rules` and then `make`. In the clean-clone CI run of commit c87e4f7 on this machine (8 cores, empty HOME) `.ci/run` took 28.2 minutes of wall-clock time and 174 CPU minutes (user time of the whole run). While designing, one bench
 at one corner runs with `make sim BENCH=function CORNER=tt`.
