@@ -267,8 +267,7 @@ def measure_macro(session, deck: Path, vdd: float, timeout_s: float,
     if reltol is not None:
         session.command(f"option reltol={reltol:g}")
     stop = stop_time()
-    lines = session.background(f"tran 1n {ns(stop)} uic", timeout_s)
-    del lines
+    session.background(f"tran 1n {ns(stop)} uic", timeout_s)
     out: List[str] = []
     names: List[str] = []
     out += record(session, "stop", "time[length(time)-1]")
