@@ -135,10 +135,8 @@ The table below gives every row of the specification and of the project's
 own configuration with its limit and its worst figure over the corners and
 mismatch samples, and says whether the figure comes from the extracted
 buffer core, the schematic or the real-number model. Every figure comes
-from the clean-clone run of ``.ci/run`` at commit c87e4f7 on 25 December
-2026. That run judged switch_stress and well_forward as errors, because of
-a configuration key that was removed afterwards, and their figures are
-taken from the same run's values table.
+from the clean-clone run of ``.ci/run`` at commit 4c09686 on 25 December
+2026.
 
 .. list-table::
    :header-rows: 1

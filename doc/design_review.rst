@@ -256,7 +256,8 @@ that the time of a run is close to its CPU time. The first cut's figures on
 the schematic (clean-clone run of commit caa2c46) stand beside them. The
 whole CI run took 28.2 minutes of wall-clock time and 174 CPU minutes (user
 time of `.ci/run`, tests, layout build, both configurations and the
-faults).
+faults). The later clean-clone run of commit 4c09686, with the same
+circuit and figures, took 28.8 minutes and 178 CPU minutes.
 
 .. list-table::
    :header-rows: 1

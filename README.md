@@ -58,7 +58,7 @@ and VDD.
 
 The table below lists every row of the specification and of the project's
 configurations with its worst figure over the corners and samples of the
-last whole sign-off run, the clean-clone CI run of commit c87e4f7 on
+last whole sign-off run, the clean-clone CI run of commit 4c09686 on
 25 December 2026. The buffer core is drawn and extracted (capacitance
 only); the switch, hold and clock cells are schematics with estimated wire
 loads. In the Source column, "extracted core" means a simulation of the
@@ -67,9 +67,7 @@ only the other cells, the column names them, and "model" means the
 real-number model with the parameters that the model bench took from the
 extracted core at that corner. Rows that are not met stand in
 `signoff/pending`. The datasheet (`doc/datasheet.rst`, section 5) gives the
-same rows with their conditions. That run judged switch_stress and
-well_forward as errors because of a configuration key that was removed
-afterwards; their figures below are from the same run's values table.
+same rows with their conditions.
 
 | Row | Bench | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|---|
@@ -151,7 +149,7 @@ It covers 36 710 um2. The input pair and the trim replica are
 common-centroid cross-quads with dummies, the sinks a cross-quad, the
 mirrors and self-cascode pairs interdigitated with dummies, the triode
 devices beside their references, and substrate and well ties lie within
-20 um of every N+ area. In the last CI run (the clean-clone CI run of commit c87e4f7 on 25 December 2026) the kit's DRC deck
+20 um of every N+ area. In the last CI run (the clean-clone CI run of commit 4c09686 on 25 December 2026) the kit's DRC deck
 reported no error, LVS matched `cells/buffer.spice`, and the project's rule
 script found no LU.b or wide-metal spacing violation. The wiring
 capacitance of the extracted high-impedance nodes (`scripts/net_capacitance.py`
@@ -309,5 +307,5 @@ the IHP SG13G2 kit under `PDK_ROOT` and `signoff` installed:
 | `make test` | installs the same packages, then runs the tests of the project's own measurements (pytest) |
 
 `.ci/run` checks the tools, prints the pending list, runs `make test`,
-`make layout-rules` and then `make`. In the clean-clone CI run of commit c87e4f7 on this machine (8 cores, empty HOME) `.ci/run` took 28.2 minutes of wall-clock time and 174 CPU minutes (user time of the whole run). While designing, one bench
+`make layout-rules` and then `make`. In the clean-clone CI run of commit 4c09686 on this machine (8 cores, empty HOME) `.ci/run` took 28.8 minutes of wall-clock time and 178 CPU minutes (user time of the whole run). While designing, one bench
 at one corner runs with `make sim BENCH=function CORNER=tt`.
