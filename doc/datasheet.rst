@@ -267,7 +267,7 @@ from the clean-clone run of ``.ci/run`` at commit 4c09686 on 25 December
      - 3.800 V
      - ff_cold
      - schematic switch and hold
-     - pending (3.776 V at ff_hot), out of reach
+     - pending (3.776 V at ff_hot), attempts recorded
    * - Top plate beyond the supplies (top_plate_excursion, own)
      - every corner
      - at most 0.1 V
@@ -281,7 +281,7 @@ from the clean-clone run of ``.ci/run`` at commit 4c09686 on 25 December
      - 0.376 V
      - ff_cold
      - schematic switch
-     - pending (supply ramp only), out of reach
+     - pending (supply ramp only), attempts recorded
 
 Rows marked pending stand in ``signoff/pending`` with their best figure.
 The settling row misses on the falling step at the slow corners of the
