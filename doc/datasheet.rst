@@ -96,8 +96,9 @@ and VDD.
 4. Operating conditions
 =======================
 
-The characteristics of section 5 hold under the conditions in the
-following table. Every bench drives the macro this way.
+Section 5 gives the characteristics under the conditions in the following
+table. The benches drive the macro this way, except where a bench varies a
+condition on purpose (the supply ramp, the supply ripple, the trim codes).
 
 .. list-table::
    :header-rows: 1
@@ -314,8 +315,11 @@ corner is shown below (trim code 16, no mismatch).
 
 .. image:: plots/model_error_level.png
 
-The mid-scale error against temperature before and after trim, for mismatch
-samples searched at 3.3 V and 27 C, is shown below.
+The mid-scale error against temperature before and after trim, for six
+mismatch samples and the nominal circuit searched at 3.3 V and 27 C on tt,
+is shown below. Its two simulations were run with the commands of ``make
+trim-temperature`` at commit d419fe3, before the target existed, and the
+plot step ran through the target.
 
 .. image:: plots/midscale_temperature.png
 
@@ -330,15 +334,14 @@ extracted core, are shown below.
 The trim is set once in production, at 3.3 V and 27 C, with the input at
 mid-scale (VDD/2) from the normal 500 ohm source and the clock running.
 
-1. Set code 8 and read the held error of the second hold after the code
+1. Set code 8 and read the held error of the third hold after the code
    change, 400 ns after the falling clock edge. Do the same at code 24.
 2. Fit a line through the two errors and take the code nearest its zero
    crossing. One code moves the held output by 0.58 to 0.76 mV (trim sweep
    at tt, 100 samples), and 0.61 to 0.78 mV without mismatch over the
    corners (model bench).
-3. Read the held error at that code. Where it lies more than 0.15 mV from
-   the fitted line, also read its two neighbours and keep the best of the
-   three.
+3. Read the held error at that code. Where it is larger than 0.15 mV, also
+   read its two neighbours and keep the best of the three.
 4. Keep the code on the trim pins at every supply and temperature.
 
 Sixteen codes either side of the neutral code cover about 4.1 sigma of the
@@ -497,7 +500,7 @@ macro for converter-level simulation in Icarus Verilog (``iverilog
 the pedestal and the offset of the trim code, and finds the output level at
 which the hold loop's gain error balances. From the start of hold the
 output slews at its rate, then settles exponentially with its time constant
-toward that level, which droops at its rate.
+toward that level, which droops at its rate from the sampling instant.
 
 The parameters are taken at each corner by the model bench
 (``scripts/model_bench.py``) from simulations of the transistors, as listed
@@ -669,8 +672,9 @@ table: the held error 400 ns into hold at code 16, in mV, at mid-scale and
 
 The largest difference (model_agreement) moved from 0.0234 mV to 0.0231 mV
 at ss_hot and from 0.0529 mV to 0.0529 mV at ff_hot when the transient's reltol was divided
-by ten. At reltol 1e-4 it read 0.067 mV at ss_hot, because the held level
-of the falling step moved by 60 uV, so the bench runs at 1e-5.
+by ten. At reltol 1e-4 it read 0.067 mV at ss_hot, because the transistors'
+held error at 0.2 V read 60 uV higher than at 1e-5, so the bench runs at
+1e-5.
 
 The long records of ``make model-records`` (same run) are given in the
 following table. The SFDR is that of a 1024-sample coherent record of a

@@ -633,10 +633,10 @@ corners hold near its limit (stability at 60.6 degrees, settling).
 ========================
 
 The model bench judges the model against the transistors on the held
-error to 0.3 mV. At reltol 1e-4 the transistors' held level after the
-falling step moved by 60 uV at ss_hot between two identical steps of the
-same transient, and model_agreement read 0.067 mV against 0.023 mV at
-reltol 1e-5. The bench therefore runs its macro transient at reltol 1e-5
+error to 0.3 mV. At ss_hot the transistors' held error at 0.2 V, after
+the falling step, read 60 uV higher at reltol 1e-4 than at 1e-5, while the
+mid-scale figures that set the model's offset did not move, and
+model_agreement read 0.067 mV against 0.023 mV. The bench therefore runs its macro transient at reltol 1e-5
 (200 to 230 CPU s a corner against 135 to 150 s at 1e-4). Divided by ten
 again (reltol 1e-6, one recorded run each), model_agreement moved from
 0.0234 mV to 0.0231 mV at ss_hot and from 0.0529 mV to 0.0529 mV at ff_hot, well within

@@ -392,7 +392,7 @@ def derive_parameters(servo: Mapping[str, float], macro: Mapping[str, float],
     # Offset per code from the held errors through the hold network. Their
     # ratio to the buffer's own input differences at the same codes is the
     # offset gain, which also scales the buffer's gain error. It comes out
-    # near 1.25, above the hold loop's small-signal 1/beta of about 1.04.
+    # near 1.25, above the hold loop's small-signal 1/beta of 1.04 to 1.11.
     held_low = macro[f"held_{OFFSET_CYCLES[CODE_LOW]}"] / 1000
     held_high = macro[f"held_{OFFSET_CYCLES[CODE_HIGH]}"] / 1000
     input_low = servo[f"servo_code_{CODE_LOW}"]
