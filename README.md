@@ -299,7 +299,8 @@ line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`, which CI prints.
 
 Two commands do the set-up and the work on a fresh machine with ngspice,
-the IHP SG13G2 kit under `PDK_ROOT` and `signoff` installed:
+Magic, Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT` and `signoff`
+installed:
 
 | Command | Does |
 |---|---|
