@@ -2,7 +2,7 @@
 * clockgen.spice - non-overlapping switch phases from the clock pin
 * ---------------------------------------------------------------------------
 
-.subckt clockgen clk phi1 phi1b phi1e phi1eb phi1r phi1rb phi2 phi2b vdd vss
+.subckt clockgen clk phi1 phi1b phi1e phi1eb phi1r phi1rb phi2 phi2b gap_hold gap_trackb vdd vss
 
 * ---------------------------------------------------------------------------
 * Clock input
@@ -13,8 +13,8 @@ xinp    clock_n   clk       vdd       vdd  sg13_hv_pmos w=2u   l=0.45u ng=1 as=0
 xinn    clock_n   clk       vss       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small pin load
 
 * true clock
-xckp    clock_p   clock_n   vdd       vdd  sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives one nor input
-xckn    clock_p   clock_n   vss       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives one nor input
+xckp    clock_p   clock_n   vdd       vdd  sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives two nor inputs
+xckn    clock_p   clock_n   vss       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives two nor inputs
 
 * ---------------------------------------------------------------------------
 * Cross-coupled nor pair
@@ -39,23 +39,48 @@ xhon2   hold      track_fb  vss       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0
 * Early phase phi1e
 * ---------------------------------------------------------------------------
 
-xtbp    track_n   track     vdd       vdd  sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; fans out to three gates
-xtbn    track_n   track     vss       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; fans out to three gates
-xtep    phi1e     track_n   vdd       vdd  sg13_hv_pmos w=3u   l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; s2 gate and wire
-xten    phi1e     track_n   vss       vss  sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; s2 gate and wire
-xtdp    track_d   track_n   vdd       vdd  sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; complement lags one stage
-xtdn    track_d   track_n   vss       vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; complement lags one stage
-xtfp    phi1eb    track_d   vdd       vdd  sg13_hv_pmos w=3u   l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; dummy gate and wire
-xtfn    phi1eb    track_d   vss       vss  sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; dummy gate and wire
+xtbp    track_n   track     vdd       vdd  sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; fans out to two gates
+xtbn    track_n   track     vss       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; fans out to two gates
+xtcp    early     track_n   vdd       vdd  sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the delay of phi1
+xtcn    early     track_n   vss       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the delay of phi1
+
+* settle delay after phi1r
+xsdp    reset_r   phi1r     vdd       vdd  sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the delay resistor
+xsdn    reset_r   phi1r     vss       vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives the delay resistor
+xsdr    reset_r   reset_c   vss       rppd w=0.5u l=78u b=0                                                   ; 40 kohm, 4 ns from phi1r to phi1e at tt
+xsdc    reset_c   vss       cap_cmim  w=8.2u l=8.2u                                                           ; 100 fF
+xsep    reset_s   reset_c   vdd       vdd  sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; threshold near mid-supply
+xsen    reset_s   reset_c   vss       vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; threshold near mid-supply
+xsfp    reset_done reset_s  vdd       vdd  sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives one nand input
+xsfn    reset_done reset_s  vss       vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives one nand input
+
+* gate_n = nand(track, ramp_s, reset_done)
+* S2 closes only once phi1r has been low for the delay above, so S5 and S2
+* never join vcm to vr. The ramp input keeps phi1e low at the start of track,
+* while reset_done still holds its level from the last hold.
+xgap    gate_n    track     vdd       vdd  sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; pulls up alone when track falls
+xgbp    gate_n    ramp_s    vdd       vdd  sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; minimum logic drive
+xgcp    gate_n    reset_done vdd      vdd  sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; minimum logic drive
+xgan    gate_n    track     gate_m1   vss  sg13_hv_nmos w=3u   l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; series triple against one pmos
+xgbn    gate_m1   ramp_s    gate_m2   vss  sg13_hv_nmos w=3u   l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; series triple against one pmos
+xgcn    gate_m2   reset_done vss      vss  sg13_hv_nmos w=3u   l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; series triple against one pmos
+
+* drivers
+xtep    phi1e     gate_n    vdd       vdd  sg13_hv_pmos w=3u   l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; s2 gate and wire
+xten    phi1e     gate_n    vss       vss  sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; s2 gate and wire
+xtdp    gate_d    gate_n    vdd       vdd  sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; complement lags one stage
+xtdn    gate_d    gate_n    vss       vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; complement lags one stage
+xtfp    phi1eb    gate_d    vdd       vdd  sg13_hv_pmos w=3u   l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; dummy gate and wire
+xtfn    phi1eb    gate_d    vss       vss  sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; dummy gate and wire
 
 * ---------------------------------------------------------------------------
-* Main phase phi1, delayed from phi1e
+* Main phase phi1, delayed from track
 * ---------------------------------------------------------------------------
 
 * rc delay
-xm1p    main_r    phi1e     vdd       vdd  sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the delay resistor
-xm1n    main_r    phi1e     vss       vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives the delay resistor
-xm1r    main_r    main_c    vss       rppd w=0.5u l=78u b=0                                                   ; 40 kohm, 4 ns from phi1e to phi1 at tt
+xm1p    main_r    early     vdd       vdd  sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the delay resistor
+xm1n    main_r    early     vss       vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives the delay resistor
+xm1r    main_r    main_c    vss       rppd w=0.5u l=78u b=0                                                   ; 40 kohm, 4 ns from track to phi1 at tt
 xm1c    main_c    vss       cap_cmim  w=8.2u l=8.2u                                                           ; 100 fF
 xm2p    main      main_c    vdd       vdd  sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; threshold near mid-supply
 xm2n    main      main_c    vss       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; threshold near mid-supply
@@ -134,10 +159,30 @@ xp2n    pulse_mid ramp_b    vss       vss  sg13_hv_nmos w=2u   l=0.45u ng=1 as=0
 * drivers
 xp3p    phi1r     pulse_n   vdd       vdd  sg13_hv_pmos w=6u   l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; s5 nmos and wire
 xp3n    phi1r     pulse_n   vss       vss  sg13_hv_nmos w=3u   l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; s5 nmos and wire
-xp4p    pulse_d   pulse_n   vdd       vdd  sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; complement lags one stage
-xp4n    pulse_d   pulse_n   vss       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; complement lags one stage
-xp5p    phi1rb    pulse_d   vdd       vdd  sg13_hv_pmos w=6u   l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; s5 pmos and wire
-xp5n    phi1rb    pulse_d   vss       vss  sg13_hv_nmos w=3u   l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; s5 pmos and wire
+xp4p    phi1rb    phi1r     vdd       vdd  sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; the VR follower's sample switch
+xp4n    phi1rb    phi1r     vss       vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; the VR follower's sample switch
+
+* ---------------------------------------------------------------------------
+* Gap phases for the bottom-plate clamps
+* ---------------------------------------------------------------------------
+
+* gap_hold = nor(phi1, phi2, clock_p)
+xhg1p   hold_g1   phi1      vdd       vdd  sg13_hv_pmos w=6u   l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; series triple against one nmos
+xhg2p   hold_g2   phi2      hold_g1   vdd  sg13_hv_pmos w=6u   l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; series triple against one nmos
+xhg3p   gap_hold  clock_p   hold_g2   vdd  sg13_hv_pmos w=6u   l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; series triple against one nmos
+xhg1n   gap_hold  phi1      vss       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum logic drive
+xhg2n   gap_hold  phi2      vss       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum logic drive
+xhg3n   gap_hold  clock_p   vss       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum logic drive
+
+* gap_trackb = or(phi1, phi2, clock_n)
+xtg1p   track_g1    phi1        vdd       vdd  sg13_hv_pmos w=6u   l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; series triple against one nmos
+xtg2p   track_g2    phi2        track_g1  vdd  sg13_hv_pmos w=6u   l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; series triple against one nmos
+xtg3p   gap_track_n clock_n     track_g2  vdd  sg13_hv_pmos w=6u   l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; series triple against one nmos
+xtg1n   gap_track_n phi1        vss       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum logic drive
+xtg2n   gap_track_n phi2        vss       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum logic drive
+xtg3n   gap_track_n clock_n     vss       vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum logic drive
+xtg4p   gap_trackb  gap_track_n vdd       vdd  sg13_hv_pmos w=4u   l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; clamp pmos gate and wire
+xtg4n   gap_trackb  gap_track_n vss       vss  sg13_hv_nmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; clamp pmos gate and wire
 
 * ---------------------------------------------------------------------------
 * Output wire loads
@@ -151,5 +196,7 @@ xw5     phi1r     vss       cparasitic c=20f
 xw6     phi1rb    vss       cparasitic c=20f
 xw7     phi2      vss       cparasitic c=20f
 xw8     phi2b     vss       cparasitic c=20f
+xw9     gap_hold  vss       cparasitic c=20f
+xw10    gap_trackb vss      cparasitic c=20f
 
 .ends clockgen

@@ -2,7 +2,7 @@
 * hold.spice - sampling capacitor and its switches
 * ---------------------------------------------------------------------------
 
-.subckt hold x bot vout vcm phi1 phi1b phi1e phi1eb phi1r phi1rb phi2 phi2b vdd vss
+.subckt hold x bot vout vcm vr phi1 phi1b phi1e phi1eb phi1r phi2 phi2b gap_hold gap_trackb vdd vss
 
 * ---------------------------------------------------------------------------
 * Sampling capacitor
@@ -19,12 +19,13 @@ xwx     x         vss       cparasitic c=20f                                    
 * s2, opens first
 * The dummy takes its gate from phi1eb, one stage after phi1e, so it soaks up
 * the channel charge only once s2 is open.
-xs2     x         phi1e     vcm       vss  sg13_hv_nmos w=4u   l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1.3 kohm keeps the input slope off x at the sampling instant
+xs2     x         phi1e     vr        vss  sg13_hv_nmos w=4u   l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1.3 kohm keeps the input slope off x at the sampling instant
 xs2d    x         phi1eb    x         vss  sg13_hv_nmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half of s2
 
-* s5, clamps x while the input switch lifts the bottom plate
-xs5n    x         phi1r     vcm       vss  sg13_hv_nmos w=40u  l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; with the pmos, x stays within 0.7 V of vcm on a full-scale step
-xs5p    x         phi1rb    vcm       vdd  sg13_hv_pmos w=40u  l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; takes the current while x sits above vcm
+* s5, clamps x to vcm while the input switch lifts the bottom plate
+* It has no pmos half, whose gate and well on VDD coupled the supply into x
+* in hold.
+xs5n    x         phi1r     vcm       vss  sg13_hv_nmos w=40u  l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; alone, keeps x inside the supplies on a full-scale lift
 
 * ---------------------------------------------------------------------------
 * Output switches
@@ -38,19 +39,26 @@ xs3p    bot       phi2b     vout      vdd  sg13_hv_pmos w=60u  l=0.45u ng=8 as=1
 xs4n    vout      phi1      park      vss  sg13_hv_nmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; small against 20 kohm
 xs4p    vout      phi1b     park      vdd  sg13_hv_pmos w=6u   l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; small against 20 kohm
 
-* bottom-plate clamp
-* The series pair conducts only while phi1 and phi2 are both low, so the
-* bottom plate is held near vcm in the gaps instead of floating out of the
-* rails on the channel charge of S1 and S3.
-xk1n    bot       phi1b     clampn    vss  sg13_hv_nmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; on in both gaps, weak so the well of S1 falls first
-xk2n    clampn    phi2b     vcm       vss  sg13_hv_nmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; on in both gaps, weak so the well of S1 falls first
+* bottom-plate clamps
+* In the gaps the bottom plate is held instead of floating out of the rails
+* on the channel charge of S1 and S3, and the floating top plate follows it.
+* At the start of hold the clamp pulls toward the park level that S3 brings
+* next. Toward vcm it took x from vr to -0.17 V for a sample at VDD.
+* At the start of track S5 lifts x from vr to vcm before S1 closes. From a
+* held level near VDD the bottom plate rose 0.39 V above the supply, so it is
+* first pulled down to the park level by a pmos, which still conducts there.
+* An nmos toward vcm was either too weak for the plate or took x below vss.
+xk1n    bot       gap_hold  park      vss  sg13_hv_nmos w=2u   l=0.9u  ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; weak so the well of S1 falls first
+xk2p    bot       gap_trackb park     vdd  sg13_hv_pmos w=8u   l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; plate at the park level within the gap at tt
 
 * ---------------------------------------------------------------------------
 * Park divider
 * ---------------------------------------------------------------------------
 
-xrpu    vdd       park      vss       rppd w=0.5u l=78.5u b=0                                                 ; 40 kohm
-xrpd    park      vss       vss       rppd w=0.5u l=78.5u b=0                                                 ; 40 kohm
+* Two thirds of VDD sits near vcm plus the drop of vr below vcm, so the step
+* that S3 brings moves x about vr and keeps it 0.3 V inside the supplies.
+xrpu    vdd       park      vss       rppd w=0.5u l=52.2u b=0                                                 ; 26.7 kohm
+xrpd    park      vss       vss       rppd w=0.5u l=104.8u b=0                                                ; 53.3 kohm
 xcpark  park      vss       cap_cmim  w=25.8u l=25.8u                                                         ; 1 pF
 
 * ---------------------------------------------------------------------------

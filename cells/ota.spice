@@ -5,7 +5,7 @@
 .subckt ota inp inn out a b v1n v2n v1p v2p gn gp pbias nsink nclamp vcasn vsplitn vsplitp vdd vss
 
 * tail and input pair
-xtail      tail   pbias   vdd    vdd  sg13_hv_pmos w=48u  l=2u   ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u ; 48 uA, 0.45 V left across it at ss_cold
+xtail      tail   pbias   vdd    vdd  sg13_hv_pmos w=48u  l=2u   ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u ; 48 uA, 0.67 V across it at ss_cold in hold with the gates at VR
 xin1       a      inp     tail   tail sg13_hv_pmos w=48u  l=5u   ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u ; 24 uA against the mirror errors; L = 5u keeps the crossover near 5 MHz
 xin2       b      inn     tail   tail sg13_hv_pmos w=48u  l=5u   ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u ; bulk on the tail keeps both gates free of body effect
 

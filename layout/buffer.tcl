@@ -13,7 +13,7 @@
 #   device            type  w     l     nf   drain     gate      source
 set devices {
     ota.xtail         p     48    2     4    tail      pbias     vdd
-    ota.xin1          p     48    5     8    a         inp       tail
+    ota.xin1          p     48    5     8    a         vr        tail
     ota.xin2          p     48    5     8    b         inn       tail
     ota.xsinka        n     24    16    2    a         nsink     vss
     ota.xsinkb        n     24    16    2    b         nsink     vss
@@ -97,17 +97,37 @@ set devices {
     bias.xunit        n     16    4     2    tunit     tunit     vss
 
     trim.xunit0       n     1     4     1    t_src0    tunit     vss
-    trim.xunit1       n     2     4     1    t_src1    tunit     vss
-    trim.xunit2       n     4     4     1    t_src2    tunit     vss
-    trim.xunit3       n     8     4     1    t_src3    tunit     vss
-    trim.xunit4       n     16    4     2    t_src4    tunit     vss
+    trim.xunit1       n     2     4     2    t_src1    tunit     vss
+    trim.xunit2       n     4     4     4    t_src2    tunit     vss
+    trim.xunit3       n     8     4     8    t_src3    tunit     vss
+    trim.xunit4       n     16    4     16   t_src4    tunit     vss
     trim.xswitch0     n     1     0.45  1    a         trim0     t_src0
     trim.xswitch1     n     1     0.45  1    a         trim1     t_src1
     trim.xswitch2     n     1     0.45  1    a         trim2     t_src2
     trim.xswitch3     n     1     0.45  1    a         trim3     t_src3
     trim.xswitch4     n     1     0.45  1    a         trim4     t_src4
-    trim.xfixed       n     16    4     2    t_srcf    tunit     vss
+    trim.xfixed       n     16    4     16   t_srcf    tunit     vss
     trim.xswitchf     n     1     0.45  1    b         vdd       t_srcf
+
+    vr.xrdrop1        r     0.5   22    -    vcm       v_r1      vss
+    vr.xrdrop2        r     0.5   22    -    v_r1      v_r2      vss
+    vr.xrdrop3        r     0.5   22    -    v_r2      v_r3      vss
+    vr.xrdrop4        r     0.5   22    -    v_r3      v_vrs     vss
+    vr.xsink1         n     5     2     1    v_vrs     nbias     vss
+    vr.xsink2         n     2.5   2     1    v_vrs     nbias     vss
+    vr.xsrcd          p     5     2     1    v_level   pbias     vdd
+    vr.xdiode         n     10    1     1    v_level   v_level   v_vrs
+    vr.xsample        p     4     0.45  1    v_level   phi1rb    v_vg
+    vr.xkeep1         c     20    20    -    v_vg      vcm       -
+    vr.xkeep2         c     25    25    -    v_vg      vcm       -
+    vr.xsrcf          p     30    2     2    v_d1      pbias     vdd
+    vr.xfollow        n     40    1     4    v_d1      v_vg      vr
+    vr.xfold          p     10    1     1    v_fold    ncas      v_d1
+    vr.xsinkf         n     5     2     1    v_fold    nbias     vss
+    vr.xshunt         n     20    1     2    vr        v_fold    vss
+    vr.xrzero         r     1     12    -    v_fold    v_foldz   vss
+    vr.xcfold         c     25    25    -    v_foldz   vss       -
+    vr.xcvr           c     10    10    -    vr        vss       -
 }
 
 # ---------------------------------------------------------------------------
@@ -123,8 +143,8 @@ set devices {
 
 #   row            type  bulk     tracks
 set rows {
-    ota_pair1      p     tail     {a - b - inn inp tail}
-    ota_pair2      p     tail     {a - b - inn inp tail}
+    ota_pair1      p     tail     {a - b - inn vr tail}
+    ota_pair2      p     tail     {a - b - inn vr tail}
     ota_sink1      n     vss      {a - b - nsink vss}
     ota_sink2      n     vss      {a - b - nsink vss}
     ota_p          p     vdd      {o_c v2p tail v1p pbias gp o_psplit out ncas vdd}
@@ -139,7 +159,11 @@ set rows {
     bias_pair2     p     b_rtail  {b_rtail b_rd1 tunit iref nbias}
     bias_n         n     vss      {vss nbias pbias vsplitn pcas vcasn b_casnm ncas nclamp b_clm nsink}
     bias_replica   n     vss      {vss b_rd1 tunit iref nbias}
-    trim_units     n     vss      {t_src0 t_src1 t_src2 t_src3 t_src4 t_srcf tunit vss}
+    trim_units     n     vss      {t_src0 t_src1 t_src2 t_src3 tunit vss}
+    trim_unit16    n     vss      {t_src4 tunit vss}
+    trim_fixed     n     vss      {t_srcf tunit vss}
+    vr_p           p     vdd      {v_d1 v_fold v_level v_vg pbias ncas phi1rb vdd}
+    vr_n           n     vss      {vr v_d1 v_vg v_fold v_foldz v_level v_vrs v_r3 v_r2 v_r1 vcm nbias vss}
     trim_switches  n     vss      {a b t_src0 t_src1 t_src2 t_src3 t_src4 t_srcf trim0 trim1 trim2 trim3 trim4 vdd vss}
 }
 
@@ -174,8 +198,12 @@ set placement {
     bias_n         {dummy:bias.xnref bias.xnref bias.xnpb bias.xnsplit bias.xnpcas dummy:bias.xnref
                     bias.xncasn1 bias.xncasn2 bias.xnncas bias.xcl1 bias.xcl2 bias.xnsink}
     bias_replica   {dummy:bias.xrdiode bias.xrdiode bias.xrmirror dummy:bias.xrdiode bias.xunit bias.xstep}
-    trim_units     {dummy:trim.xunit0 trim.xunit0 trim.xunit1 trim.xunit2 trim.xunit3 trim.xunit4 trim.xfixed
-                    dummy:trim.xfixed}
+    trim_units     {dummy:trim.xunit0 trim.xunit0 trim.xunit1 trim.xunit2 trim.xunit3 dummy:trim.xunit0}
+    trim_unit16    {dummy:trim.xunit4 trim.xunit4 dummy:trim.xunit4}
+    trim_fixed     {dummy:trim.xfixed trim.xfixed dummy:trim.xfixed}
+    vr_p           {dummy:vr.xsrcf vr.xsrcf vr.xsrcd dummy:vr.xsrcf vr.xfold vr.xsample}
+    vr_n           {dummy:vr.xfollow vr.xfollow vr.xdiode dummy:vr.xfollow vr.xshunt
+                    vr.xsink1 vr.xsink2 vr.xsinkf vr.xrzero vr.xrdrop4 vr.xrdrop3 vr.xrdrop2 vr.xrdrop1}
     trim_switches  {trim.xswitch0 trim.xswitch1 trim.xswitch2 trim.xswitch3 trim.xswitch4 trim.xswitchf}
 }
 
@@ -199,6 +227,8 @@ set bands {
     ota_sink2      bias_replica
     trim_switches  bias_p
     trim_units     bias_n
+    trim_unit16    vr_n
+    trim_fixed     vr_p
 }
 
 # ---------------------------------------------------------------------------
@@ -212,7 +242,7 @@ set bands {
 set trunks {
     {vss}
     {vdd}
-    {u_cross inp}
+    {u_cross vr}
     {u_nreg inn}
     {gp trim4}
     {v1p}
@@ -237,13 +267,20 @@ set trunks {
     {v1n}
     {gn}
     {v2n}
+    {vcm}
+    {phi1rb}
+    {v_vg}
+    {v_level}
+    {v_d1}
+    {v_fold}
+    {v_foldz}
 }
 
 # high-impedance OTA nodes and the trim sources behind their switches, kept
 # out of the spine
 set local_trunks {a b tail o_c t_src0 t_src1 t_src2 t_src3 t_src4 t_srcf}
 
-set ports {inp inn out iref trim4 trim3 trim2 trim1 trim0 vdd vss}
+set ports {vcm vr inn out phi1rb iref trim4 trim3 trim2 trim1 trim0 vdd vss}
 
 # caps beside a short row or beside the cap before them, with the depths of
 # their bottom and top straps below the cap's top edge; a top strap "below"
@@ -252,6 +289,10 @@ set ports {inp inn out iref trim4 trim3 trim2 trim1 trim0 vdd vss}
 set caps {
     upper.xcomp  upper_n      1.5     5.5
     lower.xcomp  lower_p      1.5     5.5
+    vr.xcvr      vr_n         1.5     5.5
+    vr.xcfold    vr.xcvr      1.5     below
+    vr.xkeep1    vr_p         1.5     5.5
+    vr.xkeep2    vr.xkeep1    1.5     below
 }
 
 # ---------------------------------------------------------------------------
@@ -401,6 +442,7 @@ proc draw_row {row x0 y_top} {
     global gap tap_height tap_space pitch track_offset stubs track_y
     set type $::row_type($row)
     set bulk $::row_bulk($row)
+    set ::row_start($row) $x0
     set members [members $row $bulk]
     set yb [expr {$y_top - $tap_height - $tap_space - [finger_height $members]}]
     set x [expr {$x0 + 2.3}]
@@ -732,8 +774,8 @@ file mkdir [file join $root build gds]
 select top cell
 puts "buffer: [box values]"
 foreach {row type bulk tracks} $rows {
-    puts [format "row %-14s %6.1f um to %6.1f um, %5.1f um high, ends at %6.1f um" $row $band_top($row) \
-        [expr {$band_top($row) - $row_height($row)}] $row_height($row) $row_end($row)]
+    puts [format "row %-14s %6.1f um to %6.1f um, %5.1f um high, from %6.1f um to %6.1f um" $row $band_top($row) \
+        [expr {$band_top($row) - $row_height($row)}] $row_height($row) $row_start($row) $row_end($row)]
 }
 foreach net [lsort [array names extent]] {
     puts [format "trunk %-10s %8.1f %8.1f" $net {*}$extent($net)]
