@@ -10,7 +10,7 @@ PYTHON_PACKAGES := build/.python-packages
 MAGICRC         := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all signoff test sim pending plots layout layout-plot layout-rules trim-sweep crossings offset-breakdown \
-        model-records model-plots noise psrr trim-temperature settling-plot
+        model-records model-plots noise noise-breakdown psrr trim-temperature settling-plot
 
 all: signoff
 
@@ -54,7 +54,8 @@ build/gds/buffer.gds: layout/buffer.tcl scripts/add_extblock.py
 # picture of the core for the documents
 layout-plot: build/gds/buffer.gds
 	mkdir -p doc/plots
-	klayout -zz -rd gds=build/gds/buffer.gds -rd png=doc/plots/buffer_layout.png -r scripts/plot_layout.py
+	klayout -zz -rd gds=build/gds/buffer.gds -rd png=doc/plots/buffer_layout.png \
+	  -rd rows=build/layout/magic.log -r scripts/plot_layout.py
 
 # LU.b and wide-metal spacing on the built core; fails on any violation
 # (stands in for the layout_rules rows of signoff/buffer.toml, see signoff/pending)
@@ -89,7 +90,17 @@ RUN_COMMIT        = $(shell git rev-parse --short HEAD)
 
 # held-output noise: kT/C of the top plate and .noise of the hold loop
 noise: $(PYTHON_PACKAGES) build/gds/buffer.gds
-	signoff sim benches/noise.toml noise --corner $(DATASHEET_CORNERS) -j $(JOBS) --out build/signoff/noise
+	signoff sim signoff/dolhold.toml noise --corner $(DATASHEET_CORNERS) -j $(JOBS) --out build/signoff/noise
+
+# held-output noise by device group, on the schematic, whose instance names
+# give the groups (the extracted netlist is flat); the noise row is missed,
+# so the simulation's verdict is not taken, and the script fails on any
+# corner without totals
+noise-breakdown: $(PYTHON_PACKAGES)
+	-signoff sim signoff/dolhold.toml noise --schematic --corner $(DATASHEET_CORNERS) -j $(JOBS) \
+	  --out build/signoff/noise_schematic
+	python3 scripts/noise_breakdown.py build/signoff/noise_schematic/spec/noise \
+	  --corners $(DATASHEET_CORNERS) | tee build/noise_breakdown.md
 
 # held output against a step and two sine bursts on VDD during hold
 psrr: $(PYTHON_PACKAGES) build/gds/buffer.gds

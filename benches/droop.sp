@@ -5,7 +5,7 @@
 .include ../cells/dolhold.spice
 
 * supplies and reference
-vdd      vdd     0       {vdd}
+vdd      vdd     0       pwl(0 0 10n {vdd})
 vref     vref    0       {vdd}
 iref     vref    iref    dc 10u
 vcmsrc   vcmsrc  0       {vdd/2}
@@ -38,7 +38,8 @@ cload    vout    0       2p
 
 .control
 set num_threads=1
-* every node starts at zero with the supply on; the first cycles are warm-up
+* every node starts at zero and the supply rises in 10 ns, since a step at
+* zero stopped ngspice at ff_hot; the first cycles are warm-up
 save vout
 tran 1n 13.6u uic
 

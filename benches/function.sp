@@ -45,7 +45,7 @@ cload    vout    0       2p
 
 .control
 set num_threads=1
-save vout vinsrc clk vdd xdut.phi1 xdut.phi1e xdut.phi1r xdut.phi2
+save vout vinsrc clk vdd xdut.vr xdut.phi1 xdut.phi1e xdut.phi1r xdut.phi2
 tran 0.5n 22u 0 0.5n
 
 * an aborted transient fails every figure below
@@ -85,12 +85,12 @@ meas tran e_fall  when v(xdut.phi1e)=$&half fall=1 from=20.4u
 meas tran p1_fall when v(xdut.phi1)=$&half  fall=1 from=20.4u
 meas tran p2_rise when v(xdut.phi2)=$&half  rise=1 from=20.4u
 meas tran p2_fall when v(xdut.phi2)=$&half  fall=1 from=20.9u
-meas tran e_rise  when v(xdut.phi1e)=$&half rise=1 from=20.9u
+meas tran r_rise  when v(xdut.phi1r)=$&half rise=1 from=20.9u
 meas tran p1_rise when v(xdut.phi1)=$&half  rise=1 from=20.9u
 meas tran r_fall  when v(xdut.phi1r)=$&half fall=1 from=20.0u
 let gap_sample = (p1_fall - e_fall) * 1e9
 let gap_hold   = (p2_rise - p1_fall) * 1e9
-let gap_track  = (e_rise - p2_fall) * 1e9
+let gap_track  = (r_rise - p2_fall) * 1e9
 let gap_switch = (p1_rise - p2_fall) * 1e9
 let gap_min = min(gap_sample, min(gap_hold, min(gap_track, gap_switch)))
 let reset_margin = (e_fall - r_fall) * 1e9
@@ -103,5 +103,47 @@ echo "gap_sample_ns = $&gap_sample"
 echo "gap_hold_ns = $&gap_hold"
 echo "gap_track_ns = $&gap_track"
 echo "reset_margin_ns = $&reset_margin"
+
+* vr at the sampling instants, and s2 closing after the clamp
+* The settled level is vr 5 ns before the next rising clock edge, at the end
+* of the hold that follows the sample, when s2 has been open for 500 ns. The
+* sample is read 1 ns before s2's gate crosses mid-supply, since its falling
+* edge itself moves vr by up to 20 mV for about 2 ns.
+let vr_worst = 0
+let reset_to_s2 = 1e6
+let cycle = 7
+while cycle < 22
+  let track_at  = cycle*1e-6
+  let track_end = cycle*1e-6 + 500e-9
+  let hold_from = cycle*1e-6 + 400e-9
+  let hold_to   = cycle*1e-6 + 600e-9
+  let settled   = cycle*1e-6 + 995e-9
+
+  * Removed first, as above, so that a failed meas keeps the worst value.
+  let deviation = 1e6
+  let delay = -1e6
+  unlet sample_at before_at vr_sample vr_settled clamp_end s2_close
+  meas tran sample_at  when v(xdut.phi1e)=$&half fall=1 from=$&hold_from to=$&hold_to
+  let before_at = sample_at - 1e-9
+  meas tran vr_sample  find v(xdut.vr) at=$&before_at
+  meas tran vr_settled find v(xdut.vr) at=$&settled
+  let deviation = abs(vr_sample - vr_settled) * 1e6
+  meas tran clamp_end  when v(xdut.phi1r)=$&half fall=1 from=$&track_at to=$&track_end
+  meas tran s2_close   when v(xdut.phi1e)=$&half rise=1 from=$&track_at to=$&track_end
+  let delay = (s2_close - clamp_end) * 1e9
+  if deviation > vr_worst
+    let vr_worst = deviation
+  end
+  if delay < reset_to_s2
+    let reset_to_s2 = delay
+  end
+  let cycle = cycle + 1
+end
+if complete = 0
+  let vr_worst = 1e6
+  let reset_to_s2 = -1e6
+end
+echo "vr_deviation_uv = $&vr_worst"
+echo "reset_to_s2_ns = $&reset_to_s2"
 .endc
 .end

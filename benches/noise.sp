@@ -26,13 +26,13 @@ rtrim1   0       trim1   1k      noisy=0
 rtrim0   0       trim0   1k      noisy=0
 
 * sampling network in hold
-xclock   clk phi1 phi1b phi1e phi1eb phi1r phi1rb phi2 phi2b vdd 0 clockgen
+xclock   clk phi1 phi1b phi1e phi1eb phi1r phi1rb phi2 phi2b gap_hold gap_trackb vdd 0 clockgen
 xswitch  vin bot phi1 phi1b vdd 0 switch_boot
-xhold    x bot out vcm phi1 phi1b phi1e phi1eb phi1r phi1rb phi2 phi2b vdd 0 hold
+xhold    x bot out vcm vr phi1 phi1b phi1e phi1eb phi1r phi2 phi2b gap_hold gap_trackb vdd 0 hold
 cload    out     0       2p
 
 * buffer; its positive input reaches vcm through the probe source
-xbuffer  inp x out iref trim4 trim3 trim2 trim1 trim0 vdd 0 buffer
+xbuffer  inp vr x out 0 iref trim4 trim3 trim2 trim1 trim0 vdd 0 buffer
 vprobe   inp     vcm     dc 0 ac 1
 iprobe   0       x       dc 0 ac 0
 
@@ -40,15 +40,29 @@ iprobe   0       x       dc 0 ac 0
 * sits at mid-scale. The choke and the controlled source make no noise, and
 * the choke is open above 1 Hz (79 times the impedance of Cs at 1 Hz).
 vlevel   levelsrc 0      {vdd/2}
-eservo   servo   vcm     out levelsrc 1
+eservo   servo   vr      out levelsrc 1
 lservo   servo   x       1e12
 
 * Newton start in the hold state, as in the stability bench
-.nodeset v(phi1)=0 v(phi1b)={vdd} v(phi1e)=0 v(phi1eb)={vdd} v(phi1r)=0 v(phi1rb)={vdd} v(phi2)={vdd} v(phi2b)=0
+.nodeset v(phi1)=0 v(phi1b)={vdd} v(phi1e)=0 v(phi1eb)={vdd} v(phi1r)=0 v(phi1rb)={vdd} v(phi2)={vdd} v(phi2b)=0 v(gap_hold)=0 v(gap_trackb)={vdd}
 .nodeset v(iref)=0.9 v(xbuffer.nbias)=0.88
 .nodeset v(xswitch.well)=0 v(xswitch.b)=0 v(xswitch.t)={vdd} v(xswitch.n)={vdd} v(bot)={vdd/2}
 .nodeset v(xbuffer.xbias_rd1)=0.9 v(xbuffer.tunit)=0.7 v(xbuffer.xbias_rtail)=2.1
 .nodeset v(xbuffer.xbias.rd1)=0.9 v(xbuffer.xbias.rtail)=2.1
+* The VR follower's nodes near their levels, under both names, as plain
+* numbers (a nodeset on a missing node with an expression stops ngspice).
+* The operating point also needs 100 Gohm from every node to ground at
+* ff_cold. With 1 Gohm the floating top plate opened the hold loop below
+* 66 Hz; with 100 Gohm that lies below the spectrum's 1 Hz.
+.option rshunt=1e11
+* The sampling switch of the follower's gate is closed here, since its gate
+* needs a DC level, so the drop's noise reaches VR. In operation the gate is
+* held from phi1r through the sampling and the read instant, and that noise
+* is the same at both, so this estimate overstates the VR and bias lines.
+.nodeset v(vr)=1.1 v(xbuffer.xvr_vrs)=1.1 v(xbuffer.xvr_vg)=1.95 v(xbuffer.xvr_vlevel)=1.95
+.nodeset v(xbuffer.xvr_fold)=0.75 v(xbuffer.xvr_d1)=2.2
+.nodeset v(xbuffer.xvr.vrs)=1.1 v(xbuffer.xvr.vg)=1.95 v(xbuffer.xvr.vlevel)=1.95
+.nodeset v(xbuffer.xvr.fold)=0.75 v(xbuffer.xvr.d1)=2.2
 
 .control
 set num_threads=1
@@ -58,9 +72,9 @@ op
 let level = v(out)
 echo "noise_level $&level"
 
-* noise gain 1/beta: the positive input against out at 10 kHz
+* noise gain 1/beta: out against the positive input vr at 10 kHz
 ac lin 1 10k 10k
-let gain = mag(v(out))
+let gain = mag(v(out)) / mag(v(vr))
 echo "noise_gain $&gain"
 
 * sampling capacitor: a current into the top plate reaches out through Cs alone

@@ -25,11 +25,11 @@ vtarget  target  0       {vtarget}
 eerror   error   0       out target 1
 rservo   error   slow    1g
 cservo   slow    0       1
-einn     inn     vcm     slow 0 1
-vstim    inp     vcm     dc 0 ac 1
+einn     servo   vr      slow 0 1
+vstim    inn     servo   dc 0 ac 1
 
 * device under test and its load
-xdut     inp inn out iref trim4 trim3 trim2 trim1 trim0 vdd 0 buffer
+xdut     vcm vr inn out 0 iref trim4 trim3 trim2 trim1 trim0 vdd 0 buffer
 cload    out     0       2.4p
 
 .control

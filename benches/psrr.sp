@@ -10,7 +10,7 @@
 * at 1 MHz and six at 10 MHz, all of amplitude ripple
 * Each level's hold starts at 2.5, 7 and 11.5 us; scripts/psrr.py reads the
 * windows from the same times.
-vdd      vdd     vstep   {vdd}
+vdd      vdd     vstep   pwl(0 0 10n {vdd})
 vstep    vstep   vsine   pwl(0 0
 +                            2.8u 0 2.82u {ripple} 3.8u {ripple} 3.82u 0
 +                            7.3u 0 7.32u {ripple} 8.3u {ripple} 8.32u 0
@@ -57,7 +57,8 @@ set wr_singlescale
 save vout vdd
 
 * the same transient without and with ripple; the difference is the response
-* every node starts at zero with the supply on; the first cycles are warm-up
+* every node starts at zero and the supply rises in 10 ns, since a step at
+* zero stopped ngspice at ff_hot; the first cycles are warm-up
 tran 1n 15.5u uic
 wrdata psrr_quiet.txt v(vout) v(vdd)
 destroy all

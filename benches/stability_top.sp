@@ -24,14 +24,14 @@ rtrim1   0       trim1   1k
 rtrim0   0       trim0   1k
 
 * sampling network in hold
-xclock   clk phi1 phi1b phi1e phi1eb phi1r phi1rb phi2 phi2b vdd 0 clockgen
+xclock   clk phi1 phi1b phi1e phi1eb phi1r phi1rb phi2 phi2b gap_hold gap_trackb vdd 0 clockgen
 xswitch  vin bot phi1 phi1b vdd 0 switch_boot
-xhold    xreturn bot out vcm phi1 phi1b phi1e phi1eb phi1r phi1rb phi2 phi2b vdd 0 hold
+xhold    xreturn bot out vcm vr phi1 phi1b phi1e phi1eb phi1r phi2 phi2b gap_hold gap_trackb vdd 0 hold
 cload    out     0       2p
 
 * buffer with the cascode gates on their own ports: gn and gp stay on the
 * booster outputs, gn_fwd and gp_fwd drive the OTA's output cascodes
-xbuffer  vcm inn out iref trim4 trim3 trim2 trim1 trim0 vdd 0
+xbuffer  vcm vr inn out 0 iref trim4 trim3 trim2 trim1 trim0 vdd 0
 +        gn_ret gn_fwd gp_ret gp_fwd a c buffer_probe
 
 * injection probes: series source vz_*, shunt source iz_*, ammeter vm_*
@@ -46,15 +46,17 @@ iz_up    0       j_up    dc 0 ac 0
 vm_up    j_up    gp_fwd  dc 0
 
 * DC servo: the floating top plate is pulled through a 1 TH choke so that out sits at level
+* The servo adds to vr, the pair's other input, so that out sits at the level
+* and not 0.45 V below it.
 vlevel   levelsrc 0      {vdd/2}
-eservo   servo   vcm     out levelsrc 1
+eservo   servo   vr      out levelsrc 1
 lservo   servo   xreturn 1e12
 
 * Newton start in the hold state
 * Without it the latches of clockgen stop gmin and source stepping, and the
 * transient fallback leaves the 1 TH choke open, so the servo never acts.
 * The iref node went to nan in gmin stepping at the cold corners.
-.nodeset v(phi1)=0 v(phi1b)={vdd} v(phi1e)=0 v(phi1eb)={vdd} v(phi1r)=0 v(phi1rb)={vdd} v(phi2)={vdd} v(phi2b)=0
+.nodeset v(phi1)=0 v(phi1b)={vdd} v(phi1e)=0 v(phi1eb)={vdd} v(phi1r)=0 v(phi1rb)={vdd} v(phi2)={vdd} v(phi2b)=0 v(gap_hold)=0 v(gap_trackb)={vdd}
 .nodeset v(iref)=0.9 v(xbuffer.nbias)=0.88
 * At the cold corners gmin stepping also stalled in the junctions of the input
 * switch's isolated well; the hold state of the switch (well, gate and plate
@@ -65,6 +67,13 @@ lservo   servo   xreturn 1e12
 * stepping also stalled at ss_cold.
 .nodeset v(xbuffer.xbias_rd1)=0.9 v(xbuffer.tunit)=0.7 v(xbuffer.xbias_rtail)=2.1
 .nodeset v(xbuffer.xbias.rd1)=0.9 v(xbuffer.xbias.rtail)=2.1
+* The VR follower's nodes near their levels. With the follower in the loop,
+* gmin and source stepping failed at the cold corners unless every node has
+* 1 Gohm to ground; that is far above the impedance of any node at the
+* frequencies that the loop gain is read at (1 kHz and up).
+.option rshunt=1e9
+.nodeset v(vr)={vdd/2 - 0.45} v(xbuffer.xvr_vrs)={vdd/2 - 0.45} v(xbuffer.xvr_vg)={vdd/2 + 0.4}
+.nodeset v(xbuffer.xvr_vlevel)={vdd/2 + 0.4} v(xbuffer.xvr_fold)=0.75 v(xbuffer.xvr_d1)={vdd - 0.8}
 
 .control
 set num_threads=1

@@ -57,14 +57,14 @@ set filetype=binary
 
 * Every net of the switch and hold cells, and the nets they connect to. The
 * post script finds the devices in the netlist and fails on a missing net.
-save vdd vss vin vout vcm
+save vdd vss vin vout vcm xdut.vr
 +    xdut.bot xdut.x xdut.phi1 xdut.phi1b xdut.phi1e xdut.phi1eb
-+    xdut.phi1r xdut.phi1rb xdut.phi2 xdut.phi2b
++    xdut.phi1r xdut.phi2 xdut.phi2b xdut.gap_hold xdut.gap_trackb
 +    xdut.xswitch.g xdut.xswitch.t xdut.xswitch.b xdut.xswitch.n xdut.xswitch.y
 +    xdut.xswitch.a1 xdut.xswitch.a2 xdut.xswitch.e xdut.xswitch.e1 xdut.xswitch.eb
 +    xdut.xswitch.lb xdut.xswitch.l1 xdut.xswitch.lt xdut.xswitch.well
 +    xdut.xswitch.ob xdut.xswitch.ib
-+    xdut.xhold.park xdut.xhold.clampn
++    xdut.xhold.park
 tran 0.5n 20u
 write stress.raw
 .endc

@@ -5,7 +5,7 @@
 .include ../cells/dolhold.spice
 
 * supplies and reference; IREF comes from its own supply
-vdd      vdd     0       {vdd}
+vdd      vdd     0       pwl(0 0 10n {vdd})
 vref     vref    0       {vdd}
 iref     vref    iref    dc 10u
 vcmsrc   vcmsrc  0       {vdd/2}
@@ -33,7 +33,8 @@ cload    vout    0       2p
 
 .control
 set num_threads=1
-* every node starts at zero with the supply on; the first cycles are warm-up
+* every node starts at zero and the supply rises in 10 ns, since a step at
+* zero stopped ngspice at ff_hot; the first cycles are warm-up
 save i(vdd) i(vref)
 tran 1n 18u uic
 meas tran supply_mean avg i(vdd) from=2u to=18u

@@ -19,7 +19,7 @@ CELLS_NAME = "cells.spice"
 # cells whose devices are judged, with the devices each must hold
 REQUIRED = {
     "switch_boot": ("xs1", "xiso", "xbl1", "xbl2", "xbi", "xbh"),
-    "hold":        ("xcs", "xs2", "xs3n", "xs3p", "xs4n", "xs4p", "xs5n", "xs5p"),
+    "hold":        ("xcs", "xs2", "xs3n", "xs3p", "xs4n", "xs4p", "xs5n"),
 }
 
 # terminals of the kit devices, in instance order

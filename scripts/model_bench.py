@@ -69,6 +69,10 @@ MODEL_SFDR_LENGTH = 64
 SINE_FREQUENCY = MODEL_SFDR_BIN / MODEL_SFDR_LENGTH / PERIOD_S
 
 
+# In the macro's transient the supply rises in 10 ns (a step at zero stopped
+# ngspice at ff_hot), and the input follows it so that the pin never stands
+# above the supply; the servo's operating point takes the supply as DC.
+SUPPLY_RISE_S = 10e-9
 SUPPLIES = ("vdd     vdd    0     {vdd}\n"
             "vss     vss    0     0\n"
             "vref    vref   0     {vdd}\n"
@@ -115,10 +119,11 @@ def clock_source() -> str:
     return "vclk    clksrc 0     pwl(" + " ".join(points) + ")\n"
 
 
-def stepped_source(name: str, values: Sequence[str]) -> str:
-    """A PWL that holds values[k] through cycle k, changing 950 ns into k - 1."""
+def stepped_source(name: str, values: Sequence[str], rise_s: float = 0.0) -> str:
+    """A PWL that holds values[k] through cycle k, changing 950 ns into k - 1,
+    and rises from zero over rise_s at the start where that is given."""
     starts = cycle_starts()
-    points = [f"0 {values[0]}"]
+    points = ["0 0", f"{ns(rise_s)} {values[0]}"] if rise_s > 0 else [f"0 {values[0]}"]
     for k in range(1, len(values)):
         if values[k] == values[k - 1]:
             continue
@@ -150,10 +155,10 @@ def macro_deck(header: Path, netlist: Path, macro_text: str) -> str:
             "* Harness\n"
             "* ---------------------------------------------------------------------------\n"
             f".save {saved}\n\n"
-            f"{SUPPLIES}"
+            f"{SUPPLIES.replace('{vdd}', 'pwl(0 0 10n {vdd})', 1)}"
             f"{clock_source()}"
             "rclk    clksrc clk   100\n"
-            f"{stepped_source('vinsrc  vinsrc 0    ', inputs)}\n"
+            f"{stepped_source('vinsrc  vinsrc 0    ', inputs, SUPPLY_RISE_S)}\n"
             "rin     vinsrc vin   500\n"
             "cload   vout   0     2p\n\n"
             "* trim pins\n"
@@ -179,10 +184,19 @@ def servo_deck(header: Path, netlist: Path) -> str:
             "eerror  error  0     out target 1\n"
             "rservo  error  slow  1g\n"
             "cservo  slow   0     1\n"
-            "einn    inn    vcm   slow 0 1\n"
-            "vstim   inp    vcm   dc 0 ac 1\n\n"
-            "xdut inp inn out iref trim4 trim3 trim2 trim1 trim0 vdd vss buffer\n"
-            "cload   out    0     2.4p\n"
+            "einn    servo  vr    slow 0 1\n"
+            "vstim   inn    servo dc 0 ac 1\n\n"
+            "xdut vcm vr inn out vss iref trim4 trim3 trim2 trim1 trim0 vdd vss buffer\n"
+            "cload   out    0     2.4p\n\n"
+            "* The operating point converged at the cold corners only with the VR\n"
+            "* follower's nodes near their levels (both names, as plain numbers) and\n"
+            "* 10 Gohm from every node to ground; the latter moved the servo's input\n"
+            "* by 8 uV at ff_cold against 100 Gohm.\n"
+            ".option rshunt=1e10\n"
+            ".nodeset v(vr)=1.1 v(xdut.xvr_vrs)=1.1 v(xdut.xvr_vg)=1.95 v(xdut.xvr_vlevel)=1.95\n"
+            ".nodeset v(xdut.xvr_fold)=0.75 v(xdut.xvr_d1)=2.2\n"
+            ".nodeset v(xdut.xvr.vrs)=1.1 v(xdut.xvr.vg)=1.95 v(xdut.xvr.vlevel)=1.95\n"
+            ".nodeset v(xdut.xvr.fold)=0.75 v(xdut.xvr.d1)=2.2\n"
             ".end\n")
 
 
@@ -242,7 +256,7 @@ def measure_servo(session, deck: Path, vdd: float) -> Dict[str, float]:
         session.command("reset")
         session.command("op")
         out += record(session, f"servo_out_{index}", "v(out)")
-        out += record(session, f"servo_input_{index}", "v(inn) - v(inp)")
+        out += record(session, f"servo_input_{index}", "v(inn) - v(vr)")
         session.command("ac dec 5 0.1 1k")
         session.command(f"meas ac servo_gain_{index} find vdb(out) at=1")
         out += session.command(f'echo "{RECORD_WORD} servo_gain_{index} '
@@ -253,7 +267,7 @@ def measure_servo(session, deck: Path, vdd: float) -> Dict[str, float]:
         set_code(session, code)
         session.command("reset")
         session.command("op")
-        out += record(session, f"servo_code_{code}", "v(inn) - v(inp)")
+        out += record(session, f"servo_code_{code}", "v(inn) - v(vr)")
         names.append(f"servo_code_{code}")
     session.command("remcirc")
     return parse_records(out, names)

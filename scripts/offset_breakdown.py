@@ -140,7 +140,7 @@ def control(found: Sequence[Tuple[str, str, float, float]],
             constants: Mapping[str, Tuple[float, float]]) -> str:
     # The offset is formed in mV inside ngspice: echo gives six digits, which
     # resolve only 10 uV of a 1.65 V node.
-    offset = "let offset_mv = 1000*(v(inn) - v(vcm))"
+    offset = "let offset_mv = 1000*(v(inn) - v(vr))"
     lines = [".control", "set num_threads=1", "op", offset,
              f'echo "{RECORD_WORD} base none $&offset_mv {CLOSE_WORD}"']
     for path, model, w, l in found:

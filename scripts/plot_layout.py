@@ -1,17 +1,57 @@
 # ---------------------------------------------------------------------------
 # plot_layout.py - layout picture of a GDS for the documents
 # ---------------------------------------------------------------------------
-# klayout -zz -rd gds=build/gds/buffer.gds -rd png=doc/plots/buffer_layout.png -r scripts/plot_layout.py
+# klayout -zz -rd gds=build/gds/buffer.gds -rd png=doc/plots/buffer_layout.png \
+#         -rd rows=build/layout/magic.log -r scripts/plot_layout.py
 
 import os
+import re
 
 import pya
 
 gds = globals().get("gds") or os.environ.get("GDS")
 png = globals().get("png") or os.environ.get("PNG")
 width = int(globals().get("width") or 800)
+rows = globals().get("rows") or os.environ.get("ROWS")
 if not gds or not png:
     raise SystemExit("plot_layout.py: give gds and png")
+
+# block names by the prefix of the layout script's row names
+BLOCKS = {
+    "ota":   "OTA",
+    "upper": "upper booster",
+    "lower": "lower booster",
+    "bias":  "bias and trim replica",
+    "trim":  "trim DAC",
+    "vr":    "VR follower",
+}
+ROW_LINE = re.compile(r"^row (\w+)\s+(-?[\d.]+) um to\s+(-?[\d.]+) um,.* from\s+(-?[\d.]+) um to\s+(-?[\d.]+) um")
+SCALE_UM = 20
+
+
+def block_boxes(path):
+    """Outline of each block on each side of the trunks, from the row lines
+    that the layout script prints."""
+    found = []
+    with open(path) as log:
+        for line in log:
+            match = ROW_LINE.match(line)
+            if not match:
+                continue
+            name, top, bottom, left, right = match.groups()
+            prefix = name.split("_")[0]
+            if prefix not in BLOCKS:
+                raise SystemExit(f"plot_layout.py: row {name} belongs to no block")
+            found.append((prefix, pya.DBox(float(left), float(bottom), float(right), float(top))))
+    if not found:
+        raise SystemExit(f"plot_layout.py: {path} holds no row lines")
+    middle = (min(b.left for _, b in found) + max(b.right for _, b in found)) / 2
+    boxes = {}
+    for prefix, box in found:
+        key = (prefix, box.right < middle)
+        boxes[key] = box if key not in boxes else boxes[key] + box
+    return boxes
+
 
 # drawn from the bottom up
 LAYERS = [
@@ -44,6 +84,27 @@ for name, layer, datatype, colour in LAYERS:
     view.insert_layer(view.end_layers(), node)
 view.max_hier()
 box = view.active_cellview().cell.dbbox()
+
+# block outlines and a scale bar
+if rows:
+    for (prefix, _), outline in block_boxes(rows).items():
+        label = pya.Annotation()
+        label.p1 = outline.p1
+        label.p2 = outline.p2
+        label.outline = pya.Annotation.OutlineBox
+        label.style = pya.Annotation.StyleLine
+        label.fmt = BLOCKS[prefix]
+        label.fmt_x = ""
+        label.fmt_y = ""
+        view.insert_annotation(label)
+    box = box.enlarged(4, 8)
+    scale = pya.Annotation()
+    scale.p1 = pya.DPoint(box.left + 4, box.bottom + 3)
+    scale.p2 = pya.DPoint(box.left + 4 + SCALE_UM, box.bottom + 3)
+    scale.style = pya.Annotation.StyleRuler
+    scale.fmt = f"{SCALE_UM} um"
+    view.insert_annotation(scale)
+
 height = max(1, int(width * box.height() / box.width()))
 view.resize(width, height)
 view.zoom_box(box)

@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parents[1]
 # ---------------------------------------------------------------------------
 BUFFER        = "buffer"
 PROBE_CELL    = "buffer_probe"
-BUFFER_PORTS  = ("inp", "inn", "out", "iref", "trim4", "trim3", "trim2",
+BUFFER_PORTS  = ("vcm", "vr", "inn", "out", "phi1rb", "iref", "trim4", "trim3", "trim2",
                  "trim1", "trim0", "vdd", "vss")
 PLOTTED_NETS  = ("a", "xota_c")
 

@@ -155,7 +155,7 @@ def build_deck(header: Path, netlist: Path, macro_text: str, reltol: float,
     saved = " ".join(["v(vout)", "v(vinsrc)", "v(vdd)", "v(vcmsrc)"]
                      + [f"v(trimsrc{b})" for b in BITS])
     harness = (
-        "vdd     vdd    0     {vdd}\n"
+        "vdd     vdd    0     pwl(0 0 10n {vdd})\n"
         "vss     vss    0     0\n"
         "vref    vref   0     {vdd}\n"
         "iref    vref   iref  dc 10u\n"
@@ -163,7 +163,7 @@ def build_deck(header: Path, netlist: Path, macro_text: str, reltol: float,
         "rcm     vcmsrc vcm   1k\n"
         "vclk    clksrc 0     pulse(0 {vdd} 0 2n 2n 498n 1u)\n"
         "rclk    clksrc clk   100\n"
-        "vinsrc  vinsrc 0     {vdd/2}\n"
+        "vinsrc  vinsrc 0     pwl(0 0 10n {vdd/2})\n"
         "rin     vinsrc vin   500\n"
         "cload   vout   0     2p\n")
     trims = "".join(trim_source(b, cycles) for b in BITS)

@@ -128,5 +128,5 @@ def test_records_print_beyond_six_digits():
     # a 10 uV move of a 1.65 V node needs more than the six digits of echo
     text = breakdown.control([("xota.xtail", "sg13_hv_pmos", 48.0, 2.0)], CONSTANTS)
     lines = text.splitlines()
-    assert lines.count("let offset_mv = 1000*(v(inn) - v(vcm))") == 3
+    assert lines.count("let offset_mv = 1000*(v(inn) - v(vr))") == 3
     assert sum("$&offset_mv done" in line for line in lines) == 3

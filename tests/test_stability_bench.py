@@ -121,7 +121,7 @@ ENDS = ".ends buffer"
     ("X9 v2p gp xota_psplit", "X9 v2p gn xota_psplit", "x9"),
     ("X9 v2p gp xota_psplit", "X9 v2p ncas xota_psplit", "no sg13_hv_pmos"),
     (ENDS, "Cw9 gn_fwd vss 1f\n" + ENDS, "already has a net gn_fwd"),
-    (".subckt buffer inp inn out", ".subckt buffer inn inp out", "buffer ports"),
+    (".subckt buffer vcm vr inn out", ".subckt buffer vr vcm inn out", "buffer ports"),
     (ENDS, "X30 gn v2n ota\n" + ENDS, "subcircuit ota of x30 is not in the netlist"),
     (ENDS, "Q1 gn v2n vss npn\n" + ENDS, "not handled"),
     (ENDS, "", "no .ends"),
@@ -219,6 +219,10 @@ def test_template_places_the_probe_cell_with_every_port():
     assert re.search(r"^vm_low\s+j_low\s+gn_fwd\b", text, re.MULTILINE)
     assert re.search(r"^vz_up\s+j_up\s+gp_ret\b", text, re.MULTILINE)
     assert re.search(r"^vm_up\s+j_up\s+gp_fwd\b", text, re.MULTILINE)
+    # the pair's other input is vr, so the servo holds the top plate about vr
+    assert re.search(r"^xbuffer\s+vcm\s+vr\s+inn\s+out\b", text, re.MULTILINE)
+    assert re.search(r"^xhold\s+xreturn\s+bot\s+out\s+vcm\s+vr\b", text, re.MULTILINE)
+    assert re.search(r"^eservo\s+servo\s+vr\s+out\s+levelsrc\b", text, re.MULTILINE)
     assert "set num_threads=1" in text
 
 
@@ -361,13 +365,14 @@ def stand_in_deck(netlist, extra=""):
 .include {netlist}
 {STAND_INS}
 .option rshunt=1e9
-xdut inp inn out iref t4 t3 t2 t1 t0 vdd 0 gn gn_fwd gp gp_fwd a c {bench.PROBE_CELL}
+xdut vcm vr inn out 0 iref t4 t3 t2 t1 t0 vdd 0 gn gn_fwd gp gp_fwd a c {bench.PROBE_CELL}
 vgn  gn     0 1
 vgnf gn_fwd 0 1
 vgp  gp     0 1
 vgpf gp_fwd 0 1
 vdd  vdd    0 0
-r1 inp 0 1k
+r0 vcm 0 1k
+r1 vr 0 1k
 r2 inn 0 1k
 r3 out 0 1k
 r4 iref 0 1k

@@ -1,8 +1,8 @@
 * ---------------------------------------------------------------------------
 * stability_extra_on_gn.spice - a second NMOS gate on gn elsewhere
 * ---------------------------------------------------------------------------
-.subckt buffer inp inn out iref trim4 trim3 trim2 trim1 trim0 vdd vss
-X1 a inp xota_tail vdd sg13_hv_pmos w=48u l=5u
+.subckt buffer vcm vr inn out phi1rb iref trim4 trim3 trim2 trim1 trim0 vdd vss
+X1 a vr xota_tail vdd sg13_hv_pmos w=48u l=5u
 X2 xota_c inn xota_tail vdd sg13_hv_pmos w=48u l=5u
 X5 v2n a vss vss sg13_hv_nmos w=3u l=1.5u
 X6 xota_nsplit gn v2n vss sg13_hv_nmos w=16u l=0.8u

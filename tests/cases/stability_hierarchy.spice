@@ -21,8 +21,8 @@ xload  out d1   vss  vss sg13_hv_nmos w=5u  l=2u ng=1
 xcomp  out vss  cap_cmim w=18u l=18u
 .ends booster
 
-.subckt buffer inp inn out iref trim4 trim3 trim2 trim1 trim0 vdd vss
-xota   inp inn out a v2n v2p gn gp vdd vss ota
+.subckt buffer vcm vr inn out phi1rb iref trim4 trim3 trim2 trim1 trim0 vdd vss
+xota   vr  inn out a v2n v2p gn gp vdd vss ota
 xlower v1n v2n gn vdd vss booster
 xupper v1p v2p gp vdd vss booster
 .ends buffer

@@ -1,9 +1,9 @@
 * ---------------------------------------------------------------------------
 * stability_one_piece.spice - flat buffer, one piece for each cascode
 * ---------------------------------------------------------------------------
-.subckt buffer inp inn out iref trim4 trim3 trim2 trim1 trim0 vdd vss
+.subckt buffer vcm vr inn out phi1rb iref trim4 trim3 trim2 trim1 trim0 vdd vss
 * pair and mirror nodes
-X1 a inp xota_tail vdd sg13_hv_pmos w=48u l=5u ng=8
+X1 a vr xota_tail vdd sg13_hv_pmos w=48u l=5u ng=8
 X2 b inn xota_tail vdd sg13_hv_pmos w=48u l=5u ng=8
 X3 a a v1n vss sg13_hv_nmos w=6u l=1.5u ng=1
 X4 xota_c xota_c v1p vdd sg13_hv_pmos w=12u l=1u ng=1

@@ -1,9 +1,9 @@
 * ---------------------------------------------------------------------------
 * stability_two_pieces.spice - flat buffer, cascodes drawn in pieces
 * ---------------------------------------------------------------------------
-.subckt buffer inp inn out iref trim4 trim3 trim2 trim1 trim0 vdd vss
+.subckt buffer vcm vr inn out phi1rb iref trim4 trim3 trim2 trim1 trim0 vdd vss
 X0 vdd vdd vdd vdd sg13_hv_pmos ad=2.72p pd=16.68u as=0.36p ps=1.9m w=8u l=1u
-X1 a inp xota_tail vdd sg13_hv_pmos w=48u l=5u
+X1 a vr xota_tail vdd sg13_hv_pmos w=48u l=5u
 X2 b inn xota_tail vdd sg13_hv_pmos w=48u l=5u
 X3 a a v1n vss sg13_hv_nmos w=6u l=1.5u
 X4 xota_c xota_c v1p vdd sg13_hv_pmos w=12u l=1u

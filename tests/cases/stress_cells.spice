@@ -17,7 +17,6 @@ xwg    g     vss    cparasitic c=10f
 xcs    x     bot    cap_cmim w=36.5u l=36.5u
 xs2    x     phi1   vcm   vss  sg13_hv_nmos w=4u l=0.45u
 xs5n   x     phi1   vcm   0    sg13_hv_nmos w=4u l=0.45u
-xs5p   x     phi1b  vcm   vdd  sg13_hv_pmos w=4u l=0.45u
 xs3n   bot   phi2   vout  vss  sg13_hv_nmos w=4u l=0.45u
 xs3p   bot   phi2b  vout  vdd  sg13_hv_pmos w=4u l=0.45u
 xs4n   vout  phi1   park  vss  sg13_hv_nmos w=4u l=0.45u
