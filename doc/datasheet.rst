@@ -10,12 +10,16 @@ stage of a 12-bit SAR converter. It samples a single-ended input once per
 1 MHz clock onto a 2 pF cap_cmim with bottom-plate sampling and holds it in
 a flip-around configuration. The buffer is a current-mirror OTA whose output
 cascodes are double gain-boosted over triode mirror devices, so that its
-open-loop gain stays above 80 dB with the output 0.2 V from either rail. A
+open-loop gain stays above 80 dB with the output 0.2 V from either rail.
+The OTA's inputs and the top plate's reset level sit at an internal level
+VR, about 0.45 V below VCM, made by a follower whose gate samples VCM less a
+drop at the start of every track phase. A
 5-bit current trim, set by pins, nulls the mid-scale error once in
 production at 3.3 V and 27 C. Every device is sg13_hv on a single 2.7 V to
 3.6 V supply.
 
-The buffer core (OTA, boosters, bias and trim DAC) is drawn and extracted.
+The buffer core (OTA, boosters, bias, trim DAC and VR follower) is drawn and
+extracted.
 The input switch, the hold network and the clock generator are simulated as
 schematics with estimated wire loads.
 
@@ -29,13 +33,14 @@ The macro is built from four leaf cells, as shown below.
             phi1 (bootstrapped)        phi2
   vin --500R-- S1 --+-- bot ------------ S3 ------+-------- vout -- 2 pF DAC
                     |                             |
-                   Cs 2 pF                        |   S4 (phi1) -- divider
+                   Cs 2 pF                        |   S4 (phi1) -- park divider
                     |                             |
-  vcm --+-- S2/S5 - x -------------- inn +        |
-        |   (phi1e, phi1r)               | buffer-+
-     11.6 pF                  vcm --- inp+  (OTA, A_UPPER, A_LOWER,
-                                             bias, trim DAC)
-  clk -- clockgen -- phi1, phi1e, phi1r, phi2 and complements
+  vcm --+- S5 (phi1r) - x ----------- inn +       |
+        |               |                 | buffer+
+     11.6 pF        S2 (phi1e)            | (OTA, A_UPPER, A_LOWER,
+                        |                 |  bias, trim DAC)
+  vcm -- VR follower -- vr ---------- inp +
+  clk -- clockgen -- phi1, phi1e, phi1r, phi2, gap phases and complements
 
 The cells are listed in the following table.
 
@@ -46,17 +51,18 @@ The cells are listed in the following table.
      - Contents
      - View simulated
    * - buffer
-     - OTA, upper and lower boosters, bias mirrors, trim DAC
+     - OTA, upper and lower boosters, bias mirrors, trim DAC, VR follower
      - extracted layout (capacitance)
    * - switch_boot
      - bootstrapped NMOS input switch S1 in an isolated p-well, charge pump
      - schematic
    * - hold
-     - Cs, S2 with its dummy, clamp S5, S3, S4 with its park divider, VCM
-       decoupling
+     - Cs, S2 (to VR) with its dummy, clamp S5 (to VCM), S3, S4 with its
+       park divider at two thirds of VDD, gap clamps, VCM decoupling
      - schematic
    * - clockgen
-     - non-overlapping phases, early phase phi1e, clamp pulse phi1r
+     - non-overlapping phases, early phase phi1e (rising only after phi1r
+       has fallen), clamp pulse phi1r, gap phases of the bottom-plate clamps
      - schematic
 
 3. Pins
@@ -79,7 +85,8 @@ and VDD.
      - held output into the DAC load
    * - vcm
      - analog input
-     - VDD/2 reference, decoupled inside by 11.6 pF
+     - VDD/2 reference, decoupled inside by 11.6 pF; draws 10 uA into the
+       VR follower's drop
    * - iref
      - current input
      - 10 uA sunk into the pin
@@ -129,15 +136,30 @@ condition on purpose (the supply ramp, the supply ripple, the trim codes).
 
 The held output is read 400 ns after the falling clock edge at the pin.
 
+The DAC load may arrive at the start of hold at any level from 1.2 V up to
+VDD. At the top of the input range the top plate X then stays within
+0.1 V of the supplies; a load reset to VSS takes X to about -0.55 V, where
+the junctions of S2 and S5 on X conduct (``benches/load_arrival.toml``,
+schematic, ss_cold and ff_hot: the lowest arrival level that keeps X above
+-0.1 V is 1.04 V at ss_cold and 1.11 V at ff_hot, interpolated between
+points 0.34 to 0.45 V apart). That run used the park divider of this
+circuit but the first cut of the VR follower and the hold cell before its
+track-start clamp changed; it was not repeated.
+
+The trim DAC's units are built from 1 um fingers. At tt without mismatch,
+with the buffer as a unity follower, every step of the 32 codes lies
+within 0.2 % of the fitted step (0.4816 to 0.4828 mV at the buffer input
+against 0.4821 mV fitted; schematic).
+
 5. Electrical characteristics
 =============================
 
 The table below gives every row of the specification and of the project's
 own configuration with its limit and its worst figure over the corners and
 mismatch samples, and says whether the figure comes from the extracted
-buffer core, the schematic or the real-number model. Every figure comes
-from the clean-clone run of ``.ci/run`` at commit 4c09686 on 25 December
-2026.
+buffer core, the schematic or the real-number model. The figures come from
+the runs A to F named in the README's results (section 3), all of the
+circuit with VR.
 
 .. list-table::
    :header-rows: 1
@@ -153,147 +175,163 @@ from the clean-clone run of ``.ci/run`` at commit 4c09686 on 25 December
    * - Held error, whole macro from a supply ramp, eight levels, code 16 (function_typical)
      - tt
      - at most 10 mV
-     - 0.193 mV
+     - 0.1931 mV
      - tt
      - extracted core
      - met
    * - Held error as above (function)
      - every corner
      - at most 10 mV
-     - 0.532 mV
-     - ss_cold
+     - 0.295 mV
+     - ff_hot
      - extracted core
      - met
    * - Hold-loop phase margin, three output levels (stability)
      - every corner
      - at least 60 deg
-     - 60.6 deg
+     - 61.15 deg
      - ss_cold
      - extracted core
      - met
    * - Booster loop phase margin (booster_stability)
      - every corner
      - at least 45 deg
-     - 46.4 deg
+     - 46.22 deg
      - ff_cold
      - extracted core
      - met
    * - Settling, full-scale step, 400 ns against 2 us into hold (settling)
      - every corner
      - at most 0.5 mV
-     - 0.557 mV, falling step
-     - ss_cold
+     - 0.118 mV
+     - ff_hot
      - extracted core
-     - pending (0.530 mV at ss_hot)
+     - met
    * - SFDR, full-scale sine at 29/64 of 1 MS/s, 64 samples (sfdr)
      - tt
      - at least 70 dB
-     - 82.7 dB
+     - 83.73 dB
      - tt
      - extracted core
      - met
    * - Mid-scale error after trim (midscale_trimmed)
      - every corner, 6 samples
      - at most 1.5 mV
-     - 0.987 mV
-     - ss_cold, sample 6
+     - 0.744 mV
+     - ff_hot sample 1
      - extracted core
      - met in 30 of 30 runs
    * - Mid-scale error at code 16 (midscale_untrimmed, stretch)
      - every corner, 6 samples
      - printed
-     - 2.98 mV
-     - 30 runs
+     - 5.68 mV
+     - ff_hot sample 5
      - extracted core
      - printed
    * - OTA open-loop gain, output 0.2 V from either rail (ota_gain_edge)
      - every corner
      - at least 66 dB
-     - 82.1 dB
+     - 81.92 dB
      - ff_hot
      - extracted core
      - met
    * - OTA open-loop gain, output at mid-scale (ota_gain_mid, stretch)
      - every corner
      - at least 100 dB
-     - 113.6 dB
+     - 113.7 dB
      - ff_hot
      - extracted core
-     - met
+     - printed
    * - Droop over 1 us of a lengthened hold, three levels (droop)
      - ff_hot
      - at most 0.5 mV
-     - 0.101 mV
+     - 0.01 mV
      - ff_hot
      - extracted core
      - met
    * - Supply current, 16 clocked cycles, reference excluded (supply_current)
      - tt
      - at most 350 uA
-     - 224.4 uA
+     - 264.9 uA
      - tt
      - extracted core
      - met
    * - Model against transistors on held error, three levels (model_agreement)
      - every corner
      - at most 0.3 mV
-     - 0.053 mV
+     - 0.0656 mV
      - ff_hot
      - model and extracted core
      - met
    * - Model SFDR, 64 samples (sfdr_model, stretch)
      - every corner
      - at least 74 dB
-     - 79.3 dB
-     - ss_cold
+     - 95.47 dB
+     - ff_hot
      - model
-     - met
+     - printed
    * - Held offset per trim code, codes 8 and 24 (trim_step, own)
      - every corner
      - 0.45 to 1.0 mV
-     - 0.612 to 0.779 mV
-     - ff_cold and ss_hot
+     - 0.528 to 0.62 mV
+     - ff_cold, ss_cold
      - extracted core
      - met
    * - Smallest gap between clock phases (clock_gap, own)
      - every corner
      - at least 2 ns
-     - 2.90 ns
+     - 2.84 ns
      - ff_cold
      - schematic clock cell
      - met
    * - Largest voltage across a switch device (switch_stress, own)
      - every corner
      - at most 3.6 V
-     - 3.800 V
+     - 3.803 V
      - ff_cold
      - schematic switch and hold
-     - pending (3.776 V at ff_hot), attempts recorded
+     - pending, attempts recorded
    * - Top plate beyond the supplies (top_plate_excursion, own)
      - every corner
      - at most 0.1 V
-     - 0 V
-     - every corner
+     - 0.0074 V
+     - ss_cold
      - schematic switch and hold
      - met
    * - Forward bias of the isolated wells of S1 (well_forward, own)
      - every corner
      - at most 0.3 V
-     - 0.376 V
+     - 0.369 V
      - ff_cold
      - schematic switch
      - pending (supply ramp only), attempts recorded
+   * - Held change for a 10 mV VDD step 100 ns into hold, read 400 ns into hold (supply_step_change, own)
+     - every corner, VCM fixed
+     - at most 0.1 mV
+     - 0.0197 mV
+     - ss_hot
+     - extracted core
+     - met
+   * - Held-output noise, an estimate from kT/C and .noise (noise, own)
+     - every corner
+     - at most 120 uV rms
+     - 317 uV
+     - ff_hot
+     - schematic (section 8)
+     - pending, an estimate that counts the drop's noise
 
 Rows marked pending stand in ``signoff/pending`` with their best figure.
-The settling row misses on the falling step at the slow corners of the
-extracted core (design failures, entry 28). The switch stress and well
-forward-bias rows miss at 3.6 V and during the supply ramp respectively
-(design failures, entries 9 and 11 to 15).
+The switch stress and well forward-bias rows miss at 3.6 V and during the
+supply ramp respectively (design failures, entries 9 and 11 to 15). The
+noise estimate misses at every corner (section 8). Settling, missed on the
+falling step before VR, is met at every corner on the extracted core.
 
 6. Typical performance curves
 =============================
 
-The curves below come from runs named in each caption. The settling
+The curves below come from runs named in each caption. They were made on
+the circuit before VR, with the OTA's input at VCM, and were not made
+again. The settling
 waveform shows the rising and falling full-scale steps of the settle bench
 at tt, with the read instant 400 ns after the clock edge marked.
 
@@ -356,19 +394,24 @@ no sample was over 1.5 mV after trim at 2.7 V and -40 C or at 3.6 V and
 
 The noise of the held output is an estimate. ngspice has no periodic noise
 analysis and its devices are silent in transient, so the figures come from
-kT/C and from a .noise analysis of the hold configuration (``make noise``,
-``benches/noise.sp``, run at commit 2c8db55, extracted core). The bench holds
-the macro's cells in hold with the output at mid-scale. The floating top
-plate takes its DC level from a servo through a noiseless 1 TH choke, which
-is open above 1 Hz, and the bench resistors are noiseless, so the VCM
-source's own noise is not included.
+kT/C and from a .noise analysis of the hold configuration (the noise bench,
+``benches/noise.sp``, a row of the project's own). The bench holds the
+macro's cells in hold with the output at mid-scale. The floating top plate
+takes its DC level from a servo through a noiseless 1 TH choke, which is
+open above 1 Hz, and the bench resistors are noiseless, so the VCM
+source's own noise is not included. The sampled kT/C noise is kT over the
+top plate's capacitance, referred to the output by 1/beta (out against VR
+at 10 kHz). The hold-loop noise is the output spectrum from .noise
+integrated from 1 kHz to 10 GHz, plus the buffer's own generators from
+1 Hz to 1 kHz.
 
-The sampled kT/C noise is kT over the top plate's capacitance, referred to
-the output by 1/beta, which gives kT/(Cs beta). Cs and the small-signal
-1/beta are measured on the simulated netlist at 10 kHz. The hold-loop noise
-is the output spectrum from .noise integrated from 1 kHz to 10 GHz, plus the
-buffer's own generators (mostly flicker) from 1 Hz to 1 kHz. The results are
-given in the following table, in uV rms at the output.
+The bench keeps the VR follower's sampling switch closed, since the
+follower's gate needs a DC level, so the noise of the drop and of the bias
+mirrors that feed it reaches VR. In operation the gate is held from the
+end of phi1r through the sampling and the read instant, so that noise is
+the same at both and leaves the held output, and the estimate overstates
+the macro's noise. The table gives the figures in uV rms at the output
+(noise bench on the schematic at commit 14296ca).
 
 .. list-table::
    :header-rows: 1
@@ -385,65 +428,58 @@ given in the following table, in uV rms at the output.
      - 2.205
      - 1.804
      - 1.805
-   * - small-signal 1/beta
-     - 1.036
-     - 1.107
-     - 1.114
-     - 1.037
-     - 1.038
+   * - 1/beta
+     - 1.028
+     - 1.027
+     - 1.027
+     - 1.029
+     - 1.029
    * - kT/C at the output
-     - 46.3
-     - 40.2
-     - 52.7
-     - 43.0
-     - 56.2
+     - 46.1
+     - 38.7
+     - 50.6
+     - 42.9
+     - 56.0
    * - hold loop, buffer and hold cell
-     - 178.9
-     - 136.4
-     - 186.1
-     - 162.3
-     - 246.3
-   * - of which buffer flicker below 1 kHz
-     - 34.7
-     - 23.8
-     - 58.7
-     - 29.8
-     - 129.3
+     - 286.7
+     - 262.7
+     - 312.3
+     - 261.9
+     - 312.3
+   * - of which buffer below 1 kHz
+     - 128.1
+     - 126.6
+     - 140.6
+     - 113.4
+     - 127.2
    * - total, root-sum-square
-     - 184.7
-     - 142.2
-     - 193.4
-     - 167.9
-     - 252.6
-   * - output density at 100 kHz (nV per root Hz)
-     - 54.3
-     - 39.7
-     - 62.6
-     - 45.5
-     - 71.0
+     - 290.4
+     - 265.5
+     - 316.4
+     - 265.4
+     - 317.3
 
-The hold cell's noise below 1 kHz is left out. At the hot corners the
-junction of the off clamp S5p injects shot noise into the floating top
-plate, which .noise integrates into 460 uV (ss_hot) and 680 uV (ff_hot),
-but the macro resets that node in every track phase. The kit's rppd
-resistors make thermal noise in .noise (checked against an ideal resistor),
-and no generator of the kit's switches reads negative at any corner.
-
-The small-signal 1/beta of 1.04 to 1.11 is below the offset gain of 1.25 to
-1.28 that the model bench measures between two trim codes (section 10).
-The difference was not resolved further.
+Without the drop path's own devices the follower adds 29 to 32 uV from
+1 kHz (schematic, design review section 9); the bias mirrors' share through
+the drop cannot be separated by generator. The row (at most 120 uV)
+stands in ``signoff/pending``. Before VR the same bench gave 142 to 253 uV
+(commit 2c8db55), with the pair, the mirrors, the boosters and the bias
+cell each near 50 to 125 uV; those shares are about the same with VR
+(design review, section 9).
 
 9. Supply rejection during hold
 ===============================
 
-The supply rejection of the held output during hold was measured on the
-whole macro (``make psrr``, ``benches/psrr.sp``, run at commit 71b61c9,
-extracted core). In each of three lengthened holds, at 0.2 V, VDD/2 and
-VDD - 0.2 V, VDD carries a 10 mV step up and back, then one period at 1 MHz
-and six at 10 MHz. VCM, the reference supply and the input stay quiet, and
-the high trim pin follows VDD as it would from logic. The same transient is
-run without ripple, and the difference of the two held outputs gives the
-figures in the following table (worst of the three levels).
+The supply_step bench (``benches/supply_step.sp``, a row of the project's
+own) runs two copies of the whole macro side by side, one on a quiet
+supply and one whose supply steps up by 10 mV 100 ns into each of three
+holds (0.2 V, VDD/2 and VDD - 0.2 V) and back after the read instant. VCM,
+the reference supply and the input stay quiet, and the high trim pin
+follows each copy's own supply as it would from logic. The difference of
+the two held outputs at the read instant, 300 ns after the step, is the
+change, and its largest value after the step the peak. The table gives the
+worst of the three levels (``signoff sim`` of the supply_step bench at
+commit 2b2eed8, the circuit of this commit, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -454,40 +490,31 @@ figures in the following table (worst of the three levels).
      - ss_hot
      - ff_cold
      - ff_hot
-   * - held change for a supply step, mid-scale (mV/V)
-     - -12.1
-     - -79.0
-     - -86.6
-     - -13.0
-     - -13.5
-   * - supply step (dB)
-     - -38.4
-     - -22.0
-     - -21.3
-     - -37.7
-     - -37.4
-   * - 1 MHz ripple (dB)
-     - -31.5
-     - -20.9
-     - -19.7
-     - -33.1
-     - -29.0
-   * - 10 MHz ripple (dB)
-     - -12.6
-     - -10.0
-     - -9.5
-     - -14.3
-     - -11.5
+   * - held change at the read instant (mV)
+     - 0.003
+     - 0.011
+     - 0.020
+     - 0.002
+     - 0.011
+   * - the same per volt of VDD (mV/V)
+     - 0.3
+     - 1.1
+     - 2.0
+     - 0.2
+     - 1.1
+   * - peak within 300 ns of the step (mV)
+     - 1.98
+     - 1.86
+     - 2.16
+     - 2.00
+     - 2.00
 
-A small-signal analysis of the hold configuration in the noise bench agrees
-within 0.1 dB at tt and the fast corners and within 0.6 dB at the slow
-corners, and is flat from 10 kHz to 100 kHz. The held output falls when VDD
-rises.
-
-The rejection is poor at 2.7 V. At ss_cold the input pair's tail node sits
-at 2.50 V, so the tail source has 0.20 V across it and runs in triode, and
-its current follows VDD (0.56 V across it at tt). The specification sets no
-limit on supply rejection, and the tail has not been changed.
+The step's peak has decayed by the read instant at every corner, and the
+row's 0.1 mV is met with a margin of five. Before VR the held output moved
+by 79 to 87 mV per volt of VDD at 2.7 V (``make psrr`` at commit 71b61c9),
+because the input pair's tail source ran in triode with its gates at VCM.
+A 100 mV step and the 2.7 V supply at the tt process were not run on this
+circuit. The ripple bench (``make psrr``) was not run again.
 
 10. Real-number model
 =====================
@@ -504,7 +531,9 @@ toward that level, which droops at its rate from the sampling instant.
 
 The parameters are taken at each corner by the model bench
 (``scripts/model_bench.py``) from simulations of the transistors, as listed
-in the following table.
+in the following table. The figures of this section come from the circuit
+before VR (commit 4c09686); with VR the bench takes them again in every CI
+run, and its rows are in section 5.
 
 .. list-table::
    :header-rows: 1
@@ -724,7 +753,9 @@ toward the low end of the range and sets the SFDR. The model's SFDR is
 ==========
 
 The buffer core is drawn by ``layout/buffer.tcl`` in Magic from the kit's
-device generators and built by ``make layout``. It covers 36 710 um2. The
+device generators and built by ``make layout``. It covers 63 571 um2 with
+the VR follower (36 710 um2 before it). The block outlines and the 20 um
+scale bar are drawn by ``make layout-plot``. The
 input pair and the trim replica are common-centroid cross-quads with
 dummies, the mirrors and self-cascode pairs are interdigitated with dummies,
 and substrate and well ties lie within 20 um of every N+ area.

@@ -5,7 +5,8 @@ dolhold design review
 The plan of the macro was reviewed before design work by reviewers who had
 only the requirements and the plan, and a second reading of the plan
 followed. After the first cut, the revised plan was reviewed again (R7 to
-R11). The table below keeps each finding with the failing case, its
+R11), and once more when the OTA's input moved from VCM to the internal
+level VR (R12 to R16). The table below keeps each finding with the failing case, its
 severity, the fix that was made, and the test or run that covers it. Each
 run named here says whether it simulated the schematic or the extracted
 buffer core; the switch, hold and clock cells are schematics in every run.
@@ -163,6 +164,57 @@ The findings are listed in the order they were raised.
        180-minute budget in hand, not a fifth.
      - CPU table of the clean-clone CI run on the extracted core, and the
        trim runs at 1e-4 and 1e-5 (table 3).
+   * - R12
+     - S5 (to VCM) and S2 (to VR) both closed during phi1r would join VCM
+       to VR and pass 0.14 to 0.2 mA for 100 ns of every track phase.
+     - Breaks midscale_trimmed and settling at 2.7 V
+     - S2's phase is a three-input NAND of track, the delay ramp and phi1r
+       delayed by about 4 ns, so S2 closes only after phi1r has fallen
+       (design failures, entry 34). VR's follower takes the single kick of
+       X moving from VCM to VR (entry 33), and its gate is held on its own
+       capacitor between refreshes (entry 31).
+     - function bench at every corner: reset_to_s2_ns (fall of phi1r to the
+       rise of S2's phase) and vr_deviation_uv (VR 1 ns before each
+       sampling instant against its level at the end of the following
+       hold), table 2a.
+   * - R13
+     - The drop's resistor and current copy reach VR unfiltered through a
+       wide-band follower: 0.12 to 0.45 mV rms at the output.
+     - Breaks the noise budget
+     - The follower's gate is sampled during phi1r and held through the
+       sampling and the read instant, so the drop's noise is the same at
+       both and leaves the held output. The follower's own noise remains
+       (section 9).
+     - noise bench at every corner (row noise, an estimate, pending) and
+       the breakdown by device group with VR as its own line (section 9).
+   * - R14
+     - A plain source follower's curvature under Cs dVIN/dt (8 uA peak)
+       puts about 0.6 mV of second harmonic on VR at the sampling instant.
+     - Breaks sfdr
+     - A folded flipped-voltage follower drives VR: 23 to 57 ohm at
+       453 kHz and 29 to 77 uV of second harmonic for a 9 uA sine
+       (standalone deck with the real bias cell, schematic, with a 25 uA source
+       and a 5 uA fold sink; not repeated after they were raised to 30 and
+       10 uA).
+     - sfdr at tt, and the settle bench's moving-input case, which now
+       samples at the steepest point of a full-scale sine.
+   * - R15
+     - With VR at VCM - 0.45 V and the park at VCM, a full-scale sample
+       takes X to -0.08 V at 2.7 V.
+     - Breaks top_plate_excursion
+     - The park divider sits at two thirds of VDD (VCM plus 0.45 to 0.6 V),
+       and the gap clamps pull the bottom plate toward the park level
+       (design failures, entry 34).
+     - top_plate_excursion at every corner on the stress bench, and
+       settling (the falling step grows to 1.6 V at 2.7 V).
+   * - R16
+     - S5p's gate overlap and drain junction put about 15 fF from VDD on
+       X during hold (75 uV per 10 mV).
+     - Breaks the supply-rejection budget
+     - S5 has no PMOS half; the NMOS alone keeps X inside the supplies on
+       a full-scale lift.
+     - supply_step bench at every corner (row supply_step_change, at most
+       0.1 mV for a 10 mV step, with the peak beside it).
 
 2. Stability record
 ===================
@@ -175,10 +227,11 @@ voltage and current injection (the double-injection method) into the loop
 gain at three output levels. The table gives, for each corner, the worst
 margins and the frequencies that the first finding asked to be recorded;
 the lag columns are the phase that each mirror node adds at the hold-loop
-crossover. The figures come from the extracted buffer core with the
-schematics of the other cells, in the clean-clone CI run of commit a6cb666
-(the same bench at commit c85cf28, before the trim-replica change, gave
-the same margins within 0.1 degree).
+crossover. The figures come from the extracted buffer core, with the VR
+follower, and the schematics of the other cells, in the whole sign-off run
+of commit 26bb29a on 25 December 2026 (the circuit of this commit; a
+clean-clone CI run of commit 4de6991 read the same margins and was stopped
+before its end).
 
 .. list-table::
    :header-rows: 1
@@ -191,60 +244,61 @@ the same margins within 0.1 degree).
      - Booster margin (deg)
      - Booster unity gain, lowest (MHz)
    * - tt
-     - 63.8
-     - 4.86 to 5.12
-     - 13.1
-     - 18.0
-     - 49.5
-     - 11.6
-   * - ss_cold
-     - 60.6
-     - 5.11 to 5.38
-     - 14.3
-     - 20.8
-     - 48.0
-     - 12.4
-   * - ss_hot
-     - 62.2
-     - 3.55 to 3.79
-     - 13.0
-     - 19.1
-     - 50.5
-     - 7.9
-   * - ff_cold
-     - 64.3
-     - 5.71 to 6.02
-     - 13.4
-     - 18.7
-     - 46.4
-     - 15.4
-   * - ff_hot
-     - 65.5
-     - 3.91 to 4.22
-     - 12.5
-     - 17.1
+     - 63.3
+     - 4.90 to 5.19
+     - 13.3
+     - 18.5
      - 49.4
-     - 9.1
+     - 11.5
+   * - ss_cold
+     - 61.2
+     - 5.59 to 5.89
+     - 13.9
+     - 19.6
+     - 50.4
+     - 12.5
+   * - ss_hot
+     - 62.1
+     - 3.78 to 4.20
+     - 13.3
+     - 18.3
+     - 52.6
+     - 7.1
+   * - ff_cold
+     - 63.9
+     - 5.77 to 6.11
+     - 13.5
+     - 19.0
+     - 46.2
+     - 15.2
+   * - ff_hot
+     - 64.9
+     - 3.94 to 4.27
+     - 12.8
+     - 17.7
+     - 49.2
+     - 8.9
 
-The margins against the rows are 0.6 degrees for the hold loop at ss_cold
-and 1.4 degrees for the boosters at ff_cold. On the schematic of the same
-circuit the hold loop read 62.2 to 66.7 degrees and the boosters 50.3 to
-54.9 degrees (stability bench, schematic); the first drawn core lost up to
-9 degrees to its wiring (design failures, entry 23).
+Both rows are met at every corner, but the plan's aims of 63 degrees for
+the hold loop and 50 degrees for the boosters are not: the hold loop reads
+61.2 degrees at ss_cold and 62.1 at ss_hot, and the boosters 46.2 degrees
+at ff_cold, 49.2 at ff_hot and 49.4 at tt. With the landed circuit (VCM on
+the input) the same bench read 60.6 and 46.4 degrees at the worst corners.
+On the schematic of this circuit the hold loop read 64.0 to 67.5 degrees
+and the boosters 49.3 to 56.1 degrees (stability bench, schematic), so the
+drawn core loses 2 to 4 degrees to its wiring.
 
-The lowest booster unity-gain frequency lies 2.1 to 2.6 times above the
-hold-loop crossover at every corner, and the hold-loop crossover (3.6 to
-6.0 MHz) lies below the plan's 8 to 12 MHz. Settling misses its row on the
-extracted core at ss_cold and ss_hot (0.557 and 0.530 mV, falling step;
-design failures, entry 28), and stands in signoff/pending.
+The VR follower's own loop (a folded flipped-voltage follower) was
+measured outside the macro with a loop broken at the shunt's gate by a
+1 GH choke, with the real bias cell and the S2 path as its load: 64 to 79
+degrees of margin and 19 to 31 MHz of crossover at the five corners
+(schematic, standalone deck). It is not part of the stability bench.
 
-At the cold corners the operating point used to come through ngspice's
-transient fallback (first cut) and then failed outright on the extracted
-core (design failures, entry 24). The bench now starts Newton from the hold
-state of the switch and near the trim replica's levels, source stepping
+The bench starts Newton from the hold state of the switch, near the trim
+replica's levels and near the VR follower's levels, with 1 Gohm from
+every node to ground (design failures, entry 36); source stepping then
 converges at every corner, and the bench fails if the operating point falls
-back to a transient run. These starting values depend on the circuit: a
-change of the replica needed new ones.
+back to a transient run.
 
 3. CPU time and tolerance
 =========================
@@ -616,18 +670,22 @@ corners, and the one miss is the pending switch_stress row.
 7. Supply rejection during hold
 ===============================
 
-No row of the specification covers supply rejection, and the plan does not
-discuss it. The datasheet benches (``make psrr`` at commit 71b61c9 and the
-small-signal check of ``make noise`` at commit 2c8db55, extracted core)
-found the held output moving by 12 to 13 mV per volt of VDD at 3.3 V and
-3.6 V (-38 dB), and by 79 to 87 mV per volt at 2.7 V (-21 dB). At ss_cold
-the input pair's tail node sits at 2.50 V, so the tail source has 0.20 V
-across it, runs in triode, and its current follows VDD. A converter whose
-supply moves by 10 mV during a conversion at 2.7 V would see the held
-output move by about 0.8 mV. The finding is recorded in the datasheet
-(section 9) and the README's open items. The tail has not been changed,
-because a new tail would change the layout and every row that the slow
-corners hold near its limit (stability at 60.6 degrees, settling).
+With VCM on the input, the datasheet benches (``make psrr`` at commit
+71b61c9 and the small-signal check of the noise bench at commit 2c8db55,
+extracted core) found the held output moving by 12 to 13 mV per volt of
+VDD at 3.3 V and 3.6 V, and by 79 to 87 mV per volt at 2.7 V, where the
+input pair's tail source had 0.20 V across it and ran in triode. With the
+pair's gates on VR the tail keeps 0.67 V at ss_cold, and the plan's
+budget of 0.1 mV for a 10 mV step is now a row of the project's own
+(supply_step_change). The supply_step bench runs two copies of the macro,
+one whose supply steps by 10 mV 100 ns into a hold, and reads the
+difference of the held outputs at the read instant, 300 ns after the step,
+with the peak in between. In a run of that bench at commit 2b2eed8
+(extracted core, the circuit of this commit) the change is 0.002 to 0.020 mV at the five corners and the peak about
+2 mV, which has gone by the read instant. The small-signal supply gain of
+the hold configuration at 10 kHz is -45 to -56 dB (noise bench,
+schematic), against -21 to -38 dB before. S5p, whose overlap and junction
+the plan counted as 75 uV per 10 mV, is gone (R16).
 
 8. Model bench tolerance
 ========================
@@ -641,3 +699,170 @@ model_agreement read 0.067 mV against 0.023 mV. The bench therefore runs its mac
 again (reltol 1e-6, one recorded run each), model_agreement moved from
 0.0234 mV to 0.0231 mV at ss_hot and from 0.0529 mV to 0.0529 mV at ff_hot, well within
 a tenth of its margin.
+
+9. Noise breakdown by device group (R13)
+========================================
+
+The noise bench holds the macro in hold with its output at mid-scale, and
+the breakdown (``make noise-breakdown``, ``scripts/noise_breakdown.py``)
+adds each group's generators in squares, from 1 Hz for the hold loop and
+from 1 kHz for the hold cell and the input switch, as the estimate counts
+them. It runs on the schematic, whose instance names give the groups. The
+tables give uV rms at the output, without the sampled kT/C (38.7 to
+56.0 uV). The circuit before VR is that of commit 53b2deb; its operating
+point did not converge on the schematic at tt and ss_cold, so those
+corners are missing.
+
+The table below gives the circuit before VR.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - input pair and tail
+     - 89.0
+     - 71.2
+     - 99.0
+   * - fixed sinks and clamps
+     - 63.9
+     - 47.5
+     - 64.3
+   * - mirrors and references
+     - 95.7
+     - 75.5
+     - 124.2
+   * - output cascodes
+     - 17.7
+     - 14.8
+     - 18.7
+   * - upper booster
+     - 62.8
+     - 52.5
+     - 95.4
+   * - lower booster
+     - 50.2
+     - 42.1
+     - 75.4
+   * - trim DAC and replica
+     - 34.7
+     - 39.1
+     - 47.3
+   * - bias
+     - 56.8
+     - 79.4
+     - 103.0
+   * - hold switches
+     - 27.5
+     - 14.5
+     - 29.5
+   * - input switch and clock generator
+     - 7.5
+     - 6.9
+     - 9.1
+   * - hold loop in all
+     - 182.1
+     - 160.8
+     - 241.4
+
+The table below gives the circuit with VR (this commit's bench, with 100 Gohm
+node shunts).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - input pair and tail
+     - 79.5
+     - 69.5
+     - 90.0
+     - 72.0
+     - 92.6
+   * - fixed sinks and clamps
+     - 53.6
+     - 45.8
+     - 61.4
+     - 47.3
+     - 63.0
+   * - mirrors and references
+     - 86.8
+     - 74.0
+     - 100.7
+     - 76.7
+     - 103.1
+   * - output cascodes
+     - 16.7
+     - 15.2
+     - 19.2
+     - 15.1
+     - 19.0
+   * - upper booster
+     - 59.2
+     - 52.0
+     - 68.7
+     - 54.3
+     - 69.9
+   * - lower booster
+     - 48.7
+     - 39.6
+     - 56.1
+     - 43.3
+     - 59.4
+   * - trim DAC and replica
+     - 49.3
+     - 41.9
+     - 50.3
+     - 48.6
+     - 57.2
+   * - VR follower and its drop
+     - 159.7
+     - 154.5
+     - 171.2
+     - 144.9
+     - 160.9
+   * - bias
+     - 176.2
+     - 161.7
+     - 186.9
+     - 163.3
+     - 189.8
+   * - hold switches
+     - 15.6
+     - 15.6
+     - 20.6
+     - 12.2
+     - 17.4
+   * - input switch and clock generator
+     - 9.3
+     - 6.9
+     - 9.4
+     - 8.5
+     - 11.5
+   * - hold loop in all
+     - 286.7
+     - 262.6
+     - 312.2
+     - 261.8
+     - 312.3
+
+The VR and bias lines are overstated. The bench needs a DC level on the
+follower's gate and keeps its sampling switch closed, so the noise of the
+drop (its resistor, its current sinks and the level diode) and of the bias
+mirrors that feed it reaches VR, most of it as flicker below 1 kHz. In
+operation the gate is held from the end of phi1r through the sampling and
+the read instant, so that noise is the same at both and leaves the held
+output. Without the drop path's own devices the VR line is 28.7 uV at tt
+and 32.4 uV at ff_hot from 1 kHz (same runs, generators of xsink1, xsink2,
+xsrcd, xdiode, xsample and the drop resistors left out), close to the
+plan's 30 uV; the bias line's share through the drop cannot be separated
+by generator. The other groups moved by less than 20 % against the circuit
+before VR, and the hold switches fell from 27.5 to 20.6 uV at ss_hot with
+S5p gone. The row noise stands in signoff/pending (design failures, entry
+39).

@@ -493,3 +493,144 @@ measuring, which resolves both to well under 1 uV. The settling residual
 at the read instant then turned out to be below 2 uV at tt and ff_cold,
 where the tail rings through its final value before 400 ns, and 0.45 to
 0.57 mV at the slow corners on the falling step.
+
+30. Levels of the VR follower
+=============================
+
+The first VR follower was a flipped-voltage follower whose long shunt took
+its gate from the follower's drain d1. One node then had to sit above VR
+plus the follower's saturation voltage and below VDD less the current
+source's, and the shunt's gate-source voltage moved by 0.6 V over the
+corners: d1 came within 0.18 V of VDD at ss_hot, and a wider shunt left the
+follower in triode at ff_cold (drop 0.72 to 0.95 V, 3 to 7 kohm out,
+standalone deck). A 300 kohm rppd level shift between d1 and the shunt's
+gate fixed the levels but was 585 um long. Its tempco also mattered: in
+rhigh the shift pushed d1 to VDD at ss_cold. With the shunt long and narrow the second harmonic on VR
+for a 9 uA sine at 453 kHz was 73 uV to 1.56 mV (the worst at ss_hot,
+where d1 clipped against the current source).
+
+Fix: the follower's drain current folds through a PMOS cascode (gate on
+ncas) into the shunt's gate. d1 then sits 0.8 to 1.7 V above VR and 0.48 V
+or more below VDD at every corner, the shunt is wide and sits at its own
+threshold, and the second harmonic fell to 29 to 77 uV (standalone deck,
+before the fold currents of entry 33).
+
+31. Start-up of a filtered drop
+===============================
+
+The plan's drop (IREF in rppd, bypassed for a 50 kHz corner) gives VR a
+time constant of microseconds, and the transient benches start from zero
+with two cycles of warm-up. With a 15 pF bypass, the settle bench read
+58.2 mV at ss_cold and the function bench 29.7 mV, because VR was still
+climbing through the holds (0.53 V at 0.4 us, 0.86 V at 7.5 us). The
+follower's own noise over its 40 to 60 MHz loop also left 157 to 206 uV
+rms of difference between the sampling and the read instants.
+
+Fix: the follower's gate is sampled. A PMOS switch joins it to the level
+diode only during phi1r, and a capacitor keeps it through the rest of
+track and the hold. VR is then the same at the sampling and the read
+instant, the drop needs no filter, and the gate is refreshed once a cycle.
+
+32. Sampled gate charged from zero
+==================================
+
+With the gate's capacitor (3.7 pF of MOS gate) to VSS, the 5 uA level
+diode could add only about 0.1 V to it in each 100 ns phi1r, so VR stayed
+near zero for many cycles after power-up. The settle bench read 33 mV at
+ss_cold and 110 mV at ss_hot (schematic), and a standalone check that only
+compared VR between instants had missed it.
+
+Fix: the capacitor (now two MIM plates, 1.6 pF) returns to VCM, so the
+gate rises with VCM at power-up and the first phi1r adds only the drop.
+
+33. Recovery of the shunt's gate after the S2 kick
+==================================================
+
+When S2 joins the top plate to VR, X brings about 1 pC from VCM and VR
+jumps by 0.5 V. The follower turns off, the whole 25 uA of the current
+source charges the shunt's gate through the fold, and after the kick only
+the 5 uA fold sink pulled it back, at about 5 V/us against its 0.94 pF
+compensation. VR was dragged to 0 V and was still 60 mV low at the
+sampling instant, so the held output read 64 mV high on the rising step at
+ss_cold while the settling figure (read instant against the lengthened
+hold) stayed at 0.003 mV.
+
+Fix: fold sink 10 uA and current source 30 uA, so the gate slews back at
+about 10 V/us. The settle bench read 0.001 to 0.27 mV at four corners
+(schematic), and the held level matched the input.
+
+34. Top plate and bottom plate at the new levels
+================================================
+
+Four failures came with VR, S2 after phi1r and the park at two thirds of
+VDD (stress bench, schematic):
+
+- X reached -0.17 V at ss_cold with VIN at VDD, because the gap clamp
+  pulled the bottom plate toward VCM while the floating top plate sat
+  0.45 V lower at VR. Fix: the clamp at the start of hold pulls toward the
+  park level, which S3 applies next anyway.
+- The bottom plate rose 0.39 V above VDD at the start of track
+  (switch_stress 4.00 V at ff_cold): S5 lifts X from VR to VCM about 4 ns
+  before S1 closes, and the floating bottom plate follows. Fix: a separate
+  PMOS clamp toward the park level on its own gap phase.
+- The old series clamp pair's middle node reached 3.85 V on an edge with
+  no path to discharge. Fix: single-device clamps on decoded gap phases.
+- An NMOS track-start clamp toward VCM was too weak at tt at 2 um / 0.9 um
+  (bottom plate at 3.61 V) and took X to -0.15 V at 4 um / 0.45 um. Fix:
+  the 8 um PMOS toward the park level.
+
+35. Trim DAC step at the carries
+================================
+
+Units of 1, 2, 4 and 8 um single fingers against 16 um in two fingers gave
+unequal units through the narrow-width effect: the step at the 7-to-8 and
+15-to-16 carries was 0.692 mV at the input against a fitted 0.532 mV
+(nominal, tt, buffer as a unity follower). Fix: every unit of 1 um
+fingers; the steps then lie within 0.1 % of the fitted step.
+
+36. Benches that referenced VCM
+===============================
+
+The ota and model servos set the inverting input at VCM plus the servo's
+correction, so with the non-inverting input on VR the output sat 0.45 V
+below its target and the low level (0.2 V) ran into the rail (gain
+-39 dB). With the stimulus on the VCM pin the follower carried it to both
+inputs and the gain read 13 to 39 dB. Fix: the servos refer to VR and the
+stimulus sits on the inverting input.
+
+The stability bench's operating point then failed at ss_cold and ff_cold
+(gmin and source stepping, then the transient fallback that the bench
+refuses), and converged with the VR follower replaced by a source. Node
+sets at the follower's own levels did not help. Fix: every node of that
+bench has 1 Gohm to ground (rshunt), far above any node's impedance at
+1 kHz and up, where the loop gain is read.
+
+37. Supply step at time zero
+============================
+
+The settle bench stopped 1.25 ps into the run at ff_hot ('timestep too
+small', at trim3 or crossc depending on the circuit) after the VR follower
+was added. The benches that start with every node at zero now raise the
+supply in 10 ns.
+
+38. Strap over a large MIM plate
+================================
+
+A 36 um square cap_cmim for the follower's gate failed LVS (its plates
+unconnected) and DRC (TM1.b and MIM.e at the TopMetal1 strap) in the
+layout script, while the 15 to 25 um plates pass. Fix: two plates of 20
+and 25 um, the second strapped below the first.
+
+39. Held-output noise above 120 uV (attempt 1)
+==============================================
+
+Before VR, the noise bench (schematic of commit 53b2deb) estimated 166 to
+248 uV rms at ss_hot, ff_cold and ff_hot, spread over the pair, the
+mirrors, the boosters and the bias cell (50 to 125 uV each); at tt and
+ss_cold its operating point did not converge on the schematic. Attempt 1
+is the VR input stage itself: the follower's own devices add 29 to 32 uV
+from 1 kHz, within the plan's 30 uV line, and the drop's noise is held
+constant by the sampled gate. The hold loop still gives 224 uV at tt and
+255 uV at ff_hot from 1 kHz (schematic, drop path left out), led by the
+bias cell (163 to 181 uV, much of it through the drop that the bench must
+keep connected) and the OTA (128 to 150 uV). The row stays pending.

@@ -6,7 +6,9 @@ samples a single-ended input once per 1 MHz clock onto a 2 pF cap_cmim with
 bottom-plate sampling and holds it in a flip-around configuration, buffered
 by a current-mirror OTA whose output cascodes are double gain-boosted. The
 mirror devices under the cascodes run in triode, so the gain holds to within
-0.2 V of either rail. A 5-bit current trim, set by pins, nulls the mid-scale
+0.2 V of either rail. The OTA's inputs and the top plate's reset level sit
+at an internal level VR about 0.45 V below VCM, where the input pair keeps
+its headroom at 2.7 V. A 5-bit current trim, set by pins, nulls the mid-scale
 error once at 3.3 V and 27 C. Every device is sg13_hv on one 2.7 V to 3.6 V
 supply. A real-number model in SystemVerilog, whose parameters come from
 simulations of the transistors at each corner, runs the records that are
@@ -22,21 +24,22 @@ subcircuit in `cells/`.
             phi1 (bootstrapped)        phi2
   vin ──500Ω── S1 ──┬── bot ──────────── S3 ──────┬──────── vout ── 2 pF DAC
                     │                              │
-                   Cs 2 pF                         │   S4 (phi1) ── divider
+                   Cs 2 pF                         │   S4 (phi1) ── park divider
                     │                              │
-  vcm ──┬── S2/S5 ─ x ───────────── inn ┐          │
-        │   (phi1e, phi1r)              │ buffer ──┘
-     11.6 pF                  vcm ── inp┘  (OTA, A_UPPER, A_LOWER,
-                                            bias, trim_dac)
-  clk ── clockgen ── phi1, phi1e, phi1r, phi2 and complements
+  vcm ──┬─ S5 (phi1r) ─ x ──────────── inn ┐       │
+        │               │                  │ buffer┘
+     11.6 pF        S2 (phi1e)             │ (OTA, A_UPPER, A_LOWER,
+                        │                  │  bias, trim_dac)
+  vcm ── VR follower ── vr ─────────── inp ┘
+  clk ── clockgen ── phi1, phi1e, phi1r, phi2, gap phases and complements
 ```
 
 | Cell | Contents |
 |---|---|
-| buffer | ota, booster_upper, booster_lower, bias and trim_dac |
+| buffer | ota, booster_upper, booster_lower, bias, trim_dac and vr_follower |
 | switch_boot | bootstrapped NMOS input switch S1 with its charge pump |
 | hold | Cs, S2 with dummies, clamp S5, S3, S4 with its divider, VCM decoupling |
-| clockgen | non-overlapping phases, the early phase phi1e and the clamp pulse phi1r |
+| clockgen | non-overlapping phases, the early phase phi1e (after phi1r), the clamp pulse phi1r and the gap phases of the bottom-plate clamps |
 | dolhold | the macro, wiring the four cells |
 
 ## 2. Pins
@@ -48,7 +51,7 @@ and VDD.
 |---|---|---|
 | vin | analog in | signal, 0.2 V to VDD - 0.2 V, from a 500 ohm source |
 | vout | analog out | held output into the 2 pF DAC load |
-| vcm | analog in | VDD/2 reference, decoupled inside by 11.6 pF (10.5 pF at the low-capacitance corner) |
+| vcm | analog in | VDD/2 reference, decoupled inside by 11.6 pF (10.5 pF at the low-capacitance corner); the VR follower's drop draws 10 uA from it |
 | iref | current in | 10 uA sunk into the pin, flat over temperature |
 | clk | digital in | 1 MHz, high = track, low = hold |
 | trim4..trim0 | digital in | trim code, 16 = no correction |
@@ -57,43 +60,56 @@ and VDD.
 ## 3. Results
 
 The table below lists every row of the specification and of the project's
-configurations with its worst figure over the corners and samples of the
-last whole sign-off run, the clean-clone CI run of commit 4c09686 on
-25 December 2026. The buffer core is drawn and extracted (capacitance
-only); the switch, hold and clock cells are schematics with estimated wire
-loads. In the Source column, "extracted core" means a simulation of the
-macro or the buffer with the extracted buffer netlist; where a row judges
-only the other cells, the column names them, and "model" means the
-real-number model with the parameters that the model bench took from the
-extracted core at that corner. Rows that are not met stand in
-`signoff/pending`. The datasheet (`doc/datasheet.rst`, section 5) gives the
-same rows with their conditions.
+configurations with its worst figure over the corners and samples. The
+figures come from the whole `signoff run` of signoff/dolhold.toml at commit
+26bb29a (run A, the circuit of this commit) and, for the rows whose benches
+were mended after it, from `signoff sim` runs of the same circuit: the
+supply_step bench at commit 2b2eed8 (run B), the model bench at tt and
+ff_hot at commit d1cb4f9 and at ss_cold and ff_cold at commit 376844f
+(run C), the trim bench at tt with six samples at commit d1cb4f9 (run D),
+the noise bench on the schematic at commit 14296ca (run E), and the trim
+bench at five corners with six samples in the clean-clone CI run of commit
+376844f (run F, read from its run folders while the run went on). The buffer
+core is drawn and extracted (capacitance only), with the VR follower; the
+switch, hold and clock cells are schematics with estimated wire loads.
+Rows that are not met stand in `signoff/pending`. The datasheet
+(`doc/datasheet.rst`, section 5) gives the same rows with their
+conditions.
 
 | Row | Bench | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| function_typical | function | at most 10 mV | 0.193 mV | tt | extracted core | met |
-| function | function | at most 10 mV | 0.532 mV | ss_cold | extracted core | met |
-| stability | stability | at least 60 deg | 60.6 deg | ss_cold | extracted core | met |
-| booster_stability | stability | at least 45 deg | 46.4 deg | ff_cold | extracted core | met |
-| settling | settle | at most 0.5 mV | 0.557 mV (falling step) | ss_cold; 0.530 mV at ss_hot | extracted core | missed at ss_cold and ss_hot, pending (0.062 and 0.178 mV on the schematic) |
-| sfdr | sfdr | at least 70 dB | 82.7 dB | tt | extracted core | met |
-| midscale_trimmed | trim | at most 1.5 mV | 0.987 mV | ss_cold, sample 6 | extracted core | met in 30 of 30 runs |
-| midscale_untrimmed (stretch) | trim | none | 2.98 mV | 30 runs at five corners | extracted core | printed |
-| ota_gain_edge | ota | at least 66 dB | 82.1 dB | ff_hot | extracted core | met (also in signoff/buffer.toml) |
-| ota_gain_mid (stretch) | ota | at least 100 dB | 113.6 dB | ff_hot | extracted core | met |
-| droop | droop | at most 0.5 mV | 0.101 mV | ff_hot | extracted core | met |
-| supply_current | supply | at most 350 uA | 224.4 uA | tt | extracted core | met |
-| model_agreement | model | at most 0.3 mV | 0.053 mV | ff_hot | model against extracted core | met |
-| sfdr_model (stretch) | model | at least 74 dB | 79.3 dB | ss_cold | model | met |
-| trim_step (own) | model | 0.45 to 1.0 mV | 0.612 to 0.779 mV | ff_cold, ss_hot | extracted core | met |
-| clock_gap (own) | function | at least 2 ns | 2.90 ns | ff_cold | schematic clock cell | met |
-| switch_stress (own) | stress | at most 3.6 V | 3.800 V | ff_cold; 3.776 V at ff_hot | schematic switch and hold | missed at ff_cold and ff_hot, pending |
-| top_plate_excursion (own) | stress | at most 0.1 V | 0 V | every corner | schematic switch and hold | met |
-| well_forward (own) | stress | at most 0.3 V | 0.376 V | ff_cold; 0.344 V at tt | schematic switch | missed at ff_cold and tt during the supply ramp, pending |
+| function_typical | function | at most 10 mV | 0.193 mV | tt | run A, extracted core | met |
+| function | function | at most 10 mV | 0.295 mV | ff_hot | run A, extracted core | met |
+| stability | stability | at least 60 deg | 61.2 deg | ss_cold | run A, extracted core | met (aim 63 deg not reached) |
+| booster_stability | stability | at least 45 deg | 46.2 deg | ff_cold | run A, extracted core | met (aim 50 deg not reached) |
+| settling | settle | at most 0.5 mV | 0.118 mV (falling step) | ff_hot; 0.097 mV at ss_hot | run A, extracted core | met (aim 0.25 mV reached) |
+| sfdr | sfdr | at least 70 dB | 83.7 dB | tt | run A, extracted core | met |
+| midscale_trimmed | trim | at most 1.5 mV | 0.744 mV | ff_hot, sample 1 | run F, extracted core | met in 30 of 30 runs at five corners |
+| midscale_untrimmed (stretch) | trim | none | 5.68 mV | ff_hot, sample 5 | run F, extracted core | printed |
+| ota_gain_edge | ota | at least 66 dB | 81.9 dB | ff_hot | run A, extracted core | met (also in signoff/buffer.toml) |
+| ota_gain_mid (stretch) | ota | at least 100 dB | 113.7 dB | ff_hot | run A, extracted core | met |
+| droop | droop | at most 0.5 mV | 0.010 mV | ff_hot | run A, extracted core | met |
+| supply_current | supply | at most 350 uA | 264.9 uA | tt | run A, extracted core | met |
+| model_agreement | model | at most 0.3 mV | 0.066 mV | ff_hot | run C, model against extracted core | met |
+| sfdr_model (stretch) | model | at least 74 dB | 95.5 dB | ff_hot | run C, model | met |
+| trim_step (own) | model | 0.45 to 1.0 mV | 0.528 to 0.620 mV | ff_cold, ss_cold | run C, extracted core | met |
+| clock_gap (own) | function | at least 2 ns | 2.84 ns | ff_cold | run A, schematic clock cell | met |
+| supply_step_change (own) | supply_step | at most 0.1 mV | 0.020 mV | ss_hot | run B, extracted core | met |
+| noise (own, an estimate) | noise | at most 120 uV | 265 to 317 uV | ss_cold, ff_hot | run E, schematic | missed, pending (the bench counts the drop's noise, which the sampled gate holds in operation) |
+| switch_stress (own) | stress | at most 3.6 V | 3.803 V | ff_cold; 3.777 V at ff_hot | run A, schematic switch and hold | missed at ff_cold and ff_hot, pending |
+| top_plate_excursion (own) | stress | at most 0.1 V | 0.007 V | ss_cold | run A, schematic switch and hold | met |
+| well_forward (own) | stress | at most 0.3 V | 0.369 V | ff_cold; 0.342 V at tt | run A, schematic switch | missed at ff_cold and tt during the supply ramp, pending |
 | DRC, LVS, extraction (buffer) | signoff/buffer.toml | zero errors, match | 0 errors, match | | drawn core | met |
 | layout fault (buffer) | signoff/buffer.toml | caught by DRC | caught | | drawn core | met |
-| circuit faults (half_width_trim_units, swapped_booster_inputs) | signoff/dolhold.toml | caught by trim_step and ota_gain_edge | both caught at every corner (0.297 to 0.383 mV a code; -214 to -106 dB) | every corner | extracted core | met |
 | lu_b and four wide-metal spacing rows (own, buffer) | layout_rules | 0 violations | 0 in each | | drawn core | met by `make layout-rules`; signoff cannot judge the rows (tool row in pending) |
+
+The settle bench also printed, in run A, the residual's slope at the read
+instant (at most 0.012 mV/ns, ss_hot; 0.005 mV/ns or less elsewhere), the
+slew rates (6.8 to 9.0 V/us rising, 8.8 to 9.3 V/us falling) and VR's move
+between the read instants (at most 16 uV). The function bench's
+reset_margin_ns is 362 ns at ss_hot and more elsewhere, and the time from
+the fall of phi1r to the rise of S2's phase 2.87 ns (ff_cold) to 5.46 ns
+(ss_hot).
 
 The project's row trim_step bounds the held offset per trim code. At
 least 0.45 mV lets 16 codes cover 3.6 sigma of the 2 mV offset spread that
@@ -113,6 +129,17 @@ drift split and the runs at the crossings are kept in the design review
 document (`doc/design_review.rst`).
 
 ### 3.1 Trim sweep
+
+`make trim-sweep` was started again on the circuit with VR (commit
+35e4b9c, extracted buffer core) and stopped after 33 of its 100 samples had
+finished, because it shared the machine with a CI run and would not have
+ended in time. In those 33 samples no error after trim exceeds 1.5 mV at
+either end: the worst is 0.475 mV at 2.7 V and -40 C (sample 11) and
+0.653 mV at 3.6 V and 125 C (sample 1), two samples exceed 0.5 mV at the
+hot end, and the codes found run from 9 to 29. Before trim, 23 of the 33
+exceed 1.5 mV at each end (worst 7.81 and 8.00 mV, sample 17). The other
+67 samples did not finish or were not started. The full sweeps of the
+circuit before VR follow.
 
 `make trim-sweep` searched the trim code of 100 mismatch samples on the tt
 process at 3.3 V and 27 C and measured each at 2.7 V and -40 C and at
@@ -145,17 +172,23 @@ lines' zero crossings times their slopes; it is 30 % above the plan's 2 mV
 
 The core is drawn by `layout/buffer.tcl` in Magic from the kit's device
 generators and built by `make layout`; its GDS is never committed.
-It covers 36 710 um2. The input pair and the trim replica are
+It covers 63 571 um2 (36 710 um2 before the VR follower; the follower's
+rows and its three MIM plates, the trim DAC's 1 um fingers in rows of
+their own, and seven more trunks take the rest). The input pair and the trim replica are
 common-centroid cross-quads with dummies, the sinks a cross-quad, the
 mirrors and self-cascode pairs interdigitated with dummies, the triode
 devices beside their references, and substrate and well ties lie within
-20 um of every N+ area. In the last CI run (the clean-clone CI run of commit 4c09686 on 25 December 2026) the kit's DRC deck
+20 um of every N+ area. In the last CI run (the clean-clone CI run of commit 4de6991 on 26 December 2026) the kit's DRC deck
 reported no error, LVS matched `cells/buffer.spice`, and the project's rule
 script found no LU.b or wide-metal spacing violation. The wiring
 capacitance of the extracted high-impedance nodes (`scripts/net_capacitance.py`
-on the extracted netlist of commit a6cb666) is 36.6 fF on a, 37.3 fF on b,
+on the extracted netlist of commit a6cb666, before the VR follower; not
+measured again) is 36.6 fF on a, 37.3 fF on b,
 37.3 fF on gn, 35.7 fF on gp, 29.0 to 37.4 fF on v1n, v2n, v1p and v2p,
 101.8 fF on the tail, 161 fF on the sink gate and 112 fF on pbias.
+
+The picture outlines each block and carries a 20 um scale bar (`make
+layout-plot`, commit 4de6991).
 
 ![buffer core layout](doc/plots/buffer_layout.png)
 
@@ -184,19 +217,35 @@ the model's own testbench from the command line.
 ## 4. Operation
 
 In track (clk high) the bootstrapped switch S1 drives the bottom plate of
-Cs to vin while S2 holds the top plate x at vcm, and S4 parks vout on an
-internal divider of about 40 uA so that the open-loop buffer cannot drag it
-away. S1 sits in the kit's isolated p-well (isolbox): a cross-coupled pair
-takes the well to the lower of S1's two terminals in track, and the well
-returns to vss in hold, so the boosted gate never stands a supply plus the
-input above its bulk. The clamp S5 holds x at vcm for the first 100 ns of
+Cs to vin while S2 holds the top plate x at vr, an internal level about
+0.45 V below vcm, and S4 parks vout on an internal divider at two thirds of
+VDD (about 40 uA) so that the open-loop buffer cannot drag it away. S1 sits
+in the kit's isolated p-well (isolbox): a cross-coupled pair takes the well
+to the lower of S1's two terminals in track, and the well returns to vss in
+hold, so the boosted gate never stands a supply plus the input above its
+bulk. The clamp S5, an NMOS alone, holds x at vcm for the first 100 ns of
 track, while S1 lifts the bottom plate, and opens about 390 ns before
-sampling. At the falling clock edge S2 opens first (phi1e), which is the
-sampling instant, then S1 and S4 (phi1). After a gap of at least 2.9 ns S3
-(phi2) closes the bottom plate onto vout, and the buffer drives vout to the
-sampled input; a weak clamp holds the bottom plate near vcm in the gaps
-between the phases. The held value is read 400 ns after the falling clock
-edge at the pin.
+sampling. S2 closes only a few ns after S5 has opened, so vcm and vr are
+never joined. At the falling clock edge S2 opens first (phi1e), which is the
+sampling instant, then S1 and S4 (phi1). After a gap S3 (phi2) closes the
+bottom plate onto vout, and the buffer drives vout to the sampled input. In
+the gaps a clamp pulls the bottom plate toward the park level, a weak NMOS
+at the start of hold and a PMOS at the start of track, before S5 lifts x
+from vr to vcm. The held value is read
+400 ns after the falling clock edge at the pin.
+
+VR is made inside the buffer. A 45 kohm rppd drop carries 10 uA from
+vcm, a level diode stands one gate-source voltage above its lower end, and
+a PMOS switch copies that level onto the follower's gate during phi1r
+only; a 1.6 pF capacitor to vcm keeps it until the next track. VR is
+therefore the same at the sampling and the read instant whatever noise the
+drop makes, and comes up within the first track after power-up. The
+follower is a folded flipped-voltage follower (20 uA follower, 30 uA
+current source, a PMOS cascode on ncas folding into a wide shunt), about
+50 ohm at 453 kHz (measured with a 25 uA source and a 5 uA fold sink, before
+they were raised to 30 and 10 uA), which takes the kick of X moving from vcm to VR when S2
+closes and the input's Cs dVIN/dt until the sampling instant. It draws
+35 uA from VDD.
 
 The buffer's PMOS input pair runs at 24 uA a side from a 48 uA tail. Long
 fixed sinks take 18 uA of each side, so the triode mirrors carry 6 uA and
@@ -211,8 +260,8 @@ in a cascode holding 3 V bypasses the boosting. The trim DAC sinks 0 to 31
 units from one mirror node against a fixed 16 units on the other; one unit
 comes from a quarter-size replica of the input pair driven by IREF across
 an rppd resistor, so that a code is a fixed input voltage over
-temperature (0.58 to 0.76 mV a code at the output in the trim sweep at
-27 C).
+temperature (0.53 to 0.62 mV a code at the output from the model bench at
+four corners, runs C of section 3).
 
 ## 5. Verification
 
@@ -224,9 +273,9 @@ IREF from a separate bench supply.
 
 | Bench | Measures | Rows |
 |---|---|---|
-| function | supply ramp, eight levels in scrambled order, phase gaps, end of phi1r before sampling | function_typical, function, clock_gap |
+| function | supply ramp, eight levels in scrambled order, phase gaps, end of phi1r before sampling, time from the fall of phi1r to the rise of S2's phase, VR before each sampling instant against its level at the end of that hold | function_typical, function, clock_gap |
 | stability | double-injection loop gain of the hold loop and of each booster loop at three output levels (post script `scripts/loop_gain.py`) | stability, booster_stability |
-| settle | rising and falling full-scale steps, and a sine moving fast at the sampling instant, into a lengthened hold | settling |
+| settle | rising and falling full-scale steps from the park level, and a sine at its steepest at the sampling instant, into a lengthened hold; the residual's slope at the read instant, the slew rates (20 % to 80 %) and VR's move between the read instants beside the error | settling |
 | sfdr | 64 held samples of a coherent full-scale sine (post script `scripts/spectrum.py`) | sfdr |
 | trim | command `scripts/trim_search.py`: two-code fit at 3.3 V and 27 C, then the corner's supply and temperature in the same ngspice process | midscale_trimmed, midscale_untrimmed |
 | ota | buffer in a DC servo at 0.2 V, VDD/2 and VDD - 0.2 V | ota_gain_edge, ota_gain_mid |
@@ -237,7 +286,8 @@ IREF from a separate bench supply.
 | model | command `scripts/model_bench.py`: the buffer in a DC servo at seven output levels and two trim codes, and one transient of the whole macro (offset at codes 8 and 24, top-plate step at the sampling instant, delays, two lengthened holds after steps from the park level, held errors at three levels with code 16) at reltol 1e-5; it writes the model's parameters, runs the model in Icarus, and prints the model against the transistors and the model's 64-sample SFDR | model_agreement, sfdr_model, trim_step |
 | trim_sweep | the trim search over 100 mismatch samples at tt, measured at both ends of the range (`make trim-sweep`, outside CI) | none in CI |
 | model records | `make model-records`: the model bench at every corner, then a 1024-sample coherent SFDR and the held error over 4096 levels on the model (outside CI; curves by `make model-plots`) | none |
-| noise | `make noise`: kT/C of the top plate and .noise of the hold configuration, an estimate (outside CI) | none |
+| supply_step | two copies of the macro, one on a quiet supply and one whose supply steps by 10 mV 100 ns into each of three holds (0.2 V, VDD/2, VDD - 0.2 V) and back after the read; the difference of the held outputs at the read instant, and its peak after the step (post script `scripts/supply_step.py`) | supply_step_change |
+| noise | kT/C of the top plate and .noise of the hold configuration, an estimate (post script `scripts/noise_estimate.py`; `make noise-breakdown` gives the share of each device group on the schematic) | noise |
 | psrr | `make psrr`: held output against a supply step and ripple during hold, at three levels (outside CI) | none |
 | trim temperature | `make trim-temperature`: six mismatch samples and the nominal circuit trimmed at 27 C, measured from -40 C to 125 C at 3.3 V (outside CI) | none |
 | settling plot | `make settling-plot`: the settle bench at tt with its waveform kept (outside CI) | none |
@@ -279,17 +329,20 @@ The design review findings and the run that covers each are kept in
 ## 6. Open items
 
 Everything not yet built or not yet met is listed in `signoff/pending`,
-which CI prints: the settling row on the extracted core (the falling step
-at the slow corners, 0.557 mV against 0.5 mV), the switch stress row (at 3.6 V some logic and signal
+which CI prints: the switch stress row (at 3.6 V some logic and signal
 nodes of the switch overshoot a rail on their edges, which sets the span
 of devices on the other rail), the well forward-bias row (during the
-supply ramp only), and the five layout rule rows that signoff cannot judge
+supply ramp only), the noise estimate (above 120 uV rms at every corner),
+the boosters' swing bound during slewing (not built), the VR follower's
+loop margin in a bench of the configuration (not built; measured once
+outside it), and the five layout rule rows that signoff cannot judge
 (their stand-in `make layout-rules` gates CI). The switch stress and well
 rows each have three or more recorded attempts (design failures, entries 9
-and 11 to 15). No row covers supply rejection, which is poor at
-2.7 V (about -21 dB during hold, datasheet section 9) because the input
-pair's tail source runs in triode there. A fully differential version is
-later work.
+and 11 to 15). The plan's aims beside the met rows are not all reached:
+the slew rates are 6.8 to 9.3 V/us against 10, the residual's slope at the
+read instant is 0.012 mV/ns at ss_hot against 0.01, and the margins are
+61.2 degrees (hold loop) and 46.2 degrees (boosters) against 63 and 50. A
+fully differential version is later work.
 
 ## 7. Sign-off and tests
 
@@ -308,5 +361,12 @@ installed:
 | `make test` | installs the same packages, then runs the tests of the project's own measurements (pytest) |
 
 `.ci/run` checks the tools, prints the pending list, runs `make test`,
-`make layout-rules` and then `make`. In the clean-clone CI run of commit 4c09686 on this machine (8 cores, empty HOME) `.ci/run` took 28.8 minutes of wall-clock time and 178 CPU minutes (user time of the whole run). While designing, one bench
+`make layout-rules` and then `make`. The last whole run to finish, the
+clean-clone CI run of commit 4c09686 on this machine (8 cores, empty HOME)
+before VR, took 28.8 minutes of wall-clock time and 178 CPU minutes (user
+time of the whole run). With VR, the supply_step and noise benches and a
+slower follower-laden transient, the whole sign-off run of commit 26bb29a
+took 37 minutes of wall-clock time for the rows of signoff/dolhold.toml
+alone, without its faults; its CPU time was not recorded, and the budget
+of 180 CPU minutes is likely exceeded. While designing, one bench
 at one corner runs with `make sim BENCH=function CORNER=tt`.
