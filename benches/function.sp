@@ -46,7 +46,7 @@ cload    vout    0       2p
 .control
 set num_threads=1
 save vout vinsrc clk vdd xdut.vr xdut.phi1 xdut.phi1e xdut.phi1r xdut.phi2
-tran 0.5n 22u 0 0.5n
+tran 1n 22u 0 1n
 
 * an aborted transient fails every figure below
 let stop = time[length(time) - 1]

@@ -65,7 +65,7 @@ save vdd vss vin vout vcm xdut.vr
 +    xdut.xswitch.lb xdut.xswitch.l1 xdut.xswitch.lt xdut.xswitch.well
 +    xdut.xswitch.ob xdut.xswitch.ib
 +    xdut.xhold.park
-tran 0.5n 20u
+tran 1n 20u
 write stress.raw
 .endc
 .end
