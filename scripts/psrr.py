@@ -9,6 +9,8 @@ from typing import Dict, Mapping, Optional, Sequence, Tuple
 
 import numpy
 
+import records
+
 QUIET_NAME        = "psrr_quiet.txt"
 RIPPLE_NAME       = "psrr_ripple.txt"
 END_WORD          = "psrr_end"
@@ -42,20 +44,7 @@ class RecordError(RuntimeError):
 
 def read_record(path: Path) -> numpy.ndarray:
     """Columns time, vout, vdd; time rising and covering the whole bench."""
-    try:
-        data = numpy.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise RecordError(f"cannot read {path.name}: {error}") from None
-    if data.shape[1] != 3 or data.shape[0] < 100:
-        raise RecordError(f"{path.name} holds {data.shape[0]} rows of {data.shape[1]} "
-                          "columns, not time, vout and vdd")
-    if not numpy.all(numpy.isfinite(data)):
-        raise RecordError(f"{path.name} holds a value that is not finite")
-    if numpy.any(numpy.diff(data[:, 0]) <= 0):
-        raise RecordError(f"{path.name}: time does not rise")
-    if data[-1, 0] < STOP_S * (1 - 1e-6):
-        raise RecordError(f"{path.name} ends at {data[-1, 0]:g} s, not {STOP_S:g} s")
-    return data
+    return records.read_columns(path, ("time", "vout", "vdd"), STOP_S, RecordError)
 
 
 def difference(quiet: numpy.ndarray, ripple: numpy.ndarray) -> Tuple[numpy.ndarray, ...]:
