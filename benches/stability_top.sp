@@ -30,9 +30,10 @@ xhold    xreturn bot out vcm vr phi1 phi1b phi1e phi1eb phi1r phi2 phi2b gap_hol
 cload    out     0       2p
 
 * buffer with the cascode gates on their own ports: gn and gp stay on the
-* booster outputs, gn_fwd and gp_fwd drive the OTA's output cascodes
+* booster outputs, gn_fwd and gp_fwd drive the OTA's output cascodes, and
+* fold_fwd drives the VR follower's shunt
 xbuffer  vcm vr inn out 0 iref trim4 trim3 trim2 trim1 trim0 vdd 0
-+        gn_ret gn_fwd gp_ret gp_fwd a c buffer_probe
++        gn_ret gn_fwd gp_ret gp_fwd fold_ret fold_fwd a c buffer_probe
 
 * injection probes: series source vz_*, shunt source iz_*, ammeter vm_*
 vz_hold  j_hold  xreturn dc 0 ac 0
@@ -44,6 +45,9 @@ vm_low   j_low   gn_fwd  dc 0
 vz_up    j_up    gp_ret  dc 0 ac 0
 iz_up    0       j_up    dc 0 ac 0
 vm_up    j_up    gp_fwd  dc 0
+vz_fold  j_fold  fold_ret dc 0 ac 0
+iz_fold  0       j_fold  dc 0 ac 0
+vm_fold  j_fold  fold_fwd dc 0
 
 * DC servo: the floating top plate is pulled through a 1 TH choke so that out sits at level
 * The servo adds to vr, the pair's other input, so that out sits at the level
@@ -121,5 +125,16 @@ foreach level 0.2 $level_mid $level_high
   let next = $index + 1
   set index = "$&next"
 end
+
+* VR follower loop, at mid-scale
+alter vlevel dc = $level_mid
+alter @vz_fold[acmag] = 1
+ac dec 20 1k 2g
+wrdata loop_follower_1_v.txt v(j_fold) v(fold_ret)
+alter @vz_fold[acmag] = 0
+alter @iz_fold[acmag] = 1
+ac dec 20 1k 2g
+wrdata loop_follower_1_i.txt i(vz_fold) i(vm_fold)
+alter @iz_fold[acmag] = 0
 .endc
 .end

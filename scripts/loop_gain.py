@@ -7,8 +7,12 @@ import sys
 
 import numpy as np
 
-LOOPS = ("hold", "lower", "upper")
+LOOPS = ("hold", "lower", "upper", "follower")
 LEVELS = 3
+
+# The VR follower's loop does not see the output level, so it is opened at
+# mid-scale alone (level 1) to keep the bench short.
+FOLLOWER_LEVELS = (1,)
 
 
 class LoopError(Exception):
@@ -69,10 +73,14 @@ def lag(frequency, response, at):
     return float(np.degrees(phase[0] - np.interp(np.log(at), np.log(frequency), phase)))
 
 
+def levels(loop):
+    return FOLLOWER_LEVELS if loop == "follower" else tuple(range(LEVELS))
+
+
 def analyse(folder):
     results = {}
     for loop in LOOPS:
-        for level in range(LEVELS):
+        for level in levels(loop):
             stem = os.path.join(folder, f"loop_{loop}_{level}")
             voltage_vectors = 4 if loop == "hold" else 2
             frequency, voltages = read_columns(stem + "_v.txt", voltage_vectors)
@@ -94,6 +102,7 @@ def analyse(folder):
 def summary(results):
     hold = [results[("hold", level)] for level in range(LEVELS)]
     boosters = [results[(loop, level)] for loop in ("lower", "upper") for level in range(LEVELS)]
+    follower = [results[("follower", level)] for level in FOLLOWER_LEVELS]
     return {
         "phase_margin_deg": min(entry["margin"] for entry in hold),
         "booster_margin_deg": min(entry["margin"] for entry in boosters),
@@ -102,6 +111,8 @@ def summary(results):
         "mirror_lag_deg": max(entry["mirror_lag"] for entry in hold),
         "cross_lag_deg": max(entry["cross_lag"] for entry in hold),
         "booster_ugf_min_mhz": min(entry["crossover"] for entry in boosters) / 1e6,
+        "follower_margin_deg": min(entry["margin"] for entry in follower),
+        "follower_crossover_mhz": min(entry["crossover"] for entry in follower) / 1e6,
     }
 
 

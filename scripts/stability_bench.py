@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# stability_bench.py - loop margins with the booster loops opened
+# stability_bench.py - loop margins with the inner loops opened
 # ---------------------------------------------------------------------------
 import os
 import re
@@ -56,6 +56,7 @@ class Probe:
 PROBES = (
     Probe("gn", "gn_fwd", "sg13_hv_nmos", ("v2n", "xota_nsplit")),
     Probe("gp", "gp_fwd", "sg13_hv_pmos", ("v2p", "xota_psplit")),
+    Probe("xvr_fold", "xvr_fold_fwd", "sg13_hv_nmos", ("vr", "vss")),
 )
 
 
@@ -269,8 +270,8 @@ def net_names(elements: Sequence[Element]) -> set:
 # Cascode search
 # ---------------------------------------------------------------------------
 
-def cascodes(elements: Sequence[Element], probe: Probe) -> List[Element]:
-    """The pieces of one boosted cascode, which must be all that its gate net drives."""
+def opened_devices(elements: Sequence[Element], probe: Probe) -> List[Element]:
+    """The pieces of one probed device, which must be all that its gate net drives."""
     # Extraction swaps drain and source freely, so the channel is matched unordered.
     mos = [e for e in elements if e.model in MOS_MODELS]
     channel = sorted(probe.channel)
@@ -291,7 +292,7 @@ def cascodes(elements: Sequence[Element], probe: Probe) -> List[Element]:
 
 def probe_subcircuit(subcircuits: Mapping[str, Subcircuit], globals_: Sequence[str]
                      ) -> Tuple[str, Dict[str, List[Element]]]:
-    """The buffer as buffer_probe, its cascode gates moved to ports of their own."""
+    """The buffer as buffer_probe, its probed gates moved to ports of their own."""
     if BUFFER not in subcircuits:
         raise BenchError(f"the netlist has no subcircuit {BUFFER}")
     ports = subcircuits[BUFFER].ports
@@ -315,7 +316,7 @@ def probe_subcircuit(subcircuits: Mapping[str, Subcircuit], globals_: Sequence[s
 
     found: Dict[str, List[Element]] = {}
     for probe in PROBES:
-        found[probe.gate] = cascodes(elements, probe)
+        found[probe.gate] = opened_devices(elements, probe)
         for element in found[probe.gate]:
             element.nodes[1] = probe.forward
 
@@ -336,7 +337,7 @@ def probe_netlist(text: str) -> Tuple[str, Dict[str, List[Element]]]:
         raise BenchError(f"the netlist already has a subcircuit {PROBE_CELL}")
     probe, found = probe_subcircuit(subcircuits, globals_)
     copy = (f"{text.rstrip()}\n\n"
-            "* buffer with the gates of its boosted cascodes on ports of their own\n"
+            "* buffer with the gates of its boosted cascodes and of the VR shunt on ports of their own\n"
             f"{probe}")
     return copy, found
 
@@ -355,7 +356,7 @@ def build_deck(header: Path, netlist: Path, template: str) -> str:
               if line.lower().startswith("x") and PROBE_CELL in line.lower().split()]
     if len(placed) != 1:
         raise BenchError(f"the bench template places {PROBE_CELL} {len(placed)} times, not once")
-    return ("dolhold stability, booster loops opened on the buffer\n"
+    return ("dolhold stability, booster and follower loops opened on the buffer\n"
             f".include {header}\n"
             f".include {netlist}\n\n"
             f"{template.rstrip()}\n")
@@ -364,7 +365,7 @@ def build_deck(header: Path, netlist: Path, template: str) -> str:
 def output_files(folder: Path) -> List[Path]:
     files = []
     for loop in loop_gain.LOOPS:
-        for level in range(loop_gain.LEVELS):
+        for level in loop_gain.levels(loop):
             for run in ("v", "i"):
                 files.append(folder / f"loop_{loop}_{level}_{run}.txt")
     return files

@@ -100,7 +100,7 @@ def make_folder(tmp_path, margin_second=60e6):
     s = 2j * np.pi * FREQUENCY
     node = v_j * 5 / (1 + s / (2 * np.pi * 80e6))
     for loop in loop_gain.LOOPS:
-        for level in range(loop_gain.LEVELS):
+        for level in loop_gain.levels(loop):
             voltages = [v_j, v_fb, node, node] if loop == "hold" else [v_j, v_fb]
             write_run(tmp_path, f"loop_{loop}_{level}_v.txt", voltages)
             write_run(tmp_path, f"loop_{loop}_{level}_i.txt", [i_return, i_forward])
@@ -147,4 +147,20 @@ def test_garbled_run_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert loop_gain.main() == 1
     (tmp_path / "loop_hold_1_v.txt").write_text("not a number\n")
+    assert loop_gain.main() == 1
+
+
+def test_follower_margin_is_its_own(tmp_path, monkeypatch, capsys):
+    make_folder(tmp_path)
+    weak_amplifier = two_pole(FREQUENCY, 10e6, 4e6)
+    v_j, v_fb, i_return, i_forward, _ = injections(FREQUENCY, weak_amplifier, 2e-12, 0.2e-12, 0.4e-12)
+    write_run(tmp_path, "loop_follower_1_v.txt", [v_j, v_fb])
+    write_run(tmp_path, "loop_follower_1_i.txt", [i_return, i_forward])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert loop_gain.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["follower_margin_deg"]) < 45
+    assert float(printed["booster_margin_deg"]) > 60
+    assert float(printed["phase_margin_deg"]) > 60
+    os.remove(tmp_path / "loop_follower_1_i.txt")
     assert loop_gain.main() == 1

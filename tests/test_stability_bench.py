@@ -39,9 +39,9 @@ def names(found):
 
 def test_one_piece_moves_both_gates():
     copy, found = probe_of("stability_one_piece.spice")
-    assert names(found) == {"gn": ["x6"], "gp": ["x9"]}
+    assert names(found) == {"gn": ["x6"], "gp": ["x9"], "xvr_fold": ["x42"]}
     assert probe_lines(copy)[0].split()[2:] == list(bench.BUFFER_PORTS) + [
-        "gn", "gn_fwd", "gp", "gp_fwd", "a", "xota_c"]
+        "gn", "gn_fwd", "gp", "gp_fwd", "xvr_fold", "xvr_fold_fwd", "a", "xota_c"]
     assert device(copy, "x6")[1:5] == ["xota_nsplit", "gn_fwd", "v2n", "vss"]
     assert device(copy, "x9")[1:5] == ["v2p", "gp_fwd", "xota_psplit", "vdd"]
 
@@ -55,6 +55,12 @@ def test_one_piece_moves_both_gates():
     assert sum("gn_fwd" in line.split() for line in body) == 1
     assert sum("gp_fwd" in line.split() for line in body) == 1
 
+    # the follower's shunt alone moves; its fold node keeps the cascode and the zero
+    assert device(copy, "x42")[1:5] == ["vr", "xvr_fold_fwd", "vss", "vss"]
+    assert device(copy, "x41")[1:3] == ["xvr_fold", "ncas"]
+    assert device(copy, "x43")[1:3] == ["xvr_fold", "xvr_foldz"]
+    assert sum("xvr_fold_fwd" in line.split() for line in body) == 1
+
 
 def test_copy_keeps_the_buffer_itself():
     text = (CASES / "stability_one_piece.spice").read_text()
@@ -65,7 +71,8 @@ def test_copy_keeps_the_buffer_itself():
 
 def test_every_parallel_piece_is_moved():
     copy, found = probe_of("stability_two_pieces.spice")
-    assert names(found) == {"gn": ["x6", "x7"], "gp": ["x9", "x10", "x11"]}
+    assert names(found) == {"gn": ["x6", "x7"], "gp": ["x9", "x10", "x11"],
+                            "xvr_fold": ["x42", "x44"]}
     # continuation line joined to its device
     assert device(copy, "x6")[1:5] == ["xota_nsplit", "gn_fwd", "v2n", "vss"]
     assert "w=8u" in device(copy, "x6")
@@ -75,7 +82,10 @@ def test_every_parallel_piece_is_moved():
 
 def test_schematic_hierarchy_is_flattened_as_extraction_names_it():
     copy, found = probe_of("stability_hierarchy.spice")
-    assert names(found) == {"gn": ["xxota_xoutn_cas"], "gp": ["xxota_xoutp_cas"]}
+    assert names(found) == {"gn": ["xxota_xoutn_cas"], "gp": ["xxota_xoutp_cas"],
+                            "xvr_fold": ["xxvr_xshunt"]}
+    assert device(copy, "xxvr_xshunt")[1:5] == ["vr", "xvr_fold_fwd", "vss", "vss"]
+    assert device(copy, "xxvr_xrzero")[1:3] == ["xvr_fold", "xvr_foldz"]
     assert device(copy, "xxota_xoutn_cas")[1:5] == ["xota_nsplit", "gn_fwd", "v2n", "vss"]
     assert device(copy, "xxota_xoutp_cas")[1:5] == ["xota_psplit", "gp_fwd", "v2p", "vdd"]
     assert device(copy, "xxota_xrefp")[1:3] == ["xota_c", "xota_c"]
@@ -121,6 +131,10 @@ ENDS = ".ends buffer"
     ("X9 v2p gp xota_psplit", "X9 v2p gn xota_psplit", "x9"),
     ("X9 v2p gp xota_psplit", "X9 v2p ncas xota_psplit", "no sg13_hv_pmos"),
     (ENDS, "Cw9 gn_fwd vss 1f\n" + ENDS, "already has a net gn_fwd"),
+    (ENDS, "X30 n1 xvr_fold vss vss sg13_hv_nmos w=1u l=1u\n" + ENDS, "x30"),
+    (ENDS, "X30 vr ncas vss vss sg13_hv_nmos w=1u l=1u\n" + ENDS, "x30"),
+    ("X42 vr xvr_fold vss vss sg13_hv_nmos", "X42 vr xvr_fold vss vss sg13_hv_pmos",
+     "no sg13_hv_nmos with gate xvr_fold"),
     (".subckt buffer vcm vr inn out", ".subckt buffer vr vcm inn out", "buffer ports"),
     (ENDS, "X30 gn v2n ota\n" + ENDS, "subcircuit ota of x30 is not in the netlist"),
     (ENDS, "Q1 gn v2n vss npn\n" + ENDS, "not handled"),
@@ -309,7 +323,8 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert set(printed) == {"phase_margin_deg", "booster_margin_deg", "crossover_min_mhz",
                             "crossover_max_mhz", "mirror_lag_deg", "cross_lag_deg",
-                            "booster_ugf_min_mhz"}
+                            "booster_ugf_min_mhz", "follower_margin_deg",
+                            "follower_crossover_mhz"}
     crossover = float(printed["crossover_max_mhz"])
     assert float(printed["mirror_lag_deg"]) == pytest.approx(
         math.degrees(math.atan(crossover / 80)), abs=0.1)
@@ -356,6 +371,9 @@ rchannel d s 1meg
 .subckt cap_cmim top bottom w=1u l=1u
 c1 top bottom 1p
 .ends
+.subckt rppd a b bulk w=1u l=1u b=0
+r1 a b 1k
+.ends
 """
 
 
@@ -365,11 +383,13 @@ def stand_in_deck(netlist, extra=""):
 .include {netlist}
 {STAND_INS}
 .option rshunt=1e9
-xdut vcm vr inn out 0 iref t4 t3 t2 t1 t0 vdd 0 gn gn_fwd gp gp_fwd a c {bench.PROBE_CELL}
+xdut vcm vr inn out 0 iref t4 t3 t2 t1 t0 vdd 0 gn gn_fwd gp gp_fwd fold fold_fwd a c {bench.PROBE_CELL}
 vgn  gn     0 1
 vgnf gn_fwd 0 1
 vgp  gp     0 1
 vgpf gp_fwd 0 1
+vfd  fold   0 1
+vfdf fold_fwd 0 1
 vdd  vdd    0 0
 r0 vcm 0 1k
 r1 vr 0 1k
@@ -386,7 +406,7 @@ r11 c 0 1k
 .control
 set num_threads=1
 op
-print i(vgn) i(vgnf) i(vgp) i(vgpf)
+print i(vgn) i(vgnf) i(vgp) i(vgpf) i(vfd) i(vfdf)
 foreach name {outputs}
   wrdata {{$name}}.txt v(gn)
 end
@@ -408,11 +428,14 @@ def test_ngspice_sees_gates_on_the_forward_nets(tmp_path):
     bench.check_run(tmp_path, status, log)
     currents = {name: float(value) for name, value in
                 re.findall(r"^i\((\w+)\)\s*=\s*(\S+)", log, re.MULTILINE)}
-    # two NMOS pieces and three PMOS pieces, and nothing else gated by gn or gp
+    # two NMOS pieces and three PMOS pieces, and nothing else gated by gn or gp;
+    # two shunt pieces on the follower's forward net
     assert currents["vgnf"] == pytest.approx(-2e-3, rel=1e-3)
     assert currents["vgpf"] == pytest.approx(-3e-3, rel=1e-3)
+    assert currents["vfdf"] == pytest.approx(-2e-3, rel=1e-3)
     assert abs(currents["vgn"]) < 1e-5
     assert abs(currents["vgp"]) < 1e-5
+    assert abs(currents["vfd"]) < 1e-5
 
     deck.write_text(stand_in_deck(netlist, "wrdata late.txt v(nothing)"))
     status, log = bench.run_ngspice(tmp_path, deck)

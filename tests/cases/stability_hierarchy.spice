@@ -21,8 +21,16 @@ xload  out d1   vss  vss sg13_hv_nmos w=5u  l=2u ng=1
 xcomp  out vss  cap_cmim w=18u l=18u
 .ends booster
 
+.subckt vr_follower vcm vr nbias ncas vdd vss
+xfollow d1   vg    vr    vss  sg13_hv_nmos w=40u l=1u ng=4
+xfold   fold ncas  d1    vdd  sg13_hv_pmos w=10u l=1u ng=1
+xshunt  vr   fold  vss   vss  sg13_hv_nmos w=20u l=1u ng=2
+xrzero  fold foldz vss   rppd w=1u l=12u b=0
+.ends vr_follower
+
 .subckt buffer vcm vr inn out phi1rb iref trim4 trim3 trim2 trim1 trim0 vdd vss
 xota   vr  inn out a v2n v2p gn gp vdd vss ota
 xlower v1n v2n gn vdd vss booster
 xupper v1p v2p gp vdd vss booster
+xvr    vcm vr nbias ncas vdd vss vr_follower
 .ends buffer

@@ -28,4 +28,9 @@ Cw1 a gn 0.1f
 Cw2 gn xota_nsplit 1.2f
 Cw3 gp xota_psplit 0.9f
 Rfloat0 xtrim_src0 0 1e15
+* VR follower loop
+X40 xvr_d1 xvr_vg vr vss sg13_hv_nmos w=40u l=1u ng=4
+X41 xvr_fold ncas xvr_d1 vdd sg13_hv_pmos w=10u l=1u ng=1
+X42 vr xvr_fold vss vss sg13_hv_nmos w=20u l=1u ng=2
+X43 xvr_fold xvr_foldz vss rppd w=1u l=12u b=0
 .ends buffer

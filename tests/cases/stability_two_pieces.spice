@@ -23,4 +23,10 @@ X14 gn ncas xlower_nsrc vss sg13_hv_nmos w=24u l=1u
 X15 gp pcas xupper_psrc vdd sg13_hv_pmos w=16u l=1u
 X16 gn vss cap_cmim w=18u l=18u
 Cw1 gn xota_nsplit 1.2f
+* VR follower loop
+X40 xvr_d1 xvr_vg vr vss sg13_hv_nmos w=40u l=1u ng=4
+X41 xvr_fold ncas xvr_d1 vdd sg13_hv_pmos w=10u l=1u ng=1
+X42 vr xvr_fold vss vss sg13_hv_nmos w=10u l=1u ng=1
+X44 vss xvr_fold vr vss sg13_hv_nmos w=10u l=1u ng=1
+X43 xvr_fold xvr_foldz vss rppd w=1u l=12u b=0
 .ends buffer
