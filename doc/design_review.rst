@@ -288,11 +288,43 @@ On the schematic of this circuit the hold loop read 64.0 to 67.5 degrees
 and the boosters 49.3 to 56.1 degrees (stability bench, schematic), so the
 drawn core loses 2 to 4 degrees to its wiring.
 
-The VR follower's own loop (a folded flipped-voltage follower) was
-measured outside the macro with a loop broken at the shunt's gate by a
-1 GH choke, with the real bias cell and the S2 path as its load: 64 to 79
-degrees of margin and 19 to 31 MHz of crossover at the five corners
-(schematic, standalone deck). It is not part of the stability bench.
+The bench also opens the VR follower's loop (a folded flipped-voltage
+follower) at its shunt's gate, in the same copy of the buffer netlist, at
+mid-scale output in the hold state, and the project's row
+follower_stability holds it to 60 degrees. The table below gives its
+margin and crossover at each corner (stability bench, ``signoff sim`` at
+commit d197e5f, extracted buffer core with the follower, schematics of the
+other cells).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Follower margin (deg)
+     - Follower crossover (MHz)
+   * - tt
+     - 87.5
+     - 41.2
+   * - ss_cold
+     - 93.9
+     - 45.0
+   * - ss_hot
+     - 89.7
+     - 28.7
+   * - ff_cold
+     - 83.3
+     - 52.0
+   * - ff_hot
+     - 80.1
+     - 34.8
+
+In the hold state S2 is open, so VR carries only its own decoupling and
+the OTA's input. In track S2 also puts Cs on VR through the switches and
+the source, and that state is not in the bench, since its operating point
+needs the clock generator's latches in the other state. The same loop,
+broken by a 1 GH choke in a standalone deck with the real bias cell and the
+S2 path as its load, read 64 to 79 degrees and 19 to 31 MHz at the five
+corners (schematic, run once outside CI).
 
 The bench starts Newton from the hold state of the switch, near the trim
 replica's levels and near the VR follower's levels, with 1 Gohm from
