@@ -31,7 +31,6 @@ rin      vinsrc  vin     500
 xdut     vin vout vcm iref clk trim4 trim3 trim2 trim1 trim0 vdd 0 dolhold
 cload    vout    0       2p
 
-.options reltol=1e-5
 .control
 set num_threads=1
 * every node starts at zero and the supply rises in 10 ns, since a step at
