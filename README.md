@@ -274,7 +274,7 @@ IREF from a separate bench supply.
 | Bench | Measures | Rows |
 |---|---|---|
 | function | supply ramp, eight levels in scrambled order, phase gaps, end of phi1r before sampling, time from the fall of phi1r to the rise of S2's phase, VR before each sampling instant against its level at the end of that hold | function_typical, function, clock_gap |
-| stability | double-injection loop gain of the hold loop and of each booster loop at three output levels (post script `scripts/loop_gain.py`) | stability, booster_stability |
+| stability | double-injection loop gain of the hold loop and of each booster loop at three output levels, and of the VR follower's loop at mid-scale (post script `scripts/loop_gain.py`) | stability, booster_stability, follower_stability |
 | settle | rising and falling full-scale steps from the park level, and a sine at its steepest at the sampling instant, into a lengthened hold; the residual's slope at the read instant, the slew rates (20 % to 80 %) and VR's move between the read instants beside the error | settling |
 | sfdr | 64 held samples of a coherent full-scale sine (post script `scripts/spectrum.py`) | sfdr |
 | trim | command `scripts/trim_search.py`: two-code fit at 3.3 V and 27 C, then the corner's supply and temperature in the same ngspice process | midscale_trimmed, midscale_untrimmed |
@@ -333,9 +333,7 @@ which CI prints: the switch stress row (at 3.6 V some logic and signal
 nodes of the switch overshoot a rail on their edges, which sets the span
 of devices on the other rail), the well forward-bias row (during the
 supply ramp only), the noise estimate (above 120 uV rms at every corner),
-the boosters' swing bound during slewing (not built), the VR follower's
-loop margin in a bench of the configuration (not built; measured once
-outside it), and the five layout rule rows that signoff cannot judge
+the boosters' swing bound during slewing (not built), and the five layout rule rows that signoff cannot judge
 (their stand-in `make layout-rules` gates CI). The switch stress and well
 rows each have three or more recorded attempts (design failures, entries 9
 and 11 to 15). The plan's aims beside the met rows are not all reached:
