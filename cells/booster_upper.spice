@@ -33,4 +33,16 @@ xpcas    out   pcas   psrc  vdd   sg13_hv_pmos w=16u  l=1u   ng=2 as=5.44p  ad=3
 * compensation
 xcomp    out   vss    cap_cmim w=15u l=15u                                          ; 0.34 pF puts the loop near 12 MHz at tt, twice the hold loop
 
+* output clamp
+* While the output falls, the mirror side above the PMOS cascode starves and
+* the booster drives gp toward VDD (1.78 to 2.51 V at ss_cold), and gp came
+* back 80 to 150 ns after the output had passed 90 % of its step. The clamp
+* conducts once gp rises about 0.25 V (cold) to 0.35 V (hot) above its level,
+* which the replica of the cascode's gate-source voltage follows over the
+* corners.
+xclamp_sink clamp_ref nbias     vss       vss sg13_hv_nmos w=0.5u  l=2u    ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; 1 uA
+xclamp_top  clamp_mid clamp_mid vdd       vdd sg13_hv_pmos w=24u   l=0.8u  ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u  ; a fifth of the cascode's density sets the clamp above gp's level
+xclamp_bot  clamp_ref clamp_ref clamp_mid vdd sg13_hv_pmos w=8u    l=0.8u  ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u   ; two fingers of the clamp's size, at the clamp's source level and body
+xclamp      vss       clamp_ref out       vdd sg13_hv_pmos w=4u    l=0.8u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; edge gain 3 to 8 dB lower; 8u over a denser replica left 69 dB at ff_hot
+
 .ends booster_upper

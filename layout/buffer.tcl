@@ -51,6 +51,10 @@ set devices {
     upper.xnload      p     1     2     1    u_nreg    pbias     vdd
     upper.xpout       p     8     1     1    u_psrc    u_d1      vdd
     upper.xpcas       p     16    1     2    gp        pcas      u_psrc
+    upper.xclamp_sink n     0.5   2     1    u_clamp_ref nbias   vss
+    upper.xclamp_top  p     24    0.8   2    u_clamp_mid u_clamp_mid vdd
+    upper.xclamp_bot  p     8     0.8   2    u_clamp_ref u_clamp_ref u_clamp_mid
+    upper.xclamp      p     4     0.8   1    vss       u_clamp_ref gp
     upper.xcomp       c     15    15    -    gp        vss       -
 
     lower.xtail       p     16    2     2    l_tail    pbias     vdd
@@ -69,6 +73,10 @@ set devices {
     lower.xpload      n     0.5   2     1    l_preg    nbias     vss
     lower.xnout       n     5     2     1    l_nsrc    l_d1      vss
     lower.xncas       n     24    1     2    gn        ncas      l_nsrc
+    lower.xclamp_src  p     1     2     1    l_clamp_ref pbias   vdd
+    lower.xclamp_top  n     8     0.8   2    l_clamp_ref l_clamp_ref l_clamp_mid
+    lower.xclamp_bot  n     24    0.8   2    l_clamp_mid l_clamp_mid vss
+    lower.xclamp      n     4     0.8   1    vdd       l_clamp_ref gn
     lower.xcomp       c     18    18    -    gn        vss       -
 
     bias.xstep        r     1     12.5  -    iref      nbias     vss
@@ -149,11 +157,11 @@ set rows {
     ota_sink2      n     vss      {a - b - nsink vss}
     ota_p          p     vdd      {o_c v2p tail v1p pbias gp o_psplit out ncas vdd}
     ota_n          n     vss      {a b - v1n o_v1nb o_vxn v2n o_crossc gn o_c o_nsplit out vss vcasn vsplitn vdd nclamp}
-    upper_p        p     vdd      {gp u_d1 u_lsrc1 u_d2 u_lsrc2 u_csrc u_psrc u_cross u_nreg pcas pbias vdd}
+    upper_p        p     vdd      {gp u_d1 u_lsrc1 u_d2 u_lsrc2 u_csrc u_psrc u_cross u_nreg pcas pbias u_clamp_ref u_clamp_mid vss vdd}
     upper_pair     n     vss      {v1p u_tail v2p u_d1 u_d2 vss}
-    upper_n        n     vss      {gp u_tail u_cross u_nsrc u_nreg nbias vss}
-    lower_p        p     vdd      {v1n l_d1 gn l_d2 v2n l_tail l_cross l_psrc l_preg pbias vdd}
-    lower_n        n     vss      {gn l_d1 l_lsrc1 l_d2 l_lsrc2 l_csrc l_nsrc l_cross l_preg ncas nbias vss}
+    upper_n        n     vss      {gp u_tail u_cross u_nsrc u_nreg nbias u_clamp_ref vss}
+    lower_p        p     vdd      {v1n l_d1 gn l_d2 v2n l_tail l_cross l_psrc l_preg pbias l_clamp_ref vdd}
+    lower_n        n     vss      {gn l_d1 l_lsrc1 l_d2 l_lsrc2 l_csrc l_nsrc l_cross l_preg ncas nbias l_clamp_ref l_clamp_mid vdd vss}
     bias_p         p     vdd      {vdd pbias vcasn vsplitn ncas pcas b_rtail nsink nclamp}
     bias_pair1     p     b_rtail  {b_rtail b_rd1 tunit iref nbias}
     bias_pair2     p     b_rtail  {b_rtail b_rd1 tunit iref nbias}
@@ -181,16 +189,18 @@ set placement {
                     ota.xcross_cas dummy:ota.xoutn_cas ota.xoutn_cas ota.xoutn_spl dummy:ota.xoutn_spl}
     upper_p        {dummy:upper.xload1 upper.xload1 upper.xpout upper.xload2 upper.xcross dummy:upper.xload1
                     dummy:upper.xlcas1 upper.xlcas1 upper.xpcas upper.xlcas2 upper.xccas dummy:upper.xlcas1
-                    upper.xnload}
+                    upper.xnload
+                    dummy:upper.xclamp_bot upper.xclamp_bot upper.xclamp dummy:upper.xclamp_bot upper.xclamp_top}
     upper_pair     {dummy:upper.xin1/2 upper.xin1/2 upper.xin2/2 upper.xin2/2 upper.xin1/2 dummy:upper.xin1/2}
-    upper_n        {upper.xncas upper.xnboost upper.xtail
+    upper_n        {upper.xncas upper.xnboost upper.xtail upper.xclamp_sink
                     dummy:upper.xnref upper.xnref upper.xnout dummy:upper.xnref}
     lower_p        {dummy:lower.xin1/2 lower.xin1/2 lower.xin2/2 lower.xin2/2 lower.xin1/2 dummy:lower.xin1/2
                     lower.xpcas lower.xpboost dummy:lower.xpref lower.xpref lower.xpout dummy:lower.xpref
-                    lower.xtail}
+                    lower.xtail lower.xclamp_src}
     lower_n        {dummy:lower.xlcas1 lower.xlcas1 lower.xncas lower.xlcas2 lower.xccas dummy:lower.xlcas1
                     dummy:lower.xload1 lower.xload1 lower.xnout lower.xload2 lower.xcross dummy:lower.xload1
-                    lower.xpload}
+                    lower.xpload
+                    dummy:lower.xclamp_top lower.xclamp_top lower.xclamp dummy:lower.xclamp_top lower.xclamp_bot}
     bias_p         {dummy:bias.xppb bias.xppb bias.xpcasn bias.xpsplit bias.xpncas bias.xpsink bias.xpcl
                     bias.xrtail dummy:bias.xrtail bias.xppcas}
     bias_pair1     {dummy:bias.xrin1/2 bias.xrin1/2 bias.xrin2/2 dummy:bias.xrin1/2}
@@ -251,8 +261,8 @@ set trunks {
     {u_d1 l_d1 trim0}
     {u_d2 l_d2 trim1}
     {u_tail l_cross trim2}
-    {l_preg trim3}
-    {b_rtail}
+    {u_clamp_ref l_preg trim3}
+    {l_clamp_ref b_rtail}
     {b_rd1}
     {iref}
     {tunit}
