@@ -37,9 +37,8 @@ xcomp    out   vss    cap_cmim w=18u l=18u                                      
 * While the output rises, the mirror side under the NMOS cascode starves and
 * the booster drives gn toward ground (0.86 to 0.30 V at ss_cold), and gn came
 * back 80 to 150 ns after the output had passed 90 % of its step. The clamp
-* conducts once gn falls about 0.25 V (cold) to 0.35 V (hot) below its level,
-* which the replica of the cascode's gate-source voltage follows over the
-* corners.
+* holds gn within 0.22 V (cold) to 0.38 V (hot) of its level, which the
+* replica of the cascode's gate-source voltage follows over the corners.
 xclamp_src  clamp_ref pbias     vdd       vdd sg13_hv_pmos w=1u    l=2u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; 1 uA
 xclamp_top  clamp_ref clamp_ref clamp_mid vss sg13_hv_nmos w=8u    l=0.8u  ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u   ; two fingers of the clamp's size, at the clamp's source level
 xclamp_bot  clamp_mid clamp_mid vss       vss sg13_hv_nmos w=24u   l=0.8u  ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u  ; a ninth of the cascode's density sets the clamp below gn's level

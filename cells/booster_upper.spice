@@ -37,9 +37,8 @@ xcomp    out   vss    cap_cmim w=15u l=15u                                      
 * While the output falls, the mirror side above the PMOS cascode starves and
 * the booster drives gp toward VDD (1.78 to 2.51 V at ss_cold), and gp came
 * back 80 to 150 ns after the output had passed 90 % of its step. The clamp
-* conducts once gp rises about 0.25 V (cold) to 0.35 V (hot) above its level,
-* which the replica of the cascode's gate-source voltage follows over the
-* corners.
+* holds gp within 0.24 V (cold) to 0.38 V (hot) of its level, which the
+* replica of the cascode's gate-source voltage follows over the corners.
 xclamp_sink clamp_ref nbias     vss       vss sg13_hv_nmos w=0.5u  l=2u    ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; 1 uA
 xclamp_top  clamp_mid clamp_mid vdd       vdd sg13_hv_pmos w=24u   l=0.8u  ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u  ; a fifth of the cascode's density sets the clamp above gp's level
 xclamp_bot  clamp_ref clamp_ref clamp_mid vdd sg13_hv_pmos w=8u    l=0.8u  ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u   ; two fingers of the clamp's size, at the clamp's source level and body
