@@ -288,6 +288,40 @@ On the schematic of this circuit the hold loop read 64.0 to 67.5 degrees
 and the boosters 49.3 to 56.1 degrees (stability bench, schematic), so the
 drawn core loses 2 to 4 degrees to its wiring.
 
+The output clamps of the boosters (design failures, entry 42) moved every
+margin by 0.2 degrees or less. The table below gives the stability bench on
+the extracted core with the clamps (`signoff sim` at each corner, commit
+f0085be). The crossovers and lags moved by less than 1 %, and the boosters'
+lowest unity-gain frequency fell by about 2 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Hold-loop margin (deg)
+     - Booster margin (deg)
+     - Booster unity gain, lowest (MHz)
+   * - tt
+     - 63.1
+     - 49.3
+     - 11.3
+   * - ss_cold
+     - 61.0
+     - 50.4
+     - 12.3
+   * - ss_hot
+     - 61.9
+     - 52.4
+     - 6.9
+   * - ff_cold
+     - 63.7
+     - 46.3
+     - 14.9
+   * - ff_hot
+     - 64.7
+     - 49.1
+     - 8.8
+
 The VR follower's own loop (a folded flipped-voltage follower) was
 measured outside the macro with a loop broken at the shunt's gate by a
 1 GH choke, with the real bias cell and the S2 path as its load: 64 to 79

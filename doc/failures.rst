@@ -634,3 +634,85 @@ constant by the sampled gate. The hold loop still gives 224 uV at tt and
 255 uV at ff_hot from 1 kHz (schematic, drop path left out), led by the
 bias cell (163 to 181 uV, much of it through the drop that the bench must
 keep connected) and the OTA (128 to 150 uV). The row stays pending.
+
+42. Booster outputs driven toward a rail while the output slews
+===============================================================
+
+While the output slews, the input pair steers its whole tail to one side,
+the starve clamp holds the other mirror node near 0.6 V, and the triode
+copy fed by that node stops conducting. The booster on that side then has
+no loop and integrates its input difference until its output stops near a
+rail. On the falling step gp rose from 1.78 to 2.51 V at ss_cold (2.93 to
+3.46 V at ff_hot), and on the rising step gn fell from 0.86 to 0.30 V
+(0.67 to 0.12 V at ff_hot). The cascode stays off until its gate has come
+back, so the output overshot its final value by 52 mV on the falling step
+at ss_cold. The swing was measured on the schematic with a copy of the
+settle bench that saves gp and gn (`signoff sim --schematic` at the five
+corners, circuit of commit 6efcfe4), because the extracted core does not
+bring these nets out.
+
+Fix: a clamp at each booster's output, a PMOS from gp to VSS and an NMOS
+from VDD to gn. Its gate sits on a stack of two diodes carrying 1 uA, one
+at a fifth (upper) or a ninth (lower) of its cascode's current density and
+one of two clamp fingers at the clamp's source level, so the clamp level
+follows the cascode's gate-source voltage over the corners. The stacks add
+2 uA. A wider clamp (8 um over a denser replica) left 69.0 dB of edge gain
+at ff_hot and 70.9 dB at ss_hot (ota bench, schematic) and gave no shorter
+recovery at ff_hot (91 ns against 89), so it was not kept.
+
+The table gives the schematic figures before (commit 6efcfe4) and after
+(commit f0085be).
+The recovery is the time from the instant the output passes 90 % of its
+step until both gp and gn stay within 10 mV of their final values, taken
+as the worse of the two steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gp highest, before / after (V)
+     - gn lowest, before / after (V)
+     - Recovery, before (ns)
+     - Recovery, after (ns)
+   * - tt
+     - 3.144 / 2.778
+     - 0.164 / 0.498
+     - 125
+     - 74
+   * - ss_cold
+     - 2.506 / 2.017
+     - 0.304 / 0.610
+     - 131
+     - 66
+   * - ss_hot
+     - 2.532 / 2.293
+     - 0.179 / 0.399
+     - 148
+     - 79
+   * - ff_cold
+     - 3.460 / 3.026
+     - 0.158 / 0.535
+     - 111
+     - 71
+   * - ff_hot
+     - 3.456 / 3.293
+     - 0.121 / 0.321
+     - 119
+     - 89
+
+On the extracted core (`signoff sim` of each bench at the five corners,
+commit f0085be) the settle bench's worst error fell from 0.118 mV
+(ff_hot) to 0.079 mV (ff_hot), and to 0.008 mV at ss_hot from 0.097 mV.
+The figures before are those of the whole sign-off run of commit 26bb29a,
+the same circuit without the clamps.
+The residual's slope at the read instant is at most 0.0031 mV/ns (ff_hot),
+against 0.012 mV/ns at ss_hot before. The slew rates did not change (6.9
+to 9.0 V/us rising, 8.8 to 9.3 V/us falling). The stability rows read 61.0
+degrees for the hold loop (ss_cold) and 46.3 degrees for the boosters
+(ff_cold), 0.2 degrees or less from before. The edge gain is 78.8 dB at
+ff_hot (81.9 dB before) and the mid-scale gain 112.5 dB. The function
+rows give at most 0.296 mV (ff_hot), the supply current 267.7 uA at tt
+(264.9 uA before), and the trim bench at ss_hot with two samples met
+midscale_trimmed at 0.050 and 0.472 mV (codes 12 and 21). The clamp is
+kept, but the plan's 40 ns recovery is not met at any corner, so the row
+stays pending.
