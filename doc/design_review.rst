@@ -523,6 +523,57 @@ and the repeated transient (at 1e-5) gave 0.0994 mV, as the run at 1e-5
 did. The search at 1e-4
 took 195 CPU s for that sample against 257 s at 1e-5.
 
+With VR the whole run grew by the supply_step, noise and follower
+benches and by the follower's nodes in every transient, so four settings
+were made lighter where a check shows that the figures do not move. Each
+check ran both settings on one circuit (commit 6efcfe4, extracted buffer
+core, ``signoff sim`` at one corner, the trim bench with two mismatch
+samples). The function and stress benches' largest step went from 0.5 ns
+to 1 ns, the trim search gives each code two clock cycles in place of
+three, and the sfdr bench runs at the configuration's reltol of 1e-4 in
+place of 1e-5. The trim DAC fault is judged by a row of its own at tt
+(trim_step_typical), so that it costs one model run and not five.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner and figure
+     - Before
+     - After
+     - Tenth of the margin
+     - CPU s, before and after
+   * - function, tt, error_mv
+     - 0.1931 mV
+     - 0.1930 mV
+     - 0.98 mV
+     - 300, 216
+   * - function, tt, gap_min_ns
+     - 3.70 ns
+     - 3.70 ns
+     - 0.17 ns
+     - (same run)
+   * - stress, tt, max_device_v and well_forward_v
+     - 3.4428 V, 0.3418 V
+     - 3.4428 V, 0.3417 V
+     - (rows pending)
+     - 297, 228
+   * - trim, ss_hot, error after trim, samples 1 and 2
+     - 0.4806, 0.1018 mV
+     - 0.4781, 0.0993 mV
+     - 0.10 mV
+     - 124, 89 a sample
+   * - sfdr, tt, sfdr_db
+     - 83.728 dB
+     - 83.805 dB
+     - 1.37 dB
+     - 1427, 895
+
+The CPU times are user times of ``signoff sim`` while six to eight other
+runs shared the eight cores. Opening the stability bench's loops at 10
+points a decade in place of 20 was tried too (commit d197e5f, ss_cold): it
+moved the hold-loop margin by 0.12 degrees and saved no time, since each AC
+run's operating point dominates it, and it was not kept.
+
 4. Offset breakdown by device group (R7)
 ========================================
 
