@@ -6,11 +6,11 @@
 
 * reference diode and trim step
 xstep    iref   nbias  vss   rppd w=1u l=12.5u b=0                            ; IREF across it is the trim step: 0.58 to 0.76 mV a code at the output in the 100-sample trim sweep, 16 codes cover 4.1 sigma
-xnref    nbias  nbias  vss   vss   sg13_hv_nmos w=5u   l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 10 uA
+xnref    nbias  nbias  vss   vss   sg13_hv_nmos w=10u  l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 10 uA, four times the gate area of 5u/2u for half its flicker noise
 
 * p bias
-xnpb     pbias  nbias  vss   vss   sg13_hv_nmos w=5u   l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 10 uA
-xppb     pbias  pbias  vdd   vdd   sg13_hv_pmos w=10u  l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 1 uA per um of tail width
+xnpb     pbias  nbias  vss   vss   sg13_hv_nmos w=10u  l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 10 uA, as xnref
+xppb     pbias  pbias  vdd   vdd   sg13_hv_pmos w=20u  l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; 1 uA per um of tail width, area as xnref
 
 * cross cascode gate, two diodes above VSS
 xpcasn   vcasn  pbias  vdd   vdd   sg13_hv_pmos w=5u   l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 5 uA

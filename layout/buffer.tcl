@@ -72,9 +72,9 @@ set devices {
     lower.xcomp       c     18    18    -    gn        vss       -
 
     bias.xstep        r     1     12.5  -    iref      nbias     vss
-    bias.xnref        n     5     2     1    nbias     nbias     vss
-    bias.xnpb         n     5     2     1    pbias     nbias     vss
-    bias.xppb         p     10    2     1    pbias     pbias     vdd
+    bias.xnref        n     10    4     1    nbias     nbias     vss
+    bias.xnpb         n     10    4     1    pbias     nbias     vss
+    bias.xppb         p     20    4     1    pbias     pbias     vdd
     bias.xpcasn       p     5     2     1    vcasn     pbias     vdd
     bias.xncasn1      n     12    1     1    vcasn     vcasn     b_casnm
     bias.xncasn2      n     1     2     1    b_casnm   b_casnm   vss
