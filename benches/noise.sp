@@ -45,7 +45,9 @@ lservo   servo   x       1e12
 
 * Newton start in the hold state, as in the stability bench
 .nodeset v(phi1)=0 v(phi1b)={vdd} v(phi1e)=0 v(phi1eb)={vdd} v(phi1r)=0 v(phi1rb)={vdd} v(phi2)={vdd} v(phi2b)=0 v(gap_hold)=0 v(gap_trackb)={vdd}
-.nodeset v(iref)=0.9 v(xbuffer.nbias)=0.88
+* pbias about 1 V below VDD: without it the schematic found no operating
+* point at ff_cold once the bias reference devices were enlarged
+.nodeset v(iref)=0.9 v(xbuffer.nbias)=0.88 v(xbuffer.pbias)={vdd-1}
 .nodeset v(xswitch.well)=0 v(xswitch.b)=0 v(xswitch.t)={vdd} v(xswitch.n)={vdd} v(bot)={vdd/2}
 .nodeset v(xbuffer.xbias_rd1)=0.9 v(xbuffer.tunit)=0.7 v(xbuffer.xbias_rtail)=2.1
 .nodeset v(xbuffer.xbias.rd1)=0.9 v(xbuffer.xbias.rtail)=2.1
