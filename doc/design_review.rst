@@ -864,5 +864,110 @@ xsrcd, xdiode, xsample and the drop resistors left out), close to the
 plan's 30 uV; the bias line's share through the drop cannot be separated
 by generator. The other groups moved by less than 20 % against the circuit
 before VR, and the hold switches fell from 27.5 to 20.6 uV at ss_hot with
-S5p gone. The row noise stands in signoff/pending (design failures, entry
-39).
+S5p gone.
+
+Two more attempts followed (design failures, entries 40 and 41). Holding
+the follower's gate in the bench, with its switch open and node 0 lifted
+to the gate's level, gave 213.6 uV at tt on the extracted core but no
+operating point at ff_cold, so the bench still counts the drop. The bias
+cell's reference devices (xnref, xnpb and xppb) were then given four times
+their gate area at the same W/L, which halves their flicker noise. The
+table below gives the breakdown after that change (``make
+noise-breakdown`` at this commit, schematic, the input switch and the
+clock generator now in rows of their own).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - input pair and tail
+     - 79.7
+     - 69.6
+     - 90.1
+     - 72.1
+     - 92.6
+   * - fixed sinks and clamps
+     - 53.6
+     - 45.8
+     - 61.4
+     - 47.4
+     - 62.9
+   * - mirrors and references
+     - 86.9
+     - 74.2
+     - 100.6
+     - 76.8
+     - 103.0
+   * - output cascodes
+     - 16.8
+     - 15.3
+     - 19.3
+     - 15.3
+     - 19.1
+   * - upper booster
+     - 60.2
+     - 52.8
+     - 69.7
+     - 55.2
+     - 71.2
+   * - lower booster
+     - 49.0
+     - 40.0
+     - 56.5
+     - 43.6
+     - 59.7
+   * - trim DAC and replica
+     - 43.9
+     - 38.1
+     - 45.3
+     - 42.7
+     - 49.6
+   * - VR follower and its drop
+     - 157.4
+     - 153.8
+     - 168.5
+     - 143.5
+     - 157.6
+   * - bias
+     - 140.7
+     - 126.8
+     - 148.5
+     - 132.4
+     - 154.2
+   * - hold switches
+     - 15.6
+     - 15.6
+     - 20.7
+     - 12.2
+     - 17.4
+   * - input switch
+     - 1.6
+     - 1.2
+     - 1.6
+     - 1.4
+     - 2.1
+   * - clock generator
+     - 7.7
+     - 5.7
+     - 7.8
+     - 7.1
+     - 9.4
+   * - hold loop in all
+     - 264.4
+     - 241.9
+     - 288.8
+     - 242.2
+     - 289.2
+
+The bias line fell by about a fifth at every corner (176.2 to 140.7 uV at
+tt) and the trim replica's share with it (49.3 to 43.9 uV), while the
+other groups moved by less than 4 uV. What is left of the bias line is
+mostly the thermal and gate noise of the three devices, which their size
+does not change. On the extracted
+core the estimate is 300.7 to 355.9 uV (ss_cold, ff_hot) against 335.3 to
+393.7 uV before. The row noise stands in signoff/pending.
