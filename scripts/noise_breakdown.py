@@ -58,21 +58,24 @@ def group_of(generator: str) -> str:
     return OTHER
 
 
+def from_1khz(generator: str) -> bool:
+    return (group_of(generator) in ("hold switches", "input switch")
+            or noise_estimate.is_gate_junction(generator))
+
+
 def breakdown(full: Mapping[str, float], band: Mapping[str, float]) -> Dict[str, float]:
     """uV rms at the output per group: generators of the hold loop from 1 Hz,
-    the hold cell's and the input switch's from 1 kHz, as the estimate counts
-    them; groups in the table's order, then other and the total."""
+    the hold cell's, the input switch's and the buffer's junction shot noise
+    from 1 kHz, as the estimate counts them; groups in the table's order,
+    then other and the total."""
     power: Dict[str, float] = {name: 0.0 for name, _ in GROUPS}
     power[OTHER] = 0.0
     for generator, value in full.items():
-        group = group_of(generator)
-        if group in ("hold switches", "input switch"):
-            continue
-        power[group] += value * value
+        if not from_1khz(generator):
+            power[group_of(generator)] += value * value
     for generator, value in band.items():
-        group = group_of(generator)
-        if group in ("hold switches", "input switch"):
-            power[group] += value * value
+        if from_1khz(generator):
+            power[group_of(generator)] += value * value
     result = {name: math.sqrt(value) * 1e6 for name, value in power.items()}
     result["total"] = math.sqrt(sum(power.values())) * 1e6
     return result

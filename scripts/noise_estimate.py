@@ -29,6 +29,7 @@ DENSITY_AT_HZ      = 1e5
 # top-level instances of the hold configuration
 GROUPS             = ("xbuffer", "xhold", "xswitch", "xclock")
 POLY_NOISE         = "body thermal noise"
+JUNCTION_NOISE     = ("_ibd", "_ibs")
 
 
 class NoiseError(RuntimeError):
@@ -258,6 +259,12 @@ def group_power(generators: Mapping[str, float]) -> Dict[str, float]:
     return groups
 
 
+def is_gate_junction(generator: str) -> bool:
+    """Junction shot noise of a buffer device, which reaches the output
+    below 1 kHz only through the follower's floating gate."""
+    return group_of(generator) == "xbuffer" and generator.endswith(JUNCTION_NOISE)
+
+
 def estimate(lines: Sequence[str], spectrum: Tuple[numpy.ndarray, numpy.ndarray],
              full: Tuple[float, Dict[str, float]], band: Tuple[float, Dict[str, float]],
              vdd: Optional[float] = None) -> Dict[str, float]:
@@ -266,7 +273,9 @@ def estimate(lines: Sequence[str], spectrum: Tuple[numpy.ndarray, numpy.ndarray]
     The total counts every generator from 1 kHz up and the buffer's own from
     1 Hz up. Below 1 kHz the floating top plate turns the off switches'
     junction shot noise into a 1/f2 density, which the macro resets in every
-    track phase, so the hold cell is left out there.
+    track phase, so the hold cell is left out there. The follower's held
+    gate floats in the same way and is refreshed by phi1r, so the buffer's
+    junction shot noise is left out below 1 kHz too.
     """
     records = read_records(lines)
     temps = read_temperatures(lines)
@@ -295,9 +304,12 @@ def estimate(lines: Sequence[str], spectrum: Tuple[numpy.ndarray, numpy.ndarray]
     if not poly:
         raise NoiseError("no poly resistor makes thermal noise")
 
-    full_groups = group_power(full_generators)
-    band_groups = group_power(band_generators)
+    full_groups = group_power({n: v for n, v in full_generators.items() if not is_gate_junction(n)})
+    band_groups = group_power({n: v for n, v in band_generators.items() if not is_gate_junction(n)})
+    junction_full = sum(v * v for n, v in full_generators.items() if is_gate_junction(n))
+    junction_band = sum(v * v for n, v in band_generators.items() if is_gate_junction(n))
     buffer_low = max(full_groups["xbuffer"] - band_groups["xbuffer"], 0.0)
+    junction_low = max(junction_full - junction_band, 0.0)
     hold_low = max(full_groups["xhold"] - band_groups["xhold"], 0.0)
     in_band = band_power + buffer_low
     sampled_power = sampled_noise(temps[0], records["noise_cs"], records["noise_gain"])
@@ -308,8 +320,9 @@ def estimate(lines: Sequence[str], spectrum: Tuple[numpy.ndarray, numpy.ndarray]
         "cs_pf": records["noise_cs"] * 1e12,
         "top_plate_pf": records["noise_cs"] * (records["noise_gain"] - 1.0) * 1e12,
         "ktc_noise_uv": math.sqrt(sampled_power) * micro,
-        "buffer_noise_uv": math.sqrt(full_groups["xbuffer"]) * micro,
+        "buffer_noise_uv": math.sqrt(full_groups["xbuffer"] + junction_band) * micro,
         "buffer_flicker_below_1khz_uv": math.sqrt(buffer_low) * micro,
+        "gate_junction_below_1khz_uv": math.sqrt(junction_low) * micro,
         "hold_noise_above_1khz_uv": math.sqrt(band_groups["xhold"]) * micro,
         "hold_noise_below_1khz_uv": math.sqrt(hold_low) * micro,
         "output_noise_above_1khz_uv": math.sqrt(band_power) * micro,

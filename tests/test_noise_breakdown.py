@@ -56,6 +56,16 @@ def test_known_sum_and_hold_band():
     assert result["total"] == pytest.approx(math.hypot(50.0, 12.0))
 
 
+def test_buffer_junction_counts_from_1khz():
+    junction = "n.xbuffer.xvr.xsample.nsg13_hv_pmos_ibd"
+    follower = "n.xbuffer.xvr.xfollow.nsg13_hv_nmos_idid"
+    full = {junction: 200e-6, follower: 30e-6}
+    band = {junction: 8e-6, follower: 20e-6}
+    result = noise_breakdown.breakdown(full, band)
+    assert result["VR"] == pytest.approx(math.hypot(30.0, 8.0))
+    assert result["total"] == pytest.approx(math.hypot(30.0, 8.0))
+
+
 def test_corner_fails_without_totals(tmp_path):
     with pytest.raises(NoiseError):
         noise_breakdown.corner_breakdown(tmp_path)

@@ -202,6 +202,37 @@ def test_hold_noise_below_1khz_is_left_out_and_buffer_flicker_kept():
     assert figures["hold_loop_noise_uv"] < 0.5 * math.sqrt(full_power) * 1e6
 
 
+def test_gate_junction_noise_is_left_out_below_1khz():
+    # the held gate's junction shot noise below 1 kHz against buffer flicker
+    band_total = totals(GENERATORS)[0]
+    frequency = logspace(1, 1e10)
+    density = numpy.where(frequency < 1e3, 600e-6 / math.sqrt(1e3),
+                          band_total / math.sqrt(1e10 - 1e3))
+    full_power = noise_estimate.integrate_power(frequency, density)
+    band_power = noise_estimate.integrate_power(frequency, density, low=1e3)
+    band_generators = band_of(GENERATORS, math.sqrt(band_power) / band_total)
+    low_power = full_power - band_power
+    junction = "n.xbuffer.xvr.xsample.nsg13_hv_pmos_ibd"
+    full_generators = dict(band_generators)
+    full_generators[junction] = math.sqrt(low_power * 0.9)
+    full_generators["n.xbuffer.x9.nsg13_hv_pmos_flicker"] = math.sqrt(low_power * 0.1)
+    figures = noise_estimate.estimate(run_log(), (frequency, density),
+                                      totals(full_generators), totals(band_generators))
+    assert figures["gate_junction_below_1khz_uv"] == pytest.approx(
+        math.sqrt(low_power * 0.9) * 1e6, rel=1e-6)
+    assert figures["buffer_flicker_below_1khz_uv"] == pytest.approx(
+        math.sqrt(low_power * 0.1) * 1e6, rel=1e-6)
+    assert figures["hold_loop_noise_uv"] == pytest.approx(
+        math.sqrt(band_power + low_power * 0.1) * 1e6, rel=1e-6)
+
+
+def test_gate_junction_is_a_buffer_junction_generator():
+    assert noise_estimate.is_gate_junction("n.xbuffer.x257.nsg13_hv_pmos_ibd")
+    assert noise_estimate.is_gate_junction("n.xbuffer.xvr.xsample.nsg13_hv_pmos_ibs")
+    assert not noise_estimate.is_gate_junction("n.xbuffer.x257.nsg13_hv_pmos_idid")
+    assert not noise_estimate.is_gate_junction("n.xhold.xs5n.nsg13_hv_nmos_ibd")
+
+
 def test_negative_generator_fails():
     generators = dict(GENERATORS)
     generators["n.xhold.xs3n.nsg13_hv_nmos_idid"] = -20e-6
