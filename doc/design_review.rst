@@ -866,15 +866,14 @@ by generator. The other groups moved by less than 20 % against the circuit
 before VR, and the hold switches fell from 27.5 to 20.6 uV at ss_hot with
 S5p gone.
 
-Two more attempts followed (design failures, entries 40 and 41). Holding
-the follower's gate in the bench, with its switch open and node 0 lifted
-to the gate's level, gave 213.6 uV at tt on the extracted core but no
-operating point at ff_cold, so the bench still counts the drop. The bias
-cell's reference devices (xnref, xnpb and xppb) were then given four times
-their gate area at the same W/L, which halves their flicker noise. The
-table below gives the breakdown after that change (``make
-noise-breakdown`` at this commit, schematic, the input switch and the
-clock generator now in rows of their own).
+Two more attempts followed (design failures, entries 40 and 41). The bias
+cell's reference devices (xnref, xnpb and xppb) were given four times their
+gate area at the same W/L, which halves their flicker noise. The bench now
+holds the follower's gate: its switch is open as in hold, node 0 is lifted
+to the gate's level, and the buffer's junction shot noise counts from
+1 kHz, because phi1r refreshes the gate in every cycle. The table below
+gives the breakdown after both (``make noise-breakdown`` at this commit,
+schematic, the input switch and the clock generator in rows of their own).
 
 .. list-table::
    :header-rows: 1
@@ -886,7 +885,7 @@ clock generator now in rows of their own).
      - ff_cold
      - ff_hot
    * - input pair and tail
-     - 79.7
+     - 79.6
      - 69.6
      - 90.1
      - 72.1
@@ -911,10 +910,10 @@ clock generator now in rows of their own).
      - 19.1
    * - upper booster
      - 60.2
-     - 52.8
-     - 69.7
+     - 52.7
+     - 69.6
      - 55.2
-     - 71.2
+     - 71.1
    * - lower booster
      - 49.0
      - 40.0
@@ -922,23 +921,23 @@ clock generator now in rows of their own).
      - 43.6
      - 59.7
    * - trim DAC and replica
-     - 43.9
-     - 38.1
-     - 45.3
-     - 42.7
-     - 49.6
-   * - VR follower and its drop
-     - 157.4
-     - 153.8
-     - 168.5
-     - 143.5
-     - 157.6
+     - 33.5
+     - 29.9
+     - 36.2
+     - 31.2
+     - 37.3
+   * - VR follower
+     - 30.7
+     - 27.5
+     - 34.5
+     - 28.0
+     - 35.4
    * - bias
-     - 140.7
-     - 126.8
-     - 148.5
-     - 132.4
-     - 154.2
+     - 93.9
+     - 79.1
+     - 103.6
+     - 86.9
+     - 112.9
    * - hold switches
      - 15.6
      - 15.6
@@ -958,16 +957,16 @@ clock generator now in rows of their own).
      - 7.1
      - 9.4
    * - hold loop in all
-     - 264.4
-     - 241.9
-     - 288.8
-     - 242.2
-     - 289.2
+     - 185.1
+     - 158.9
+     - 210.1
+     - 167.4
+     - 218.9
 
-The bias line fell by about a fifth at every corner (176.2 to 140.7 uV at
-tt) and the trim replica's share with it (49.3 to 43.9 uV), while the
-other groups moved by less than 4 uV. What is left of the bias line is
-mostly the thermal and gate noise of the three devices, which their size
-does not change. On the extracted
-core the estimate is 300.7 to 355.9 uV (ss_cold, ff_hot) against 335.3 to
-393.7 uV before. The row noise stands in signoff/pending.
+The VR line is now 27.5 to 35.4 uV, close to the plan's 30 uV, and the
+bias line 79.1 to 112.9 uV, mostly the thermal and gate noise of xnref,
+xnpb and xppb, which their size does not change. The OTA's mirrors (74 to
+103 uV) and pair (70 to 93 uV) and the boosters (40 to 71 uV) come next.
+The hold loop gives 158.9 to 218.9 uV without kT/C. On the extracted core
+the estimate is 173.4 to 244.1 uV (ss_cold, ff_hot), against 335.3 to
+393.7 uV before both attempts. The row noise stands in signoff/pending.

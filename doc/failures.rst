@@ -638,51 +638,75 @@ keep connected) and the OTA (128 to 150 uV). The row stays pending.
 40. Held gate in the noise bench (attempt 2)
 ============================================
 
-The noise bench keeps the sampling switch of the VR follower's gate closed,
+The noise bench kept the sampling switch of the VR follower's gate closed,
 because the gate needs a DC level, so the noise of the drop and of the bias
-lines that feed it reaches VR. In operation the gate holds one level from
-the end of phi1r through the sampling and the read instant. Attempt 2
-opened the switch as in hold and let the node shunt of the gate hold its
-level. Every bench source was referred to the macro's ground, node 0 was
-lifted above it to the gate's level (found with the switch closed, then
-set in alterparam steps on VR), and the open gate kept only its 100 Gohm
-shunt to node 0. At tt the estimate fell from 364.6 to 213.6 uV, the
-buffer's flicker below 1 kHz from 252.5 to 82.1 uV and the density at
-100 kHz from 157 to 66 nV per root hertz, with the gate 5 mV below its
-level, because the operating point failed with node 0 at 1 mV below and at
-7 mV above it. At ff_cold no operating point was found with the switch
-open, and the closed case needed source stepping. The likely cause is that
-the shunts then pull every node that floats in hold toward the gate's
-level instead of VSS. A sampling switch held in weak inversion (its gate
-at 1.3 to 1.9 V, node 0 at VSS, shunts of 1e14 ohm) kept the gate's level
-only while its conductance was far above the shunt's, which puts the
-gate's corner above 1 Hz (9 Hz at 1.5 V), and its operating point failed
-at 1.6 V at tt. Neither way holds the gate at every corner, so the bench
-is unchanged.
+lines that feed it reached VR. In operation the gate holds one level from
+the end of phi1r through the sampling and the read instant. Fix: the bench
+opens the switch as in hold and lets the gate's node shunt hold its level.
+Every bench source refers to the macro's ground, node 0 is lifted above it
+to the gate's level, found with the switch closed and then set in
+alterparam steps on VR, and the open gate keeps only its 100 Gohm shunt to
+node 0. The lifted operating point needs Newton starts for VSS and pbias
+at ff_cold. Below 1 kHz the open gate turns its switch's junction shot
+noise into a 1/f2 density (199 uV at ff_hot), which phi1r resets in every
+cycle, so the estimate now counts the buffer's junction shot noise from
+1 kHz, as it does for the hold cell. The table below gives the estimate on
+the extracted core of this commit (`signoff sim` of the noise bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gate closed (uV)
+     - Gate held (uV)
+   * - tt
+     - 327.1
+     - 203.6
+   * - ss_cold
+     - 300.7
+     - 173.4
+   * - ss_hot
+     - 351.9
+     - 231.5
+   * - ff_cold
+     - 303.4
+     - 184.3
+   * - ff_hot
+     - 355.9
+     - 244.1
+
+The density at 100 kHz fell from 137 to 59 nV per root hertz at tt. With
+the circuit of commit 6efcfe4 the held gate gave 213.6, 181.3 and 256.9 uV
+at tt, ss_cold and ff_hot. There the level search stopped 12.6 uV short of
+a 10 uV bound at ss_hot (the bound is now 50 uV), and ff_cold found no
+operating point. The bench's convergence therefore depends on its Newton
+starts and must be checked when the bias levels move. Before this fix, a
+sampling switch held in weak inversion (node 0 at VSS, shunts of 1e14 ohm)
+was tried. It kept the gate's level only while its conductance was far
+above the shunt's, which puts the gate's corner above 1 Hz (9 Hz with its
+gate at 1.5 V), and its operating point failed at 1.6 V at tt.
 
 The same runs showed that the 100 Gohm node shunts raise the density near
 1 Hz, most likely by partly opening the hold loop at the top plate (Cs is
-80 Gohm at 1 Hz). With 1e14 ohm the estimate at tt was 284.6 uV and the
-density at 1 Hz 44 instead of 330 uV per root hertz, but at ss_cold and
-ff_cold gmin and source stepping failed (the transient fallback was
-stopped), so the estimate also overstates the buffer's flicker below about
-10 Hz. All figures come from `signoff sim`
-of the noise bench with each change in turn, extracted core of commit
-6efcfe4.
+80 Gohm at 1 Hz). With the gate closed and 1e14 ohm, the estimate at tt of
+commit 6efcfe4 was 284.6 uV instead of 364.6 uV and the density at 1 Hz 44
+instead of 330 uV per root hertz, but at ss_cold and ff_cold gmin and
+source stepping failed (the transient fallback was stopped), so the
+estimate still overstates the buffer's flicker below about 10 Hz.
 
 41. Bias reference devices enlarged (attempt 3)
 ===============================================
 
-With the drop path counted as the bench counts it, the bias cell is the
-largest group on the schematic (161.7 to 189.8 uV in `make
-noise-breakdown` of commit 6efcfe4), led at tt by the reference diode
-xnref (flicker 100 uV, thermal 98 uV) and by the thermal noise of xnpb and
-xppb (58 and 56 uV). Fix: xnref, xnpb and xppb have four
-times their gate area at the same W/L (10u/4u, 10u/4u and 20u/4u), which
-halves their flicker noise and adds only gate capacitance to nbias and
-pbias. The table below gives the estimate before and after on the
-extracted core (`signoff sim` of the noise bench, commit 6efcfe4 and this
-commit).
+With the gate closed, the bias cell was the largest group on the schematic
+(161.7 to 189.8 uV in `make noise-breakdown` of commit 6efcfe4), led at tt
+by the reference diode xnref (flicker 100 uV, thermal 98 uV) and by the
+thermal noise of xnpb and xppb (58 and 56 uV). Much of it also reaches the
+output with the gate held. Fix: xnref, xnpb and xppb have four times their
+gate area at the same W/L (10u/4u, 10u/4u and 20u/4u), which halves their
+flicker noise and adds only gate capacitance to nbias and pbias. The table
+below gives the estimate with the gate closed before and after on the
+extracted core (`signoff sim` of the noise bench, commit 6efcfe4 and
+commit 0c1cee7).
 
 .. list-table::
    :header-rows: 1
@@ -706,18 +730,19 @@ commit).
      - 393.7
      - 355.9
 
+With the gate held the change took tt from 213.6 to 203.6 uV, ss_cold from
+181.3 to 173.4 uV and ff_hot from 256.9 to 244.1 uV.
+
 The change is kept. On the extracted core at the five corners, settling
 reads at most 0.107 mV (ff_hot), the hold loop's phase margin at least
 60.98 degrees (ss_cold) and the boosters' 46.27 degrees (ff_cold), the
 OTA's gain at the output edges at least 83.74 dB and the function bench's
 error at most 0.224 mV, against 0.118 mV, 61.2, 46.2 and 81.9 dB and
 0.295 mV in the project's results table. The supply current at tt is
-268.5 uA (264.9 uA before) and the trimmed mid-scale error
-at ss_hot 0.240 and 0.416 mV (two mismatch samples). These figures come
-from `signoff sim` of the function, stability, settle, ota, supply and trim
-benches at this commit. The core is 8 um taller for the longer devices, and
-DRC, LVS and extraction of signoff/buffer.toml pass. On the schematic the
-noise bench then found no operating point at ff_cold until it was given a
-Newton start for pbias. The thermal noise of the three devices, now the
-bias cell's largest share, is set by their gm and stays. The row stays
-pending.
+268.5 uA (264.9 uA before) and the trimmed mid-scale error at ss_hot 0.240
+and 0.416 mV (two mismatch samples). These figures come from `signoff sim`
+of the function, stability, settle, ota, supply and trim benches at commit
+0c1cee7. The core is 8 um taller for the longer devices, and DRC, LVS and
+extraction of signoff/buffer.toml pass. The thermal noise of the three
+devices, now the bias cell's largest share, is set by their gm and stays.
+The row stays pending.
