@@ -651,7 +651,8 @@ at ff_cold. Below 1 kHz the open gate turns its switch's junction shot
 noise into a 1/f2 density (199 uV at ff_hot), which phi1r resets in every
 cycle, so the estimate now counts the buffer's junction shot noise from
 1 kHz, as it does for the hold cell. The table below gives the estimate on
-the extracted core of this commit (`signoff sim` of the noise bench).
+the extracted core (`signoff sim` of the noise bench, the gate closed at
+commit 0c1cee7 and held at this commit, the same circuit).
 
 .. list-table::
    :header-rows: 1
