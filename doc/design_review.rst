@@ -981,5 +981,109 @@ xsrcd, xdiode, xsample and the drop resistors left out), close to the
 plan's 30 uV; the bias line's share through the drop cannot be separated
 by generator. The other groups moved by less than 20 % against the circuit
 before VR, and the hold switches fell from 27.5 to 20.6 uV at ss_hot with
-S5p gone. The row noise stands in signoff/pending (design failures, entry
-39).
+S5p gone.
+
+Two more attempts followed (design failures, entries 40 and 41). The bias
+cell's reference devices (xnref, xnpb and xppb) were given four times their
+gate area at the same W/L, which halves their flicker noise. The bench now
+holds the follower's gate: its switch is open as in hold, node 0 is lifted
+to the gate's level, and the buffer's junction shot noise counts from
+1 kHz, because phi1r refreshes the gate in every cycle. The table below
+gives the breakdown after both (``make noise-breakdown`` at this commit,
+schematic, the input switch and the clock generator in rows of their own).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - input pair and tail
+     - 79.6
+     - 69.6
+     - 90.1
+     - 72.1
+     - 92.6
+   * - fixed sinks and clamps
+     - 53.6
+     - 45.8
+     - 61.4
+     - 47.4
+     - 62.9
+   * - mirrors and references
+     - 86.9
+     - 74.2
+     - 100.6
+     - 76.8
+     - 103.0
+   * - output cascodes
+     - 16.8
+     - 15.3
+     - 19.3
+     - 15.3
+     - 19.1
+   * - upper booster
+     - 60.2
+     - 52.7
+     - 69.6
+     - 55.2
+     - 71.1
+   * - lower booster
+     - 49.0
+     - 40.0
+     - 56.5
+     - 43.6
+     - 59.7
+   * - trim DAC and replica
+     - 33.5
+     - 29.9
+     - 36.2
+     - 31.2
+     - 37.3
+   * - VR follower
+     - 30.7
+     - 27.5
+     - 34.5
+     - 28.0
+     - 35.4
+   * - bias
+     - 93.9
+     - 79.1
+     - 103.6
+     - 86.9
+     - 112.9
+   * - hold switches
+     - 15.6
+     - 15.6
+     - 20.7
+     - 12.2
+     - 17.4
+   * - input switch
+     - 1.6
+     - 1.2
+     - 1.6
+     - 1.4
+     - 2.1
+   * - clock generator
+     - 7.7
+     - 5.7
+     - 7.8
+     - 7.1
+     - 9.4
+   * - hold loop in all
+     - 185.1
+     - 158.9
+     - 210.1
+     - 167.4
+     - 218.9
+
+The VR line is now 27.5 to 35.4 uV, close to the plan's 30 uV, and the
+bias line 79.1 to 112.9 uV, mostly the thermal and gate noise of xnref,
+xnpb and xppb, which their size does not change. The OTA's mirrors (74 to
+103 uV) and pair (70 to 93 uV) and the boosters (40 to 71 uV) come next.
+The hold loop gives 158.9 to 218.9 uV without kT/C. On the extracted core
+the estimate is 173.4 to 244.1 uV (ss_cold, ff_hot), against 335.3 to
+393.7 uV before both attempts. The row noise stands in signoff/pending.
