@@ -472,14 +472,20 @@ cell each near 50 to 125 uV; those shares are about the same with VR
 
 The supply_step bench (``benches/supply_step.sp``, a row of the project's
 own) runs two copies of the whole macro side by side, one on a quiet
-supply and one whose supply steps up by 10 mV 100 ns into each of three
-holds (0.2 V, VDD/2 and VDD - 0.2 V) and back after the read instant. VCM,
-the reference supply and the input stay quiet, and the high trim pin
-follows each copy's own supply as it would from logic. The difference of
-the two held outputs at the read instant, 300 ns after the step, is the
-change, and its largest value after the step the peak. The table gives the
-worst of the three levels (``signoff sim`` of the supply_step bench at
-commit 2b2eed8, the circuit of this commit, extracted core).
+supply and one whose supply steps up 100 ns into each of three holds
+(0.2 V, VDD/2 and VDD - 0.2 V) and back after the read instant. VCM, the
+reference supply and the input stay quiet, and the high trim pin follows
+each copy's own supply as it would from logic. The difference of the two
+held outputs at the read instant, 300 ns after the step, is the change,
+and its largest value after the step is the peak. The row
+supply_step_change bounds the change for a 10 mV step to 0.1 mV.
+
+The table gives the worst of the three levels for steps of 10 mV and
+100 mV at the five corners and at the tt process with VDD at 2.7 V. The
+figures come from ``signoff sim`` of the supply_step bench at this commit
+(``--at step=0.01,0.1`` at each corner, with ``--at vdd=2.7`` added at
+tt), on the extracted buffer core with the switch, hold and clock cells as
+schematics.
 
 .. list-table::
    :header-rows: 1
@@ -490,31 +496,63 @@ commit 2b2eed8, the circuit of this commit, extracted core).
      - ss_hot
      - ff_cold
      - ff_hot
-   * - held change at the read instant (mV)
+     - tt, 2.7 V
+   * - held change at the read instant, 10 mV step (mV)
      - 0.003
      - 0.011
      - 0.020
      - 0.002
      - 0.011
-   * - the same per volt of VDD (mV/V)
-     - 0.3
-     - 1.1
-     - 2.0
-     - 0.2
-     - 1.1
-   * - peak within 300 ns of the step (mV)
+     - 0.010
+   * - held change at the read instant, 100 mV step (mV)
+     - 0.029
+     - 0.085
+     - 0.155
+     - 0.036
+     - 0.141
+     - 0.082
+   * - the same per volt of VDD, 10 mV step (mV/V)
+     - 0.32
+     - 1.07
+     - 1.97
+     - 0.22
+     - 1.10
+     - 0.99
+   * - the same per volt of VDD, 100 mV step (mV/V)
+     - 0.29
+     - 0.85
+     - 1.55
+     - 0.35
+     - 1.41
+     - 0.82
+   * - peak within 300 ns of the step, 10 mV step (mV)
      - 1.98
      - 1.86
      - 2.16
      - 2.00
      - 2.00
+     - 1.88
+   * - peak within 300 ns of the step, 100 mV step (mV)
+     - 18.7
+     - 17.3
+     - 19.2
+     - 18.9
+     - 19.1
+     - 17.5
 
-The step's peak has decayed by the read instant at every corner, and the
-row's 0.1 mV is met with a margin of five. Before VR the held output moved
-by 79 to 87 mV per volt of VDD at 2.7 V (``make psrr`` at commit 71b61c9),
-because the input pair's tail source ran in triode with its gates at VCM.
-A 100 mV step and the 2.7 V supply at the tt process were not run on this
-circuit. The ripple bench (``make psrr``) was not run again.
+The peak has decayed by the read instant in every case, and for a 10 mV
+step the row is met with a margin of five. The held change is not linear
+in the step. Per volt, the 100 mV step moves the held output 8 to 21 %
+less than the 10 mV step at tt, ss_cold, ss_hot and at 2.7 V, 28 % more at
+ff_hot and 62 % more at ff_cold, where the 10 mV change is only 2 uV. A
+100 mV step moves the held output by up to 0.155 mV (ss_hot), above the
+0.1 mV that the row allows for 10 mV. The peak grows about in proportion
+to the step.
+
+Before VR the held output moved by 79 to 87 mV per volt of VDD at 2.7 V
+(``make psrr`` at commit 71b61c9), because the input pair's tail source ran
+in triode with its gates at VCM. The ripple bench (``make psrr``) was not
+run again.
 
 10. Real-number model
 =====================
