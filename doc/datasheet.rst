@@ -138,13 +138,18 @@ The held output is read 400 ns after the falling clock edge at the pin.
 
 The DAC load may arrive at the start of hold at any level from 1.2 V up to
 VDD. At the top of the input range the top plate X then stays within
-0.1 V of the supplies; a load reset to VSS takes X to about -0.55 V, where
-the junctions of S2 and S5 on X conduct (``benches/load_arrival.toml``,
-schematic, ss_cold and ff_hot: the lowest arrival level that keeps X above
--0.1 V is 1.04 V at ss_cold and 1.11 V at ff_hot, interpolated between
-points 0.34 to 0.45 V apart). That run used the park divider of this
-circuit but the first cut of the VR follower and the hold cell before its
-track-start clamp changed; it was not repeated.
+0.1 V of the supplies. A load reset to VSS takes X to -0.57 V at ss_cold
+and -0.55 V at ff_hot, where the junctions of S2 and S5 on X conduct. The
+lowest arrival level that keeps X above -0.1 V is 1.04 V at ss_cold and
+1.19 V at ff_hot (``signoff sim`` of the load_arrival bench,
+``benches/load_arrival.toml``, at ss_cold and ff_hot at this commit,
+extracted buffer core with the switch, hold and clock cells as
+schematics). Each level is interpolated linearly between the bench's load
+levels, an eighth of VDD apart (0.34 V at ss_cold, 0.45 V at ff_hot). At
+ff_hot the 1.2 V bound is therefore only about 10 mV above the
+interpolated level, less than the bench's spacing can resolve. The
+earlier run of this bench (schematic, first cut of the VR follower) gave
+1.04 V and 1.11 V.
 
 The trim DAC's units are built from 1 um fingers. At tt without mismatch,
 with the buffer as a unity follower, every step of the 32 codes lies
