@@ -10,7 +10,8 @@ PYTHON_PACKAGES := build/.python-packages
 MAGICRC         := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all signoff test sim pending plots layout layout-plot layout-rules trim-sweep crossings offset-breakdown \
-        model-records model-plots noise noise-breakdown psrr trim-temperature settling-plot
+        model-records model-plots noise noise-breakdown psrr trim-temperature settling-plot \
+        iref-sensitivity
 
 all: signoff
 
@@ -117,6 +118,15 @@ trim-temperature: $(PYTHON_PACKAGES) build/gds/buffer.gds
 	python3 scripts/plot_datasheet.py trim-temperature build/signoff/trim_temperature/spec \
 	  build/signoff/trim_temperature_nominal/spec --out doc/plots/midscale_temperature.png \
 	  --name "make trim-temperature at $(RUN_COMMIT)"
+
+# held mid-scale error at codes 0, 16 and 31 with IREF 5 % either side of
+# 10 uA; the sensitivity is the difference of each pair over 1 uA
+IREF_CORNERS := tt,ss_hot,ff_hot
+
+iref-sensitivity: $(PYTHON_PACKAGES) build/gds/buffer.gds
+	signoff sim benches/iref_sensitivity.toml iref_sensitivity --corner $(IREF_CORNERS) -j $(JOBS) \
+	  --at code=0,16,31 --at iref=9.5e-6,10.5e-6 --out build/signoff/iref_sensitivity \
+	  | tee build/iref_sensitivity.log
 
 # settle bench at tt with its waveform kept
 settling-plot: $(PYTHON_PACKAGES) build/gds/buffer.gds
