@@ -394,6 +394,46 @@ In the trim sweep (100 mismatch samples at tt, searched at 3.3 V and 27 C),
 no sample was over 1.5 mV after trim at 2.7 V and -40 C or at 3.6 V and
 125 C; the worst were 0.767 mV and 0.646 mV.
 
+The trim step is IREF across an rppd resistor, so the held error of a
+trimmed part moves with IREF, and more so the further its code lies from
+16. The table gives the sensitivity of the held mid-scale error to IREF in
+mV per uA, the difference of the held errors at 10.5 uA and 9.5 uA, at each
+corner's supply and temperature without mismatch. The figures come from
+``signoff sim`` of the iref_sensitivity bench with ``--at code=0,16,31
+--at iref=9.5e-6,10.5e-6`` (the command of ``make iref-sensitivity``, run
+one corner at a time) at this commit, on the extracted buffer core with
+the switch, hold and clock cells as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trim code
+     - tt
+     - ss_hot
+     - ff_hot
+   * - 0
+     - -0.981
+     - -1.093
+     - -0.941
+   * - 16
+     - 0.006
+     - -0.001
+     - 0.005
+   * - 31
+     - 0.932
+     - 1.022
+     - 0.896
+
+At codes 0 and 31 the sensitivity is close to the offset per code times
+the code's distance from 16, divided by IREF (0.59 to 0.68 mV a code read
+this way). A 1 % change of IREF after trim therefore moves the held error
+by about 0.1 mV at either end of the range and by less than 1 uV at code
+16. The bench reads the held error 400 ns into the ninth and tenth holds
+after the start of the supply ramp, at reltol 1e-5, and the two differ by
+less than 0.3 uV in every run. At reltol 1e-4 they differed by up to
+2.2 uV, and the sensitivities at tt and ss_hot moved by at most 0.002 mV
+per uA.
+
 8. Noise
 ========
 
