@@ -138,13 +138,18 @@ The held output is read 400 ns after the falling clock edge at the pin.
 
 The DAC load may arrive at the start of hold at any level from 1.2 V up to
 VDD. At the top of the input range the top plate X then stays within
-0.1 V of the supplies; a load reset to VSS takes X to about -0.55 V, where
-the junctions of S2 and S5 on X conduct (``benches/load_arrival.toml``,
-schematic, ss_cold and ff_hot: the lowest arrival level that keeps X above
--0.1 V is 1.04 V at ss_cold and 1.11 V at ff_hot, interpolated between
-points 0.34 to 0.45 V apart). That run used the park divider of this
-circuit but the first cut of the VR follower and the hold cell before its
-track-start clamp changed; it was not repeated.
+0.1 V of the supplies. A load reset to VSS takes X to -0.57 V at ss_cold
+and -0.55 V at ff_hot, where the junctions of S2 and S5 on X conduct. The
+lowest arrival level that keeps X above -0.1 V is 1.04 V at ss_cold and
+1.19 V at ff_hot (``signoff sim`` of the load_arrival bench,
+``benches/load_arrival.toml``, at ss_cold and ff_hot at this commit,
+extracted buffer core with the switch, hold and clock cells as
+schematics). Each level is interpolated linearly between the bench's load
+levels, an eighth of VDD apart (0.34 V at ss_cold, 0.45 V at ff_hot). At
+ff_hot the 1.2 V bound is therefore only about 10 mV above the
+interpolated level, less than the bench's spacing can resolve. The
+earlier run of this bench (schematic, first cut of the VR follower) gave
+1.04 V and 1.11 V.
 
 The trim DAC's units are built from 1 um fingers. At tt without mismatch,
 with the buffer as a unity follower, every step of the 32 codes lies
@@ -389,6 +394,46 @@ In the trim sweep (100 mismatch samples at tt, searched at 3.3 V and 27 C),
 no sample was over 1.5 mV after trim at 2.7 V and -40 C or at 3.6 V and
 125 C; the worst were 0.767 mV and 0.646 mV.
 
+The trim step is IREF across an rppd resistor, so the held error of a
+trimmed part moves with IREF, and more so the further its code lies from
+16. The table gives the sensitivity of the held mid-scale error to IREF in
+mV per uA, the difference of the held errors at 10.5 uA and 9.5 uA, at each
+corner's supply and temperature without mismatch. The figures come from
+``signoff sim`` of the iref_sensitivity bench with ``--at code=0,16,31
+--at iref=9.5e-6,10.5e-6`` (the command of ``make iref-sensitivity``, run
+one corner at a time) at this commit, on the extracted buffer core with
+the switch, hold and clock cells as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trim code
+     - tt
+     - ss_hot
+     - ff_hot
+   * - 0
+     - -0.981
+     - -1.093
+     - -0.941
+   * - 16
+     - 0.006
+     - -0.001
+     - 0.005
+   * - 31
+     - 0.932
+     - 1.022
+     - 0.896
+
+At codes 0 and 31 the sensitivity is close to the offset per code times
+the code's distance from 16, divided by IREF (0.59 to 0.68 mV a code read
+this way). A 1 % change of IREF after trim therefore moves the held error
+by about 0.1 mV at either end of the range and by less than 1 uV at code
+16. The bench reads the held error 400 ns into the ninth and tenth holds
+after the start of the supply ramp, at reltol 1e-5, and the two differ by
+less than 0.3 uV in every run. At reltol 1e-4 they differed by up to
+2.2 uV, and the sensitivities at tt and ss_hot moved by at most 0.002 mV
+per uA.
+
 8. Noise
 ========
 
@@ -472,14 +517,20 @@ cell each near 50 to 125 uV; those shares are about the same with VR
 
 The supply_step bench (``benches/supply_step.sp``, a row of the project's
 own) runs two copies of the whole macro side by side, one on a quiet
-supply and one whose supply steps up by 10 mV 100 ns into each of three
-holds (0.2 V, VDD/2 and VDD - 0.2 V) and back after the read instant. VCM,
-the reference supply and the input stay quiet, and the high trim pin
-follows each copy's own supply as it would from logic. The difference of
-the two held outputs at the read instant, 300 ns after the step, is the
-change, and its largest value after the step the peak. The table gives the
-worst of the three levels (``signoff sim`` of the supply_step bench at
-commit 2b2eed8, the circuit of this commit, extracted core).
+supply and one whose supply steps up 100 ns into each of three holds
+(0.2 V, VDD/2 and VDD - 0.2 V) and back after the read instant. VCM, the
+reference supply and the input stay quiet, and the high trim pin follows
+each copy's own supply as it would from logic. The difference of the two
+held outputs at the read instant, 300 ns after the step, is the change,
+and its largest value after the step is the peak. The row
+supply_step_change bounds the change for a 10 mV step to 0.1 mV.
+
+The table gives the worst of the three levels for steps of 10 mV and
+100 mV at the five corners and at the tt process with VDD at 2.7 V. The
+figures come from ``signoff sim`` of the supply_step bench at this commit
+(``--at step=0.01,0.1`` at each corner, with ``--at vdd=2.7`` added at
+tt), on the extracted buffer core with the switch, hold and clock cells as
+schematics.
 
 .. list-table::
    :header-rows: 1
@@ -490,31 +541,63 @@ commit 2b2eed8, the circuit of this commit, extracted core).
      - ss_hot
      - ff_cold
      - ff_hot
-   * - held change at the read instant (mV)
+     - tt, 2.7 V
+   * - held change at the read instant, 10 mV step (mV)
      - 0.003
      - 0.011
      - 0.020
      - 0.002
      - 0.011
-   * - the same per volt of VDD (mV/V)
-     - 0.3
-     - 1.1
-     - 2.0
-     - 0.2
-     - 1.1
-   * - peak within 300 ns of the step (mV)
+     - 0.010
+   * - held change at the read instant, 100 mV step (mV)
+     - 0.029
+     - 0.085
+     - 0.155
+     - 0.036
+     - 0.141
+     - 0.082
+   * - the same per volt of VDD, 10 mV step (mV/V)
+     - 0.32
+     - 1.07
+     - 1.97
+     - 0.22
+     - 1.10
+     - 0.99
+   * - the same per volt of VDD, 100 mV step (mV/V)
+     - 0.29
+     - 0.85
+     - 1.55
+     - 0.35
+     - 1.41
+     - 0.82
+   * - peak within 300 ns of the step, 10 mV step (mV)
      - 1.98
      - 1.86
      - 2.16
      - 2.00
      - 2.00
+     - 1.88
+   * - peak within 300 ns of the step, 100 mV step (mV)
+     - 18.7
+     - 17.3
+     - 19.2
+     - 18.9
+     - 19.1
+     - 17.5
 
-The step's peak has decayed by the read instant at every corner, and the
-row's 0.1 mV is met with a margin of five. Before VR the held output moved
-by 79 to 87 mV per volt of VDD at 2.7 V (``make psrr`` at commit 71b61c9),
-because the input pair's tail source ran in triode with its gates at VCM.
-A 100 mV step and the 2.7 V supply at the tt process were not run on this
-circuit. The ripple bench (``make psrr``) was not run again.
+The peak has decayed by the read instant in every case, and for a 10 mV
+step the row is met with a margin of five. The held change is not linear
+in the step. Per volt, the 100 mV step moves the held output 8 to 21 %
+less than the 10 mV step at tt, ss_cold, ss_hot and at 2.7 V, 28 % more at
+ff_hot and 62 % more at ff_cold, where the 10 mV change is only 2 uV. A
+100 mV step moves the held output by up to 0.155 mV (ss_hot), above the
+0.1 mV that the row allows for 10 mV. The peak grows about in proportion
+to the step.
+
+Before VR the held output moved by 79 to 87 mV per volt of VDD at 2.7 V
+(``make psrr`` at commit 71b61c9), because the input pair's tail source ran
+in triode with its gates at VCM. The ripple bench (``make psrr``) was not
+run again.
 
 10. Real-number model
 =====================
