@@ -136,18 +136,19 @@ condition on purpose (the supply ramp, the supply ripple, the trim codes).
 
 The held output is read 400 ns after the falling clock edge at the pin.
 
-The DAC load may arrive at the start of hold at any level from 1.2 V up to
+The DAC load may arrive at the start of hold at any level from 1.3 V up to
 VDD. At the top of the input range the top plate X then stays within
 0.1 V of the supplies. A load reset to VSS takes X to -0.57 V at ss_cold
 and -0.55 V at ff_hot, where the junctions of S2 and S5 on X conduct. The
 lowest arrival level that keeps X above -0.1 V is 1.04 V at ss_cold and
 1.19 V at ff_hot (``signoff sim`` of the load_arrival bench,
-``benches/load_arrival.toml``, at ss_cold and ff_hot at this commit,
+``benches/load_arrival.toml``, at ss_cold and ff_hot at commit 6efcfe4,
+before the booster clamps and the larger bias references,
 extracted buffer core with the switch, hold and clock cells as
 schematics). Each level is interpolated linearly between the bench's load
-levels, an eighth of VDD apart (0.34 V at ss_cold, 0.45 V at ff_hot). At
-ff_hot the 1.2 V bound is therefore only about 10 mV above the
-interpolated level, less than the bench's spacing can resolve. The
+levels, an eighth of VDD apart (0.34 V at ss_cold, 0.45 V at ff_hot). The
+1.3 V bound keeps about 0.1 V above the interpolated level at ff_hot,
+since the bench's spacing cannot resolve a closer one. The
 earlier run of this bench (schematic, first cut of the VR follower) gave
 1.04 V and 1.11 V.
 
@@ -401,7 +402,8 @@ mV per uA, the difference of the held errors at 10.5 uA and 9.5 uA, at each
 corner's supply and temperature without mismatch. The figures come from
 ``signoff sim`` of the iref_sensitivity bench with ``--at code=0,16,31
 --at iref=9.5e-6,10.5e-6`` (the command of ``make iref-sensitivity``, run
-one corner at a time) at this commit, on the extracted buffer core with
+one corner at a time) at commit 6efcfe4, before the booster clamps and the
+larger bias references, on the extracted buffer core with
 the switch, hold and clock cells as schematics.
 
 .. list-table::
@@ -527,7 +529,8 @@ supply_step_change bounds the change for a 10 mV step to 0.1 mV.
 
 The table gives the worst of the three levels for steps of 10 mV and
 100 mV at the five corners and at the tt process with VDD at 2.7 V. The
-figures come from ``signoff sim`` of the supply_step bench at this commit
+figures come from ``signoff sim`` of the supply_step bench at commit
+6efcfe4, before the booster clamps and the larger bias references
 (``--at step=0.01,0.1`` at each corner, with ``--at vdd=2.7`` added at
 tt), on the extracted buffer core with the switch, hold and clock cells as
 schematics.
