@@ -291,6 +291,7 @@ IREF from a separate bench supply.
 | psrr | `make psrr`: held output against a supply step and ripple during hold, at three levels (outside CI) | none |
 | trim temperature | `make trim-temperature`: six mismatch samples and the nominal circuit trimmed at 27 C, measured from -40 C to 125 C at 3.3 V (outside CI) | none |
 | settling plot | `make settling-plot`: the settle bench at tt with its waveform kept (outside CI) | none |
+| iref sensitivity | `make iref-sensitivity`: held mid-scale error at trim codes 0, 16 and 31 with IREF at 9.5 and 10.5 uA, at tt, ss_hot and ff_hot (outside CI) | none |
 
 The transient benches of the whole macro start with every node at zero and
 the supply on, and spend their first cycles as warm-up; the function and
@@ -332,15 +333,16 @@ Everything not yet built or not yet met is listed in `signoff/pending`,
 which CI prints: the switch stress row (at 3.6 V some logic and signal
 nodes of the switch overshoot a rail on their edges, which sets the span
 of devices on the other rail), the well forward-bias row (during the
-supply ramp only), the noise estimate (above 120 uV rms at every corner),
-the boosters' swing bound during slewing (not built), and the five layout rule rows that signoff cannot judge
-(their stand-in `make layout-rules` gates CI). The switch stress and well
-rows each have three or more recorded attempts (design failures, entries 9
-and 11 to 15). The plan's aims beside the met rows are not all reached:
-the slew rates are 6.8 to 9.3 V/us against 10, the residual's slope at the
-read instant is 0.012 mV/ns at ss_hot against 0.01, and the margins are
-61.2 degrees (hold loop) and 46.2 degrees (boosters) against 63 and 50. A
-fully differential version is later work.
+supply ramp only), the noise estimate (173 to 244 uV rms against 120 uV
+after three recorded attempts), the boosters' recovery after slewing (now
+bounded by a clamp, but back within 10 mV 43 to 89 ns after the output's
+step against the plan's 40 ns), and the five layout rule rows that signoff
+cannot judge (their stand-in `make layout-rules` gates CI). The switch
+stress and well rows each have three or more recorded attempts (design
+failures, entries 9 and 11 to 15). The plan's aims beside the met rows are
+not all reached: the slew rates are 6.9 to 9.3 V/us against 10, and the
+margins of the hold loop and the boosters stay below 63 and 50 degrees at
+their worst corners. A fully differential version is later work.
 
 ## 7. Sign-off and tests
 
