@@ -88,11 +88,15 @@ box = view.active_cellview().cell.dbbox()
 # block outlines and a scale bar
 if rows:
     for (prefix, _), outline in block_boxes(rows).items():
+        # name inside the box at its top left corner
         label = pya.Annotation()
-        label.p1 = outline.p1
-        label.p2 = outline.p2
+        label.p1 = pya.DPoint(outline.right, outline.bottom)
+        label.p2 = pya.DPoint(outline.left, outline.top)
         label.outline = pya.Annotation.OutlineBox
         label.style = pya.Annotation.StyleLine
+        label.main_position = pya.Annotation.PositionP2
+        label.main_xalign = pya.Annotation.AlignLeft
+        label.main_yalign = pya.Annotation.AlignTop
         label.fmt = BLOCKS[prefix]
         label.fmt_x = ""
         label.fmt_y = ""
