@@ -797,8 +797,9 @@ budget of 0.1 mV for a 10 mV step is now a row of the project's own
 (supply_step_change). The supply_step bench runs two copies of the macro,
 one whose supply steps by 10 mV 100 ns into a hold, and reads the
 difference of the held outputs at the read instant, 300 ns after the step,
-with the peak in between. In a run of that bench at commit 2b2eed8
-(extracted core, the circuit of this commit) the change is 0.002 to 0.020 mV at the five corners and the peak about
+with the peak in between. In runs of that bench on the circuit of
+commit 6efcfe4 (``signoff sim``, extracted core, before the booster
+clamps and the larger bias references) the change is 0.002 to 0.020 mV at the five corners and the peak about
 2 mV, which has gone by the read instant. The small-signal supply gain of
 the hold configuration at 10 kHz is -45 to -56 dB (noise bench,
 schematic), against -21 to -38 dB before. S5p, whose overlap and junction

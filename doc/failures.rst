@@ -816,8 +816,8 @@ as the worse of the two steps.
 On the extracted core (`signoff sim` of each bench at the five corners,
 commit f0085be) the settle bench's worst error fell from 0.118 mV
 (ff_hot) to 0.079 mV (ff_hot), and to 0.008 mV at ss_hot from 0.097 mV.
-The figures before are those of the whole sign-off run of commit 26bb29a,
-the same circuit without the clamps.
+The figures before are those of a whole sign-off run of the circuit of
+commit 6efcfe4, made before that commit and without the clamps.
 The residual's slope at the read instant is at most 0.0031 mV/ns (ff_hot),
 against 0.012 mV/ns at ss_hot before. The slew rates did not change (6.9
 to 9.0 V/us rising, 8.8 to 9.3 V/us falling). The stability rows read 61.0
