@@ -167,7 +167,19 @@ def macro_deck(header: Path, netlist: Path, macro_text: str) -> str:
             ".end\n")
 
 
-def servo_deck(header: Path, netlist: Path) -> str:
+def follower_nodesets(vdd: float) -> str:
+    """The VR follower's nodes near their levels at this supply, under both
+    names, as plain numbers (a nodeset on a missing node with an expression
+    stops ngspice)."""
+    vr, gate, drain = vdd / 2 - 0.45, vdd / 2 + 0.4, vdd - 0.8
+    lines = [f".nodeset v(vr)={vr:.4g}"]
+    for prefix in ("xdut.xvr_", "xdut.xvr."):
+        lines.append(f".nodeset v({prefix}vrs)={vr:.4g} v({prefix}vg)={gate:.4g} "
+                     f"v({prefix}vlevel)={gate:.4g} v({prefix}fold)=0.75 v({prefix}d1)={drain:.4g}")
+    return "\n".join(lines) + "\n"
+
+
+def servo_deck(header: Path, netlist: Path, nodesets: str = "") -> str:
     trims = "".join(f".param bit{b} = {(CODE_NEUTRAL >> b) & 1}\n" for b in BITS)
     pins = "".join(f"vtrim{b}  trimsrc{b} 0     {{vdd*bit{b}}}\n"
                    f"rtrim{b}  trimsrc{b} trim{b} 1k\n" for b in BITS)
@@ -188,15 +200,10 @@ def servo_deck(header: Path, netlist: Path) -> str:
             "vstim   inn    servo dc 0 ac 1\n\n"
             "xdut vcm vr inn out vss iref trim4 trim3 trim2 trim1 trim0 vdd vss buffer\n"
             "cload   out    0     2.4p\n\n"
-            "* The operating point converged at the cold corners only with the VR\n"
-            "* follower's nodes near their levels (both names, as plain numbers) and\n"
-            "* 10 Gohm from every node to ground; the latter moved the servo's input\n"
-            "* by 8 uV at ff_cold against 100 Gohm.\n"
+            "* 10 Gohm from every node to ground; it moved the servo's input by\n"
+            "* 8 uV at ff_cold against 100 Gohm.\n"
             ".option rshunt=1e10\n"
-            ".nodeset v(vr)=1.1 v(xdut.xvr_vrs)=1.1 v(xdut.xvr_vg)=1.95 v(xdut.xvr_vlevel)=1.95\n"
-            ".nodeset v(xdut.xvr_fold)=0.75 v(xdut.xvr_d1)=2.2\n"
-            ".nodeset v(xdut.xvr.vrs)=1.1 v(xdut.xvr.vg)=1.95 v(xdut.xvr.vlevel)=1.95\n"
-            ".nodeset v(xdut.xvr.fold)=0.75 v(xdut.xvr.d1)=2.2\n"
+            f"{nodesets}"
             ".end\n")
 
 
@@ -240,36 +247,69 @@ def gain_levels(vdd: float) -> List[float]:
     return [RAIL_MARGIN_V + span * k / (GAIN_POINTS - 1) for k in range(GAIN_POINTS)]
 
 
-def set_code(session, code: int) -> None:
-    for bit in BITS:
-        session.command(f"alterparam bit{bit} = {(code >> bit) & 1}")
+class ServoStarts:
+    """The servo deck under each Newton start in turn. An operating point
+    that falls back to a transient run leaves the 1 F integrator open, so
+    the servo misses its level; the next start is then tried, and the
+    measurement fails when none converges."""
+
+    def __init__(self, session, decks: Sequence[Path]):
+        if not decks:
+            raise SetupError("the servo has no deck")
+        self.session = session
+        self.decks = list(decks)
+        self.loaded: Optional[Path] = None
+
+    def operating_point(self, params: Mapping[str, float]) -> None:
+        for deck in self.decks:
+            if deck != self.loaded:
+                if self.loaded is not None:
+                    self.session.command("remcirc")
+                self.session.command(f"source {deck}")
+                self.loaded = deck
+            for name, value in params.items():
+                self.session.command(f"alterparam {name} = {value:.6g}")
+            self.session.command("reset")
+            if not transient_op(self.session.command("op")):
+                return
+        raise MeasurementError("the servo's operating point fell back to a transient "
+                               f"run from each of its {len(self.decks)} Newton starts")
+
+    def close(self) -> None:
+        if self.loaded is not None:
+            self.session.command("remcirc")
 
 
-def measure_servo(session, deck: Path, vdd: float) -> Dict[str, float]:
+def transient_op(lines: Sequence[str]) -> bool:
+    return any("transient op" in line.lower() for line in lines)
+
+
+def code_params(code: int) -> Dict[str, float]:
+    return {f"bit{bit}": (code >> bit) & 1 for bit in BITS}
+
+
+def measure_servo(session, decks: Sequence[Path], vdd: float) -> Dict[str, float]:
     """Gain and input difference of the buffer at each output level, and the
     input difference at mid-scale for the two fitting codes."""
-    session.command(f"source {deck}")
+    starts = ServoStarts(session, decks)
     out: List[str] = []
     names: List[str] = []
     for index, level in enumerate(gain_levels(vdd)):
-        session.command(f"alterparam vtarget = {level:.6g}")
-        session.command("reset")
-        session.command("op")
+        starts.operating_point({"vtarget": level, **code_params(CODE_NEUTRAL)})
         out += record(session, f"servo_out_{index}", "v(out)")
         out += record(session, f"servo_input_{index}", "v(inn) - v(vr)")
-        session.command("ac dec 5 0.1 1k")
+        if transient_op(session.command("ac dec 5 0.1 1k")):
+            raise MeasurementError(f"the servo's AC run at {level:.3g} V fell back to "
+                                   "a transient operating point")
         session.command(f"meas ac servo_gain_{index} find vdb(out) at=1")
         out += session.command(f'echo "{RECORD_WORD} servo_gain_{index} '
                                f'$&servo_gain_{index} {CLOSE_WORD}"')
         names += [f"servo_out_{index}", f"servo_input_{index}", f"servo_gain_{index}"]
-    session.command(f"alterparam vtarget = {vdd / 2:.6g}")
     for code in (CODE_LOW, CODE_HIGH):
-        set_code(session, code)
-        session.command("reset")
-        session.command("op")
+        starts.operating_point({"vtarget": vdd / 2, **code_params(code)})
         out += record(session, f"servo_code_{code}", "v(inn) - v(vr)")
         names.append(f"servo_code_{code}")
-    session.command("remcirc")
+    starts.close()
     return parse_records(out, names)
 
 
@@ -532,8 +572,12 @@ def run(options: argparse.Namespace, environment: Mapping[str, str],
     if not options.macro.is_file():
         raise SetupError(f"no macro netlist at {options.macro}")
 
+    # The follower's nodesets let the cold corners converge but stopped
+    # Newton at tt, so each operating point tries both starts.
     servo = folder / "model_servo.sp"
-    servo.write_text(servo_deck(header.resolve(), netlist.resolve()))
+    servo.write_text(servo_deck(header.resolve(), netlist.resolve(), follower_nodesets(vdd)))
+    servo_plain = folder / "model_servo_plain.sp"
+    servo_plain.write_text(servo_deck(header.resolve(), netlist.resolve()))
     macro = folder / "model_macro.sp"
     macro.write_text(macro_deck(header.resolve(), netlist.resolve(),
                                 options.macro.read_text()))
@@ -543,7 +587,7 @@ def run(options: argparse.Namespace, environment: Mapping[str, str],
             open(folder / "model_bench.log", "w") as log:
         session = session_factory(transcript=transcript, workdir=str(folder))
         prepare_session(session, osdi)
-        servo_figures = measure_servo(session, servo, vdd)
+        servo_figures = measure_servo(session, (servo, servo_plain), vdd)
         macro_figures = measure_macro(session, macro, vdd, options.timeout, options.reltol)
         for name, value in {**servo_figures, **macro_figures}.items():
             log.write(f"{name} = {value:.9g}\n")

@@ -314,3 +314,61 @@ def test_agreement_is_the_worst_level_in_either_order(tmp_path, fake_kit, monkey
         assert float(printed["error_mv"]) == pytest.approx(expected, abs=2e-4)
         assert float(printed["error_mv"]) > 0.35
         assert float(printed["trim_step_mv"]) == pytest.approx(STEP_V * 1e3, rel=1e-3)
+
+
+# ---------------------------------------------------------------------------
+# Newton starts of the servo
+# ---------------------------------------------------------------------------
+
+class ServoSession:
+    """Operating points that fall back to a transient run under the decks
+    named in failing; every other command succeeds."""
+
+    def __init__(self, failing):
+        self.failing = set(failing)
+        self.loaded = None
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+        if text.startswith("source "):
+            self.loaded = text.split()[1]
+        if text == "op" and self.loaded in self.failing:
+            return ["Warning: source stepping failed", "Note: Transient op started",
+                    "Note: Transient op finished successfully"]
+        return []
+
+
+def test_servo_falls_back_to_the_next_start():
+    session = ServoSession({"first.sp"})
+    starts = model_bench.ServoStarts(session, ["first.sp", "second.sp"])
+    starts.operating_point({"vtarget": 1.65, "bit4": 1})
+    assert session.loaded == "second.sp"
+    assert session.commands.count("op") == 2
+    # the parameters are set again on the second deck before its reset
+    second = session.commands.index("source second.sp")
+    assert session.commands[second + 1:second + 4] == ["alterparam vtarget = 1.65",
+                                                      "alterparam bit4 = 1", "reset"]
+
+
+def test_servo_keeps_a_start_that_converges():
+    session = ServoSession({"second.sp"})
+    starts = model_bench.ServoStarts(session, ["first.sp", "second.sp"])
+    for level in (0.2, 3.1):
+        starts.operating_point({"vtarget": level})
+    assert "source second.sp" not in session.commands
+    assert session.commands.count("source first.sp") == 1
+
+
+def test_servo_without_a_converging_start_fails():
+    session = ServoSession({"first.sp", "second.sp"})
+    starts = model_bench.ServoStarts(session, ["first.sp", "second.sp"])
+    with pytest.raises(model_bench.MeasurementError, match="transient"):
+        starts.operating_point({"vtarget": 1.65})
+
+
+def test_follower_nodesets_follow_the_supply():
+    low, high = model_bench.follower_nodesets(2.7), model_bench.follower_nodesets(3.6)
+    assert "v(vr)=0.9\n" in low and "v(vr)=1.35\n" in high
+    assert "v(xdut.xvr_d1)=1.9" in low and "v(xdut.xvr.d1)=2.8" in high
+    assert "{" not in low + high
