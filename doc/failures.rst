@@ -813,7 +813,7 @@ as the worse of the two steps.
      - 119
      - 89
 
-On the extracted core (`signoff sim` of each bench at the five corners,
+On the extracted core (``signoff sim`` of each bench at the five corners,
 commit f0085be) the settle bench's worst error fell from 0.118 mV
 (ff_hot) to 0.079 mV (ff_hot), and to 0.008 mV at ss_hot from 0.097 mV.
 The figures before are those of a whole sign-off run of the circuit of
@@ -829,3 +829,20 @@ rows give at most 0.296 mV (ff_hot), the supply current 267.7 uA at tt
 midscale_trimmed at 0.050 and 0.472 mV (codes 12 and 21). The clamp is
 kept, but the plan's 40 ns recovery is not met at any corner, so the row
 stays pending.
+
+43. Servo operating point of the model bench after the clamps
+=============================================================
+
+With the booster clamps and the larger bias references together, the
+model bench at tt stopped on an offset gain of 2.49, outside its bounds of
+1 to 2. Its DC servo had not reached its levels (0.30 V for a target of
+0.68 V): gmin and source stepping failed, ngspice fell back to a transient
+operating point, and the servo's 1 F integrator stayed open. The follower's
+nodesets (written for 3.3 V) and the 10 Gohm node shunts together stopped
+Newton at tt, the shunts alone left ss_cold at mid-scale unconverged, and
+the nodesets alone left ss_cold and ff_cold unconverged (servo deck run
+alone in ngspice on the extracted core at each corner). Fix: the nodesets
+now follow the corner's supply, as in the stability bench, and each
+operating point is tried with them and then without them; the bench fails
+when both fall back to a transient run, or when an AC run's operating point
+does (tests/test_model_bench.py).
