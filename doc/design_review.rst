@@ -562,6 +562,11 @@ place of 1e-5. The trim DAC fault is judged by a row of its own at tt
      - 0.4781, 0.0993 mV
      - 0.10 mV
      - 124, 89 a sample
+   * - trim, ss_hot, error before trim (code 16), samples 1 and 2
+     - 5.1656, 1.8440 mV
+     - 5.1728, 1.8558 mV
+     - (stretch row, printed)
+     - (same runs)
    * - sfdr, tt, sfdr_db
      - 83.728 dB
      - 83.805 dB
@@ -569,7 +574,11 @@ place of 1e-5. The trim DAC fault is judged by a row of its own at tt
      - 1427, 895
 
 The CPU times are user times of ``signoff sim`` while six to eight other
-runs shared the eight cores. Opening the stability bench's loops at 10
+runs shared the eight cores. With two cycles a code, the first code of each
+transient is read in the second clock cycle after the supply ramp, and its
+held error lies within 12 uV of the three-cycle figure, although the
+search log's change over the last cycle, taken against the start-up cycle,
+reads 0.3 to 1.0 mV there. Opening the stability bench's loops at 10
 points a decade in place of 20 was tried too (commit d197e5f, ss_cold): it
 moved the hold-loop margin by 0.12 degrees and saved no time, since each AC
 run's operating point dominates it, and it was not kept.
