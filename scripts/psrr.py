@@ -140,16 +140,7 @@ def rejection(quiet: numpy.ndarray, ripple: numpy.ndarray) -> Dict[str, float]:
 def main(environment: Optional[Mapping[str, str]] = None) -> int:
     environment = os.environ if environment is None else environment
     try:
-        folder = environment.get("SIGNOFF_DIR", "")
-        if not folder:
-            raise RecordError("SIGNOFF_DIR is not set")
-        folder = Path(folder)
-        try:
-            log = (folder / "run.log").read_text(errors="replace")
-        except OSError as error:
-            raise RecordError(f"cannot read {folder / 'run.log'}: {error.strerror}") from None
-        if END_WORD not in log.split():
-            raise RecordError(f"the run log has no '{END_WORD}': the deck stopped early")
+        folder = records.finished_run(environment, END_WORD, RecordError)
         figures = rejection(read_record(folder / QUIET_NAME),
                             read_record(folder / RIPPLE_NAME))
     except RecordError as error:

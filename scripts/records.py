@@ -2,7 +2,7 @@
 # records.py - wrdata records of the post scripts
 # ---------------------------------------------------------------------------
 from pathlib import Path
-from typing import Sequence
+from typing import Mapping, Sequence
 
 import numpy
 
@@ -26,3 +26,19 @@ def read_columns(path: Path, columns: Sequence[str], stop_s: float,
     if data[-1, 0] < stop_s * (1 - 1e-6):
         raise error(f"{path.name} ends at {data[-1, 0]:g} s, not {stop_s:g} s")
     return data
+
+
+def finished_run(environment: Mapping[str, str], end_word: str, error: type) -> Path:
+    """The run folder of a post script, once its run.log shows the deck's
+    last word; anything else raises error."""
+    folder = environment.get("SIGNOFF_DIR", "")
+    if not folder:
+        raise error("SIGNOFF_DIR is not set")
+    folder = Path(folder)
+    try:
+        log = (folder / "run.log").read_text(errors="replace")
+    except OSError as problem:
+        raise error(f"cannot read {folder / 'run.log'}: {problem.strerror}") from None
+    if end_word not in log.split():
+        raise error(f"the run log has no '{end_word}': the deck stopped early")
+    return folder

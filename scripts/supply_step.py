@@ -86,16 +86,7 @@ def step_figures(data: numpy.ndarray) -> Dict[str, float]:
 def main(environment: Optional[Mapping[str, str]] = None) -> int:
     environment = os.environ if environment is None else environment
     try:
-        folder = environment.get("SIGNOFF_DIR", "")
-        if not folder:
-            raise RecordError("SIGNOFF_DIR is not set")
-        folder = Path(folder)
-        try:
-            log = (folder / "run.log").read_text(errors="replace")
-        except OSError as error:
-            raise RecordError(f"cannot read {folder / 'run.log'}: {error.strerror}") from None
-        if END_WORD not in log.split():
-            raise RecordError(f"the run log has no '{END_WORD}': the deck stopped early")
+        folder = records.finished_run(environment, END_WORD, RecordError)
         figures = step_figures(read_record(folder / RECORD_NAME))
     except RecordError as error:
         print(f"supply_step: {' '.join(str(error).split())}", file=sys.stderr)

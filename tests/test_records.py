@@ -54,3 +54,23 @@ def test_value_that_is_not_finite_fails(tmp_path):
     rows[10, 1] = numpy.nan
     with pytest.raises(Broken, match="not finite"):
         records.read_columns(write(tmp_path / "r.txt", rows), ("time", "a", "b"), 1e-6, Broken)
+
+
+def test_finished_run_gives_its_folder(tmp_path):
+    (tmp_path / "run.log").write_text("tran done\nbench_end\n")
+    environment = {"SIGNOFF_DIR": str(tmp_path)}
+    assert records.finished_run(environment, "bench_end", Broken) == tmp_path
+
+
+@pytest.mark.parametrize("log, words", [
+    (None, "cannot read"),
+    ("tran stopped\n", "no 'bench_end'"),
+    ("bench_ended\n", "no 'bench_end'"),
+])
+def test_unfinished_run_fails(tmp_path, log, words):
+    if log is not None:
+        (tmp_path / "run.log").write_text(log)
+    with pytest.raises(Broken, match=words):
+        records.finished_run({"SIGNOFF_DIR": str(tmp_path)}, "bench_end", Broken)
+    with pytest.raises(Broken, match="SIGNOFF_DIR"):
+        records.finished_run({}, "bench_end", Broken)
