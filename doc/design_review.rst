@@ -185,8 +185,10 @@ The findings are listed in the order they were raised.
        sampling and the read instant, so the drop's noise is the same at
        both and leaves the held output. The follower's own noise remains
        (section 9).
-     - noise bench at every corner (row noise, an estimate, pending) and
-       the breakdown by device group with VR as its own line (section 9).
+     - noise bench at every corner with the follower's gate held as in
+       operation (row noise, an estimate, pending after three attempts,
+       design failures entries 39 to 41) and the breakdown by device
+       group with VR as its own line (section 9).
    * - R14
      - A plain source follower's curvature under Cs dVIN/dt (8 uA peak)
        puts about 0.6 mV of second harmonic on VR at the sampling instant.
