@@ -130,43 +130,35 @@ document (`doc/design_review.rst`).
 
 ### 3.1 Trim sweep
 
-`make trim-sweep` was started again on the circuit with VR (commit
-35e4b9c, extracted buffer core) and stopped after 33 of its 100 samples had
-finished, because it shared the machine with a CI run and would not have
-ended in time. In those 33 samples no error after trim exceeds 1.5 mV at
-either end: the worst is 0.475 mV at 2.7 V and -40 C (sample 11) and
-0.653 mV at 3.6 V and 125 C (sample 1), two samples exceed 0.5 mV at the
-hot end, and the codes found run from 9 to 29. Before trim, 23 of the 33
-exceed 1.5 mV at each end (worst 7.81 and 8.00 mV, sample 17). The other
-67 samples did not finish or were not started. The full sweeps of the
-circuit before VR follow.
+`make trim-sweep` searches the trim code of 100 mismatch samples on the tt
+process at 3.3 V and 27 C and measures each at 2.7 V and -40 C and at
+3.6 V and 125 C in the same ngspice run. With VR it ran at commit 367b1fd
+(the circuit of this commit, extracted buffer core, two clock cycles a
+code as in CI, about 65 minutes on seven workers). The table gives the
+result beside the two full sweeps of the circuit before VR (commit a6cb666,
+and commit fa29103, before the trim replica's mirror was enlarged; design
+failure 27 gives its cause).
 
-`make trim-sweep` searched the trim code of 100 mismatch samples on the tt
-process at 3.3 V and 27 C and measured each at 2.7 V and -40 C and at
-3.6 V and 125 C in the same ngspice run (`make trim-sweep` of commit a6cb666, about 45 minutes on eight cores,
-extracted buffer core). The table gives the result; the first sweep, run
-before the trim replica's mirror was enlarged (commit fa29103), stands
-beside it, and design failure 27 gives its cause.
-
-| Figure | Commit a6cb666 | Commit fa29103 |
-|---|---|---|
-| samples over 1.5 mV after trim, 2.7 V and -40 C | 0 of 100 | 0 of 100 |
-| samples over 1.5 mV after trim, 3.6 V and 125 C | 0 of 100 | 0 of 100 |
-| worst after trim, 2.7 V and -40 C | 0.767 mV (sample 9) | 0.826 mV (sample 46) |
-| worst after trim, 3.6 V and 125 C | 0.646 mV (sample 78) | 0.975 mV (sample 34) |
-| samples over 0.5 mV after trim (cold / hot) | 11 / 11 | not counted |
-| untrimmed error over 1.5 mV (cold / hot) | 58 / 64 of 100 | 56 / 59 of 100 |
-| worst untrimmed error (cold / hot) | 6.33 / 7.09 mV | 7.60 / 8.21 mV |
-| codes found | 6 to 24 (sigma 3.9 codes) | 0 to 28 (sample 34 at the end of the range) |
-| trim step at the output, fitted between codes 8 and 24 | 0.577 to 0.762 mV (mean 0.666, sigma 5.3 %) | 0.336 to 0.954 mV (mean 0.648, sigma 19 %) |
-| offset at the output at code 16, sigma | 2.60 mV | 2.81 mV |
-| 16 codes at the mean step, in sigma | 4.1 | 3.7 |
-| CPU time a sample | 122 to 305 s (mean 203 s) | 118 to 295 s |
-| transients repeated at reltol 1e-5 after 'timestep too small' | 13 in 13 samples | 9 in 9 samples |
+| Figure | Commit 367b1fd (VR) | Commit a6cb666 | Commit fa29103 |
+|---|---|---|---|
+| samples over 1.5 mV after trim, 2.7 V and -40 C | 0 of 100 | 0 of 100 | 0 of 100 |
+| samples over 1.5 mV after trim, 3.6 V and 125 C | 0 of 100 | 0 of 100 | 0 of 100 |
+| worst after trim, 2.7 V and -40 C | 0.558 mV (sample 26) | 0.767 mV (sample 9) | 0.826 mV (sample 46) |
+| worst after trim, 3.6 V and 125 C | 0.754 mV (sample 48) | 0.646 mV (sample 78) | 0.975 mV (sample 34) |
+| samples over 0.5 mV after trim (cold / hot) | 2 / 6 | 11 / 11 | not counted |
+| untrimmed error over 1.5 mV (cold / hot) | 60 / 63 of 100 | 58 / 64 of 100 | 56 / 59 of 100 |
+| worst untrimmed error (cold / hot) | 6.90 / 7.22 mV | 6.33 / 7.09 mV | 7.60 / 8.21 mV |
+| codes found | 3 to 27 (sigma 5.1 codes) | 6 to 24 (sigma 3.9 codes) | 0 to 28 (sample 34 at the end of the range) |
+| trim step at the output, fitted between codes 8 and 24 | 0.528 to 0.684 mV (mean 0.597, sigma 5.1 %) | 0.577 to 0.762 mV (mean 0.666, sigma 5.3 %) | 0.336 to 0.954 mV (mean 0.648, sigma 19 %) |
+| offset at the output at code 16, sigma | 2.97 mV | 2.60 mV | 2.81 mV |
+| 16 codes at the mean step, in sigma | 3.2 | 4.1 | 3.7 |
+| CPU time a sample | 118 to 345 s (mean 198 s) | 122 to 305 s (mean 203 s) | 118 to 295 s |
+| transients repeated at reltol 1e-5 after 'timestep too small' | 2 in 2 samples | 13 in 13 samples | 9 in 9 samples |
 
 No sample failed. The offset sigma at the output is that of the fitted
-lines' zero crossings times their slopes; it is 30 % above the plan's 2 mV
-(design review document, table 4).
+lines' zero crossings times their slopes. With VR it is 2.97 mV, half
+again the plan's 2 mV (design review document, table 4), so 16 codes cover
+3.2 sigma on each side of code 16 and the worst sample needed code 3.
 
 ### 3.2 Layout of the buffer core
 
