@@ -378,22 +378,24 @@ extracted core, are shown below.
 The trim is set once in production, at 3.3 V and 27 C, with the input at
 mid-scale (VDD/2) from the normal 500 ohm source and the clock running.
 
-1. Set code 8 and read the held error of the third hold after the code
+1. Set code 8 and read the held error of the second hold after the code
    change, 400 ns after the falling clock edge. Do the same at code 24.
 2. Fit a line through the two errors and take the code nearest its zero
-   crossing. One code moves the held output by 0.58 to 0.76 mV (trim sweep
-   at tt, 100 samples), and 0.61 to 0.78 mV without mismatch over the
+   crossing. One code moves the held output by 0.53 to 0.68 mV (trim sweep
+   at tt, 100 samples), and 0.53 to 0.69 mV without mismatch over the
    corners (model bench).
 3. Read the held error at that code. Where it is larger than 0.15 mV, also
    read its two neighbours and keep the best of the three.
 4. Keep the code on the trim pins at every supply and temperature.
 
-Sixteen codes either side of the neutral code cover about 4.1 sigma of the
-untrimmed offset (2.60 mV sigma at the output in the trim sweep). The
+Sixteen codes either side of the neutral code cover about 3.2 sigma of the
+untrimmed offset (2.97 mV sigma at the output in the trim sweep). The
 project's search, ``scripts/trim_search.py``, follows these steps in ngspice.
-In the trim sweep (100 mismatch samples at tt, searched at 3.3 V and 27 C),
-no sample was over 1.5 mV after trim at 2.7 V and -40 C or at 3.6 V and
-125 C; the worst were 0.767 mV and 0.646 mV.
+In the trim sweep (``make trim-sweep`` at commit 367b1fd, 100 mismatch
+samples at tt, searched at 3.3 V and 27 C, extracted buffer core), no
+sample was over 1.5 mV after trim at 2.7 V and -40 C or at 3.6 V and
+125 C; the worst were 0.558 mV and 0.754 mV, and the codes found ran from
+3 to 27.
 
 The trim step is IREF across an rppd resistor, so the held error of a
 trimmed part moves with IREF, and more so the further its code lies from

@@ -660,11 +660,14 @@ The trim is sized from this spread. After the trim replica's mirror was
 enlarged (design failures, entry 27), the 100-sample trim sweep of commit
 a6cb666 (extracted core, tt) fitted 0.58 to 0.76 mV a code at the output
 (mean 0.67 mV, 5.3 % sigma) and an offset at the output of 2.60 mV sigma at
-code 16, about 30 % above the plan's 2 mV, so 16 codes either side cover
-4.1 sigma at the mean step. The codes found ran from 6 to 24, and
-midscale_trimmed was met in every sample at 2.7 V and -40 C and at 3.6 V
-and 125 C (worst 0.767 mV), and in all 30 runs of CI (worst 0.987 mV at
-ss_cold; README).
+code 16, about 30 % above the plan's 2 mV, so 16 codes either side covered
+4.1 sigma at the mean step. With VR, the booster clamps and the larger
+bias references, the sweep of commit 367b1fd fitted 0.53 to 0.68 mV a code
+(mean 0.60 mV, 5.1 % sigma) and 2.97 mV sigma at code 16, so 16 codes
+cover 3.2 sigma. The codes found ran from 3 to 27, and midscale_trimmed
+was met in every sample at 2.7 V and -40 C and at 3.6 V and 125 C (worst
+0.754 mV). The offset groups were not broken down again on the circuit
+with VR.
 
 5. Drift split without mismatch (R8)
 ====================================
