@@ -61,72 +61,65 @@ and VDD.
 
 The table below lists every row of the specification and of the project's
 configurations with its worst figure over the corners and samples. The
-figures come from the whole `signoff run` of signoff/dolhold.toml at commit
-26bb29a (run A, the circuit of this commit) and, for the rows whose benches
-were mended after it, from `signoff sim` runs of the same circuit: the
-supply_step bench at commit 2b2eed8 (run B), the model bench at tt and
-ff_hot at commit d1cb4f9 and at ss_cold and ff_cold at commit 376844f
-(run C), the trim bench at tt with six samples at commit d1cb4f9 (run D),
-the noise bench on the schematic at commit 14296ca (run E), and the trim
-bench at five corners with six samples in the clean-clone CI run of commit
-376844f (run F, read from its run folders while the run went on). The buffer
-core is drawn and extracted (capacitance only), with the VR follower; the
-switch, hold and clock cells are schematics with estimated wire loads.
-Rows that are not met stand in `signoff/pending`. The datasheet
-(`doc/datasheet.rst`, section 5) gives the same rows with their
-conditions.
+figures come from the clean-clone CI run of commit 0aee931 on 26 December
+2026 (`.ci/run` with an empty HOME, both configurations whole, faults
+included); later commits change documents only. The buffer core is drawn
+and extracted (capacitance only), with the VR follower; the switch, hold
+and clock cells are schematics with estimated wire loads, so signoff
+labels the rows "on the schematic". Rows that are not met stand in
+`signoff/pending`. The datasheet (`doc/datasheet.rst`, section 5) gives the
+same rows with their conditions.
 
 | Row | Bench | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| function_typical | function | at most 10 mV | 0.193 mV | tt | run A, extracted core | met |
-| function | function | at most 10 mV | 0.295 mV | ff_hot | run A, extracted core | met |
-| stability | stability | at least 60 deg | 61.2 deg | ss_cold | run A, extracted core | met (aim 63 deg not reached) |
-| booster_stability | stability | at least 45 deg | 46.2 deg | ff_cold | run A, extracted core | met (aim 50 deg not reached) |
-| settling | settle | at most 0.5 mV | 0.118 mV (falling step) | ff_hot; 0.097 mV at ss_hot | run A, extracted core | met (aim 0.25 mV reached) |
-| sfdr | sfdr | at least 70 dB | 83.7 dB | tt | run A, extracted core | met |
-| midscale_trimmed | trim | at most 1.5 mV | 0.744 mV | ff_hot, sample 1 | run F, extracted core | met in 30 of 30 runs at five corners |
-| midscale_untrimmed (stretch) | trim | none | 5.68 mV | ff_hot, sample 5 | run F, extracted core | printed |
-| ota_gain_edge | ota | at least 66 dB | 81.9 dB | ff_hot | run A, extracted core | met (also in signoff/buffer.toml) |
-| ota_gain_mid (stretch) | ota | at least 100 dB | 113.7 dB | ff_hot | run A, extracted core | met |
-| droop | droop | at most 0.5 mV | 0.010 mV | ff_hot | run A, extracted core | met |
-| supply_current | supply | at most 350 uA | 264.9 uA | tt | run A, extracted core | met |
-| model_agreement | model | at most 0.3 mV | 0.066 mV | ff_hot | run C, model against extracted core | met |
-| sfdr_model (stretch) | model | at least 74 dB | 95.5 dB | ff_hot | run C, model | met |
-| trim_step (own) | model | 0.45 to 1.0 mV | 0.528 to 0.620 mV | ff_cold, ss_cold | run C, extracted core | met |
-| clock_gap (own) | function | at least 2 ns | 2.84 ns | ff_cold | run A, schematic clock cell | met |
-| supply_step_change (own) | supply_step | at most 0.1 mV | 0.020 mV | ss_hot | run B, extracted core | met |
-| noise (own, an estimate) | noise | at most 120 uV | 265 to 317 uV | ss_cold, ff_hot | run E, schematic | missed, pending (the bench counts the drop's noise, which the sampled gate holds in operation) |
-| switch_stress (own) | stress | at most 3.6 V | 3.803 V | ff_cold; 3.777 V at ff_hot | run A, schematic switch and hold | missed at ff_cold and ff_hot, pending |
-| top_plate_excursion (own) | stress | at most 0.1 V | 0.007 V | ss_cold | run A, schematic switch and hold | met |
-| well_forward (own) | stress | at most 0.3 V | 0.369 V | ff_cold; 0.342 V at tt | run A, schematic switch | missed at ff_cold and tt during the supply ramp, pending |
-| DRC, LVS, extraction (buffer) | signoff/buffer.toml | zero errors, match | 0 errors, match | | drawn core | met |
+| function_typical | function | at most 10 mV | 0.150 mV | tt | extracted core | met |
+| function | function | at most 10 mV | 0.226 mV | ff_hot | extracted core | met |
+| stability | stability | at least 60 deg | 60.8 deg | ss_cold | extracted core | met (aim 63 deg not reached) |
+| booster_stability | stability | at least 45 deg | 46.3 deg | ff_cold | extracted core | met (aim 50 deg not reached) |
+| follower_stability (own) | stability | at least 60 deg | 79.8 deg | ff_hot | extracted core, hold state | met |
+| settling | settle | at most 0.5 mV | 0.065 mV (falling step) | ff_hot; 0.006 mV or less elsewhere | extracted core | met (aim 0.25 mV reached) |
+| sfdr | sfdr | at least 70 dB | 84.4 dB | tt | extracted core | met |
+| midscale_trimmed | trim | at most 1.5 mV | 0.545 mV | ff_hot, sample 5 | extracted core | met in 30 of 30 runs at five corners |
+| midscale_untrimmed (stretch) | trim | none | 6.63 mV | largest of 30 runs | extracted core | printed |
+| ota_gain_edge | ota | at least 66 dB | 80.8 dB | ff_hot | extracted core | met (also in signoff/buffer.toml) |
+| ota_gain_mid (stretch) | ota | at least 100 dB | 110.9 dB at ff_hot; -62.6 dB at ss_cold | ss_cold | extracted core | the ss_cold figure is void: that AC run's operating point fell back to a transient run |
+| droop | droop | at most 0.5 mV | 0.012 mV | ff_hot | extracted core | met |
+| supply_current | supply | at most 350 uA | 271.3 uA | tt | extracted core | met |
+| model_agreement | model | at most 0.3 mV | 0.059 mV | ff_hot | model against extracted core | met |
+| sfdr_model (stretch) | model | at least 74 dB | 99.1 dB | ff_hot | model | met |
+| trim_step (own) | model | 0.45 to 1.0 mV | 0.530 to 0.687 mV | ff_cold, ss_hot | extracted core | met |
+| trim_step_typical (own) | model | 0.45 to 1.0 mV | 0.600 mV | tt | extracted core | met |
+| clock_gap (own) | function | at least 2 ns | 2.84 ns | ff_cold | schematic clock cell | met |
+| supply_step_change (own) | supply_step | at most 0.1 mV | 0.026 mV | tt | extracted core | met |
+| noise (own, an estimate) | noise | at most 120 uV | 173 to 244 uV | ss_cold, ff_hot | extracted core | missed, pending after three attempts; no operating point at ff_cold |
+| switch_stress (own) | stress | at most 3.6 V | 3.803 V | ff_cold; 3.777 V at ff_hot | schematic switch and hold | missed at ff_cold and ff_hot, pending |
+| top_plate_excursion (own) | stress | at most 0.1 V | 0 V | every corner | schematic switch and hold | met |
+| well_forward (own) | stress | at most 0.3 V | 0.369 V | ff_cold; 0.342 V at tt | schematic switch | missed at ff_cold and tt during the supply ramp, pending |
+| DRC, LVS, extraction (buffer) | signoff/buffer.toml | zero errors, match | 0 errors, 119 devices and 13 ports match | | drawn core | met |
 | layout fault (buffer) | signoff/buffer.toml | caught by DRC | caught | | drawn core | met |
+| circuit faults (dolhold) | signoff/dolhold.toml | each fails its row | both caught | trim_step_typical, ota_gain_edge | extracted core | met |
 | lu_b and four wide-metal spacing rows (own, buffer) | layout_rules | 0 violations | 0 in each | | drawn core | met by `make layout-rules`; signoff cannot judge the rows (tool row in pending) |
 
-The settle bench also printed, in run A, the residual's slope at the read
-instant (at most 0.012 mV/ns, ss_hot; 0.005 mV/ns or less elsewhere), the
-slew rates (6.8 to 9.0 V/us rising, 8.8 to 9.3 V/us falling) and VR's move
-between the read instants (at most 16 uV). The function bench's
-reset_margin_ns is 362 ns at ss_hot and more elsewhere, and the time from
-the fall of phi1r to the rise of S2's phase 2.87 ns (ff_cold) to 5.46 ns
-(ss_hot).
+The settle bench also printed the residual's slope at the read instant
+(at most 0.0021 mV/ns, ff_hot, against the plan's aim of 0.01), the slew
+rates (7.1 to 9.4 V/us rising, 9.0 to 9.7 V/us falling, against an aim of
+10) and the moving-input case at the steepest point of a full-scale sine
+(at most 0.014 mV). The function bench's VR deviation at the sampling
+instants is at most 6 uV, the time from the fall of phi1r to the rise of
+S2's phase 2.87 ns (ff_cold) to 5.47 ns (ss_hot), and reset_margin_ns
+362 ns or more. The largest span at the 2.7 V corners on the stress bench
+is 2.835 V. The extracted buffer's wiring comes to 2008 fF in all
+(signoff/buffer.toml).
 
 The project's row trim_step bounds the held offset per trim code. At
 least 0.45 mV lets 16 codes cover 3.6 sigma of the 2 mV offset spread that
 the plan budgets at the output, and at most 1.0 mV keeps half a code within
 a third of the 1.5 mV limit.
 
-Other figures printed by the same run, for reference: the function bench's
-reset_margin_ns (end of phi1r before the fall of phi1e) is 362 ns at
-ss_hot and more elsewhere; the settle bench's case with the input moving
-fast at the sampling instant gives at most 0.147 mV (ff_hot); the stress
-bench's largest span at the 2.7 V corners is 2.833 V. The extracted
-buffer's wiring comes to 1441 fF in all (signoff/buffer.toml).
-
-The hold-loop and booster figures of the stability bench at each corner,
-the CPU time of each bench, the offset breakdown by device group, the
-drift split and the runs at the crossings are kept in the design review
-document (`doc/design_review.rst`).
+The hold-loop, booster and follower figures of the stability bench at
+each corner, the CPU time of each bench, the offset breakdown by device
+group, the drift split and the runs at the crossings are kept in the
+design review document (`doc/design_review.rst`).
 
 ### 3.1 Trim sweep
 
@@ -164,13 +157,14 @@ again the plan's 2 mV (design review document, table 4), so 16 codes cover
 
 The core is drawn by `layout/buffer.tcl` in Magic from the kit's device
 generators and built by `make layout`; its GDS is never committed.
-It covers 63 571 um2 (36 710 um2 before the VR follower; the follower's
-rows and its three MIM plates, the trim DAC's 1 um fingers in rows of
-their own, and seven more trunks take the rest). The input pair and the trim replica are
+It covers 60 692 um2 by signoff's count (36 710 um2 by Magic's bounding box
+before the VR follower; the follower's rows and its three MIM plates, the
+trim DAC's 1 um fingers in rows of their own, the booster clamps and seven
+more trunks take the rest). The input pair and the trim replica are
 common-centroid cross-quads with dummies, the sinks a cross-quad, the
 mirrors and self-cascode pairs interdigitated with dummies, the triode
 devices beside their references, and substrate and well ties lie within
-20 um of every N+ area. In the last CI run (the clean-clone CI run of commit 4de6991 on 26 December 2026) the kit's DRC deck
+20 um of every N+ area. In the clean-clone CI run of commit 0aee931 the kit's DRC deck
 reported no error, LVS matched `cells/buffer.spice`, and the project's rule
 script found no LU.b or wide-metal spacing violation. The wiring
 capacitance of the extracted high-impedance nodes (`scripts/net_capacitance.py`
@@ -179,18 +173,19 @@ measured again) is 36.6 fF on a, 37.3 fF on b,
 37.3 fF on gn, 35.7 fF on gp, 29.0 to 37.4 fF on v1n, v2n, v1p and v2p,
 101.8 fF on the tail, 161 fF on the sink gate and 112 fF on pbias.
 
-The picture outlines each block and carries a 20 um scale bar (`make
-layout-plot`, commit 4de6991).
+The picture outlines and names each block and carries a 20 um scale bar
+(`make layout-plot`, commit d9771b3, the layout of commit 0aee931).
 
 ![buffer core layout](doc/plots/buffer_layout.png)
 
 The spectrum of the 64 held samples and the three loop gains at mid-scale
-output, both at tt, are shown below (generated by `make plots` with
-`scripts/plot_results.py`, from the clean-clone CI run of commit a6cb666 on 25 December 2026, extracted buffer core).
+output, both at tt, are shown below (generated with
+`scripts/plot_results.py` from the clean-clone CI run of commit 0aee931,
+extracted buffer core).
 
 ![spectrum of the held samples](doc/plots/sfdr_spectrum.png)
 
-![hold-loop and booster loop gains](doc/plots/loop_gain.png)
+![hold-loop, booster and follower loop gains](doc/plots/loop_gain.png)
 
 ### 3.3 Real-number model
 
