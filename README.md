@@ -157,10 +157,11 @@ again the plan's 2 mV (design review document, table 4), so 16 codes cover
 
 The core is drawn by `layout/buffer.tcl` in Magic from the kit's device
 generators and built by `make layout`; its GDS is never committed.
-It covers 60 692 um2 by signoff's count (36 710 um2 by Magic's bounding box
-before the VR follower; the follower's rows and its three MIM plates, the
-trim DAC's 1 um fingers in rows of their own, the booster clamps and seven
-more trunks take the rest). The input pair and the trim replica are
+It covers 60 692 um2 (buffer.area_um2 of signoff/buffer.toml in the CI
+run of commit 0aee931), against 36 710 um2 given before the VR follower;
+the follower's rows and its three MIM plates, the trim DAC's 1 um fingers
+in rows of their own, the booster clamps and seven more trunks take the
+rest. The input pair and the trim replica are
 common-centroid cross-quads with dummies, the sinks a cross-quad, the
 mirrors and self-cascode pairs interdigitated with dummies, the triode
 devices beside their references, and substrate and well ties lie within
