@@ -164,8 +164,8 @@ The table below gives every row of the specification and of the project's
 own configuration with its limit and its worst figure over the corners and
 mismatch samples, and says whether the figure comes from the extracted
 buffer core, the schematic or the real-number model. The figures come from
-the runs A to F named in the README's results (section 3), all of the
-circuit with VR.
+the clean-clone CI run of commit 0aee931 named in the README's results
+(section 3).
 
 .. list-table::
    :header-rows: 1
@@ -181,106 +181,113 @@ circuit with VR.
    * - Held error, whole macro from a supply ramp, eight levels, code 16 (function_typical)
      - tt
      - at most 10 mV
-     - 0.1931 mV
+     - 0.150 mV
      - tt
      - extracted core
      - met
    * - Held error as above (function)
      - every corner
      - at most 10 mV
-     - 0.295 mV
+     - 0.226 mV
      - ff_hot
      - extracted core
      - met
    * - Hold-loop phase margin, three output levels (stability)
      - every corner
      - at least 60 deg
-     - 61.15 deg
+     - 60.80 deg
      - ss_cold
      - extracted core
      - met
    * - Booster loop phase margin (booster_stability)
      - every corner
      - at least 45 deg
-     - 46.22 deg
+     - 46.25 deg
      - ff_cold
+     - extracted core
+     - met
+   * - VR follower loop phase margin, hold state, mid-scale (follower_stability, own)
+     - every corner
+     - at least 60 deg
+     - 79.80 deg
+     - ff_hot
      - extracted core
      - met
    * - Settling, full-scale step, 400 ns against 2 us into hold (settling)
      - every corner
      - at most 0.5 mV
-     - 0.118 mV
+     - 0.065 mV
      - ff_hot
      - extracted core
      - met
    * - SFDR, full-scale sine at 29/64 of 1 MS/s, 64 samples (sfdr)
      - tt
      - at least 70 dB
-     - 83.73 dB
+     - 84.42 dB
      - tt
      - extracted core
      - met
    * - Mid-scale error after trim (midscale_trimmed)
      - every corner, 6 samples
      - at most 1.5 mV
-     - 0.744 mV
-     - ff_hot sample 1
+     - 0.545 mV
+     - ff_hot sample 5
      - extracted core
      - met in 30 of 30 runs
    * - Mid-scale error at code 16 (midscale_untrimmed, stretch)
      - every corner, 6 samples
      - printed
-     - 5.68 mV
-     - ff_hot sample 5
+     - 6.63 mV
+     - largest of 30 runs
      - extracted core
      - printed
    * - OTA open-loop gain, output 0.2 V from either rail (ota_gain_edge)
      - every corner
      - at least 66 dB
-     - 81.92 dB
+     - 80.79 dB
      - ff_hot
      - extracted core
      - met
    * - OTA open-loop gain, output at mid-scale (ota_gain_mid, stretch)
      - every corner
      - at least 100 dB
-     - 113.7 dB
+     - 110.9 dB (ss_cold void)
      - ff_hot
      - extracted core
      - printed
    * - Droop over 1 us of a lengthened hold, three levels (droop)
      - ff_hot
      - at most 0.5 mV
-     - 0.01 mV
+     - 0.012 mV
      - ff_hot
      - extracted core
      - met
    * - Supply current, 16 clocked cycles, reference excluded (supply_current)
      - tt
      - at most 350 uA
-     - 264.9 uA
+     - 271.3 uA
      - tt
      - extracted core
      - met
    * - Model against transistors on held error, three levels (model_agreement)
      - every corner
      - at most 0.3 mV
-     - 0.0656 mV
+     - 0.0593 mV
      - ff_hot
      - model and extracted core
      - met
    * - Model SFDR, 64 samples (sfdr_model, stretch)
      - every corner
      - at least 74 dB
-     - 95.47 dB
+     - 99.15 dB
      - ff_hot
      - model
      - printed
    * - Held offset per trim code, codes 8 and 24 (trim_step, own)
      - every corner
      - 0.45 to 1.0 mV
-     - 0.528 to 0.62 mV
-     - ff_cold, ss_cold
+     - 0.530 to 0.687 mV
+     - ff_cold, ss_hot
      - extracted core
      - met
    * - Smallest gap between clock phases (clock_gap, own)
@@ -300,8 +307,8 @@ circuit with VR.
    * - Top plate beyond the supplies (top_plate_excursion, own)
      - every corner
      - at most 0.1 V
-     - 0.0074 V
-     - ss_cold
+     - 0 V
+     - every corner
      - schematic switch and hold
      - met
    * - Forward bias of the isolated wells of S1 (well_forward, own)
@@ -314,17 +321,17 @@ circuit with VR.
    * - Held change for a 10 mV VDD step 100 ns into hold, read 400 ns into hold (supply_step_change, own)
      - every corner, VCM fixed
      - at most 0.1 mV
-     - 0.0197 mV
-     - ss_hot
+     - 0.0255 mV
+     - tt
      - extracted core
      - met
    * - Held-output noise, an estimate from kT/C and .noise (noise, own)
      - every corner
      - at most 120 uV rms
-     - 317 uV
-     - ff_hot
-     - schematic (section 8)
-     - pending, an estimate that counts the drop's noise
+     - 244 uV
+     - ff_hot (no operating point at ff_cold)
+     - extracted core (section 8)
+     - pending after three attempts
 
 Rows marked pending stand in ``signoff/pending`` with their best figure.
 The switch stress and well forward-bias rows miss at 3.6 V and during the
@@ -454,13 +461,16 @@ at 10 kHz). The hold-loop noise is the output spectrum from .noise
 integrated from 1 kHz to 10 GHz, plus the buffer's own generators from
 1 Hz to 1 kHz.
 
-The bench keeps the VR follower's sampling switch closed, since the
-follower's gate needs a DC level, so the noise of the drop and of the bias
-mirrors that feed it reaches VR. In operation the gate is held from the
-end of phi1r through the sampling and the read instant, so that noise is
-the same at both and leaves the held output, and the estimate overstates
-the macro's noise. The table gives the figures in uV rms at the output
-(noise bench on the schematic at commit 14296ca).
+The bench opens the VR follower's sampling switch as in hold. Its gate
+then has no DC path but its node shunt, so every bench source refers to
+the macro's VSS and node 0, where the 100 Gohm node shunts end, is lifted
+to the gate's level, found by an operating point with the switch closed
+and then by steps on VR. Below 1 kHz the open gate turns the buffer's
+junction shot noise into a 1/f2 density, which phi1r resets in every
+cycle, so that noise counts from 1 kHz, as the hold cell's does. The table
+gives the figures in uV rms at the output (noise bench in the clean-clone
+CI run of commit 0aee931, extracted buffer core). At ff_cold the lifted
+operating point was not found in that run, so that corner has no figure.
 
 .. list-table::
    :header-rows: 1
@@ -475,46 +485,45 @@ the macro's noise. The table gives the figures in uV rms at the output
      - 2.004
      - 2.204
      - 2.205
-     - 1.804
+     - (none)
      - 1.805
    * - 1/beta
+     - 1.030
      - 1.028
-     - 1.027
-     - 1.027
      - 1.029
-     - 1.029
+     - (none)
+     - 1.031
    * - kT/C at the output
      - 46.1
-     - 38.7
-     - 50.6
-     - 42.9
-     - 56.0
+     - 38.8
+     - 50.7
+     - (none)
+     - 56.1
    * - hold loop, buffer and hold cell
-     - 286.7
-     - 262.7
-     - 312.3
-     - 261.9
-     - 312.3
+     - 197.9
+     - 168.6
+     - 225.4
+     - (none)
+     - 237.0
    * - of which buffer below 1 kHz
-     - 128.1
-     - 126.6
-     - 140.6
-     - 113.4
-     - 127.2
+     - 73.3
+     - 58.4
+     - 86.3
+     - (none)
+     - 95.9
    * - total, root-sum-square
-     - 290.4
-     - 265.5
-     - 316.4
-     - 265.4
-     - 317.3
+     - 203.2
+     - 173.0
+     - 231.0
+     - (none)
+     - 243.5
 
-Without the drop path's own devices the follower adds 29 to 32 uV from
-1 kHz (schematic, design review section 9); the bias mirrors' share through
-the drop cannot be separated by generator. The row (at most 120 uV)
-stands in ``signoff/pending``. Before VR the same bench gave 142 to 253 uV
-(commit 2c8db55), with the pair, the mirrors, the boosters and the bias
-cell each near 50 to 125 uV; those shares are about the same with VR
-(design review, section 9).
+The row (at most 120 uV) stands in ``signoff/pending`` after three
+recorded attempts (design failures, entries 39 to 41). On the schematic
+the OTA's mirrors and pair, the bias cell's thermal noise and the boosters
+each give 40 to 115 uV, and the VR follower 28 to 35 uV (design review,
+section 9). The 100 Gohm node shunts that the cold corners need raise the
+buffer's flicker below about 10 Hz, so the estimate overstates that part.
 
 9. Supply rejection during hold
 ===============================
@@ -841,8 +850,9 @@ toward the low end of the range and sets the SFDR. The model's SFDR is
 ==========
 
 The buffer core is drawn by ``layout/buffer.tcl`` in Magic from the kit's
-device generators and built by ``make layout``. It covers 63 571 um2 with
-the VR follower (36 710 um2 before it). The block outlines and the 20 um
+device generators and built by ``make layout``. It covers 60 692 um2 with
+the VR follower and the booster clamps (signoff/buffer.toml in the
+clean-clone CI run of commit 0aee931). The block outlines and the 20 um
 scale bar are drawn by ``make layout-plot``. The
 input pair and the trim replica are common-centroid cross-quads with
 dummies, the mirrors and self-cascode pairs are interdigitated with dummies,
