@@ -230,10 +230,9 @@ gain at three output levels. The table gives, for each corner, the worst
 margins and the frequencies that the first finding asked to be recorded;
 the lag columns are the phase that each mirror node adds at the hold-loop
 crossover. The figures come from the extracted buffer core, with the VR
-follower, and the schematics of the other cells, in the whole sign-off run
-of commit 26bb29a on 25 December 2026 (the circuit of this commit; a
-clean-clone CI run of commit 4de6991 read the same margins and was stopped
-before its end).
+follower, the booster clamps and the larger bias references, and the
+schematics of the other cells, in the clean-clone CI run of commit 0aee931
+on 26 December 2026.
 
 .. list-table::
    :header-rows: 1
@@ -246,91 +245,62 @@ before its end).
      - Booster margin (deg)
      - Booster unity gain, lowest (MHz)
    * - tt
-     - 63.3
-     - 4.90 to 5.19
-     - 13.3
+     - 62.8
+     - 4.98 to 5.28
+     - 13.2
      - 18.5
      - 49.4
      - 11.5
    * - ss_cold
-     - 61.2
-     - 5.59 to 5.89
-     - 13.9
-     - 19.6
+     - 60.8
+     - 5.72 to 6.03
+     - 13.7
+     - 19.5
      - 50.4
-     - 12.5
+     - 12.4
    * - ss_hot
-     - 62.1
-     - 3.78 to 4.20
-     - 13.3
-     - 18.3
-     - 52.6
-     - 7.1
+     - 61.7
+     - 3.81 to 4.27
+     - 13.2
+     - 18.4
+     - 52.5
+     - 7.0
    * - ff_cold
-     - 63.9
-     - 5.77 to 6.11
-     - 13.5
+     - 63.5
+     - 5.89 to 6.22
+     - 13.4
      - 19.0
-     - 46.2
+     - 46.3
      - 15.2
    * - ff_hot
-     - 64.9
-     - 3.94 to 4.27
-     - 12.8
+     - 64.6
+     - 3.97 to 4.32
+     - 12.7
      - 17.7
-     - 49.2
-     - 8.9
+     - 49.0
+     - 8.8
 
 Both rows are met at every corner, but the plan's aims of 63 degrees for
 the hold loop and 50 degrees for the boosters are not: the hold loop reads
-61.2 degrees at ss_cold and 62.1 at ss_hot, and the boosters 46.2 degrees
-at ff_cold, 49.2 at ff_hot and 49.4 at tt. With the landed circuit (VCM on
-the input) the same bench read 60.6 and 46.4 degrees at the worst corners.
-On the schematic of this circuit the hold loop read 64.0 to 67.5 degrees
-and the boosters 49.3 to 56.1 degrees (stability bench, schematic), so the
-drawn core loses 2 to 4 degrees to its wiring.
+60.8 degrees at ss_cold and 61.7 at ss_hot, and the boosters 46.3 degrees
+at ff_cold, 49.0 at ff_hot and 49.4 at tt. The hold loop keeps only 0.8
+degrees above its row at ss_cold. With the landed circuit (VCM on the
+input) the same bench read 60.6 and 46.4 degrees at the worst corners. On
+the schematic of the circuit of commit 6efcfe4 the hold loop read 64.0 to
+67.5 degrees and the boosters 49.3 to 56.1 degrees (stability bench,
+schematic), so the drawn core loses 2 to 4 degrees to its wiring.
 
 The output clamps of the boosters (design failures, entry 42) moved every
-margin by 0.2 degrees or less. The table below gives the stability bench on
-the extracted core with the clamps (``signoff sim`` at each corner, commit
-f0085be). The crossovers and lags moved by less than 1 %, and the boosters'
-lowest unity-gain frequency fell by about 2 %.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Hold-loop margin (deg)
-     - Booster margin (deg)
-     - Booster unity gain, lowest (MHz)
-   * - tt
-     - 63.1
-     - 49.3
-     - 11.3
-   * - ss_cold
-     - 61.0
-     - 50.4
-     - 12.3
-   * - ss_hot
-     - 61.9
-     - 52.4
-     - 6.9
-   * - ff_cold
-     - 63.7
-     - 46.3
-     - 14.9
-   * - ff_hot
-     - 64.7
-     - 49.1
-     - 8.8
+margin by 0.2 degrees or less (``signoff sim`` of the stability bench at
+each corner, commit f0085be). With the larger bias references (entry 41)
+as well, the hold loop at ss_cold reads 60.8 degrees against 61.2 before
+either change.
 
 The bench also opens the VR follower's loop (a folded flipped-voltage
 follower) at its shunt's gate, in the same copy of the buffer netlist, at
 mid-scale output in the hold state, and the project's row
 follower_stability holds it to 60 degrees. The table below gives its
-margin and crossover at each corner (stability bench, ``signoff sim`` at
-commit d197e5f, extracted buffer core with the follower, schematics of the
-other cells).
+margin and crossover at each corner (the CI run of commit 0aee931).
 
 .. list-table::
    :header-rows: 1
@@ -339,20 +309,20 @@ other cells).
      - Follower margin (deg)
      - Follower crossover (MHz)
    * - tt
-     - 87.5
-     - 41.2
+     - 87.4
+     - 44.3
    * - ss_cold
      - 93.9
-     - 45.0
+     - 49.5
    * - ss_hot
-     - 89.7
-     - 28.7
+     - 89.9
+     - 30.9
    * - ff_cold
-     - 83.3
-     - 52.0
+     - 83.2
+     - 55.6
    * - ff_hot
-     - 80.1
-     - 34.8
+     - 79.8
+     - 36.8
 
 In the hold state S2 is open, so VR carries only its own decoupling and
 the OTA's input. In track S2 also puts Cs on VR through the switches and
