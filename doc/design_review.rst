@@ -159,9 +159,9 @@ The findings are listed in the order they were raised.
        trim search runs at reltol 1e-4, which its reltol-divided-by-ten
        runs support (table 3), and repeats a transient that stops on
        'timestep too small' once at a tenth of it. Not met: the extracted
-       core doubled the transients' time, and with the model bench and
-       its fault the whole run's 174 CPU minutes keep 3 % of the
-       180-minute budget in hand, not a fifth.
+       core doubled the transients' time, and with VR, its benches and
+       the clamps the whole run takes 234.7 CPU minutes, above the
+       180-minute budget (table 3).
      - CPU table of the clean-clone CI run on the extracted core, and the
        trim runs at 1e-4 and 1e-5 (table 3).
    * - R12
@@ -342,104 +342,120 @@ back to a transient run.
 =========================
 
 The table below gives the run time of each bench in the clean-clone CI run
-of commit c87e4f7 on 25 December 2026, on the extracted buffer core, taken
-from the file times of each run folder. Eight runs shared eight cores, so
-that the time of a run is close to its CPU time. The first cut's figures on
-the schematic (clean-clone run of commit caa2c46) stand beside them. The
-whole CI run took 28.2 minutes of wall-clock time and 174 CPU minutes (user
-time of `.ci/run`, tests, layout build, both configurations and the
-faults). The later clean-clone run of commit 4c09686, with the same
-circuit and figures, took 28.8 minutes and 178 CPU minutes.
+of commit 0aee931 on 26 December 2026, on the extracted buffer core with
+the VR follower, taken from the file times of each run folder. Eight runs
+shared eight cores, so the time of a run is close to its CPU time. The
+clean-clone run of commit c87e4f7 before VR stands beside it. The whole CI
+run took 40.8 minutes of wall-clock time and 234.7 CPU minutes (user time
+of ``.ci/run``: tests, layout build, both configurations and the faults),
+against 28.2 minutes and 174 CPU minutes before VR. The budget of 180 CPU
+minutes is not met.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - Minutes in all, extracted core
+     - Minutes in all
      - Longest run (s)
-     - Minutes in all, first cut (schematic)
+     - Minutes in all before VR
      - reltol
    * - function
      - 5
+     - 26.7
+     - 357
      - 19.5
-     - 248
-     - 11.0
-     - 1e-4, 0.5 ns step
+     - 1e-4, 1 ns step
    * - stability
      - 5
+     - 13.9
+     - 314
      - 6.9
-     - 139
-     - 5.6
      - 1e-4
    * - settle
      - 5
+     - 12.2
+     - 158
      - 5.1
-     - 65
-     - 2.7
      - 1e-4
    * - sfdr
      - 1
+     - 18.1
+     - 1088
      - 16.2
-     - 973
-     - 8.5
-     - 1e-5
+     - 1e-4
    * - ota
      - 5
+     - 1.0
+     - 23
      - 0.5
-     - 7
-     - 0.2
      - 1e-4
    * - droop
      - 1
+     - 2.1
+     - 123
      - 1.5
-     - 89
-     - 0.8
      - 1e-4
    * - supply
      - 1
+     - 4.1
+     - 245
      - 2.8
-     - 165
-     - 1.4
      - 1e-4
    * - stress
      - 5
+     - 21.7
+     - 278
      - 19.5
-     - 244
-     - 9.8
-     - 1e-4
+     - 1e-4, 1 ns step
    * - trim
      - 30
+     - 77.8
+     - 245
      - 65.4
-     - 161
-     - 55.0
-     - 1e-4 (first cut 1e-5)
+     - 1e-4, two cycles a code
    * - model
      - 5
+     - 27.2
+     - 384
      - 17.7
-     - 226
-     - (not built)
      - 1e-5 (macro transient)
-   * - faults of signoff/dolhold.toml (model and ota at five corners each, two layout builds)
-     - 10
-     - about 20
-     - 388 for the whole check
+   * - supply_step
+     - 5
+     - 14.5
+     - 187
      - (not built)
+     - 1e-4
+   * - noise
+     - 5
+     - 9.7
+     - 456
+     - (not in CI)
+     - (.noise)
+   * - faults of signoff/dolhold.toml (model at tt, ota at five corners, two layout builds)
+     - 6
+     - (not split)
+     - 310 for the whole check
+     - about 20
      - as their benches
    * - signoff/buffer.toml (DRC, LVS, extraction, ota, layout_rules, fault)
      - 10 bench runs and 4 checks
      - about 0.5
-     - 11
-     - (not drawn)
+     - 19
+     - about 0.5
      - 1e-4
 
-The benches took about 175 minutes in all. The model bench and the faults
-that this run added cost about 38 minutes, and the run's 174 CPU minutes
-lie just under the plan's budget of 180 (model 20 and faults 10 in the
-plan), so the fifth in hand that R11 asked for is not kept. The trim search
-(65 minutes, 30 runs) and the model bench with its fault are the largest
-items. The run took 28 minutes on eight cores against the specification's
-aim of 30; on two cores it would take about 90 minutes.
+The benches took about 229 minutes in all. The new benches (supply_step,
+noise and the follower's loop) cost about 26 minutes, and the follower's
+nodes and the clamps made every transient of the macro slower: the
+function, stress, settle, stability and trim benches take 11 to 140 %
+longer than before VR, although four settings were made lighter (below). The trim
+search (78 minutes, 30 runs at the locked six samples a corner), the model
+bench (27 minutes at reltol 1e-5, which its own check requires, section 8)
+and the function and stress benches (48 minutes) are the largest items.
+Meeting the budget would take about a quarter off the whole run; a
+shorter function record (one cycle a level), one warm-up cycle less in
+the supply_step bench, and fewer cycles in the stress bench were not tried.
 
 Each bench that judges fractions of a millivolt was run once more with its
 reltol divided by ten, outside CI. The settle and sfdr checks were made on
