@@ -349,12 +349,9 @@ installed:
 | `make test` | installs the same packages, then runs the tests of the project's own measurements (pytest) |
 
 `.ci/run` checks the tools, prints the pending list, runs `make test`,
-`make layout-rules` and then `make`. The last whole run to finish, the
-clean-clone CI run of commit 4c09686 on this machine (8 cores, empty HOME)
-before VR, took 28.8 minutes of wall-clock time and 178 CPU minutes (user
-time of the whole run). With VR, the supply_step and noise benches and a
-slower follower-laden transient, the whole sign-off run of commit 26bb29a
-took 37 minutes of wall-clock time for the rows of signoff/dolhold.toml
-alone, without its faults; its CPU time was not recorded, and the budget
-of 180 CPU minutes is likely exceeded. While designing, one bench
+`make layout-rules` and then `make`. The last whole run, the clean-clone
+CI run of commit 0aee931 on this machine (8 cores, empty HOME), took 40.8
+minutes of wall-clock time and 234.7 CPU minutes (user time of the whole
+run), above the 180 CPU minutes budgeted for CI; the design review
+document (table 3) splits it by bench. While designing, one bench
 at one corner runs with `make sim BENCH=function CORNER=tt`.
