@@ -336,8 +336,12 @@ the clean-clone CI run of commit 0aee931 named in the README's results
 Rows marked pending stand in ``signoff/pending`` with their best figure.
 The switch stress and well forward-bias rows miss at 3.6 V and during the
 supply ramp respectively (design failures, entries 9 and 11 to 15). The
-noise estimate misses at every corner (section 8). Settling, missed on the
-falling step before VR, is met at every corner on the extracted core.
+noise estimate misses at every corner where the bench finds its operating
+point (section 8). Settling, missed on the falling step before VR, is met
+at every corner on the extracted core. The stretch row ota_gain_mid read
+-62.6 dB at ss_cold because that AC run's operating point fell back to a
+transient run; the figure is void, and the edge gains of the same run
+converged.
 
 6. Typical performance curves
 =============================

@@ -328,9 +328,14 @@ step against the plan's 40 ns), and the five layout rule rows that signoff
 cannot judge (their stand-in `make layout-rules` gates CI). The switch
 stress and well rows each have three or more recorded attempts (design
 failures, entries 9 and 11 to 15). The plan's aims beside the met rows are
-not all reached: the slew rates are 6.9 to 9.3 V/us against 10, and the
+not all reached: the slew rates are 7.1 to 9.7 V/us against 10, and the
 margins of the hold loop and the boosters stay below 63 and 50 degrees at
-their worst corners. A fully differential version is later work.
+their worst corners (60.8 and 46.3). The whole CI run takes 234.7 CPU
+minutes against its budget of 180 (design review document, table 3). The
+ota bench has no guard of its own against an operating point that falls
+back to a transient run; signoff notes such a fallback, and in the last
+CI run it voided the stretch figure ota_gain_mid at ss_cold. A fully
+differential version is later work.
 
 ## 7. Sign-off and tests
 
