@@ -346,10 +346,12 @@ converged.
 6. Typical performance curves
 =============================
 
-The curves below come from runs named in each caption. They were made on
-the circuit before VR, with the OTA's input at VCM, and were not made
-again. The settling
-waveform shows the rising and falling full-scale steps of the settle bench
+The curves below come from runs named in each caption. The spectrum and
+the loop gains come from the clean-clone CI run of commit 0aee931; the
+settling waveform, the gain against output level, the model's held error
+and the mid-scale error against temperature were made on the circuit
+before VR, with the OTA's input at VCM, and were not made again. The
+settling waveform shows the rising and falling full-scale steps of the settle bench
 at tt, with the read instant 400 ns after the clock edge marked.
 
 .. image:: plots/settling.png
@@ -378,8 +380,8 @@ plot step ran through the target.
 
 .. image:: plots/midscale_temperature.png
 
-The hold-loop and booster loop gains at mid-scale output, at tt on the
-extracted core, are shown below.
+The hold-loop, booster and VR follower loop gains at mid-scale output,
+at tt on the extracted core, are shown below.
 
 .. image:: plots/loop_gain.png
 
