@@ -799,8 +799,10 @@ one whose supply steps by 10 mV 100 ns into a hold, and reads the
 difference of the held outputs at the read instant, 300 ns after the step,
 with the peak in between. In runs of that bench on the circuit of
 commit 6efcfe4 (``signoff sim``, extracted core, before the booster
-clamps and the larger bias references) the change is 0.002 to 0.020 mV at the five corners and the peak about
-2 mV, which has gone by the read instant. The small-signal supply gain of
+clamps and the larger bias references) the change was 0.002 to 0.020 mV
+at the five corners, and in the CI run of commit 0aee931, with both, it
+is 0.007 to 0.026 mV (worst at tt); the peak of about 2 mV has gone by
+the read instant. The small-signal supply gain of
 the hold configuration at 10 kHz is -45 to -56 dB (noise bench,
 schematic), against -21 to -38 dB before. S5p, whose overlap and junction
 the plan counted as 75 uV per 10 mV, is gone (R16).
