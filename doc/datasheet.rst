@@ -614,6 +614,12 @@ ff_hot and 62 % more at ff_cold, where the 10 mV change is only 2 uV. A
 0.1 mV that the row allows for 10 mV. The peak grows about in proportion
 to the step.
 
+With the booster clamps and the larger bias references, the 10 mV step
+moved the held output by 0.007 to 0.026 mV (worst at tt) and peaked at
+1.85 to 2.28 mV in the clean-clone CI run of commit 0aee931, which ran the
+10 mV step only; the 100 mV step and 2.7 V at tt were not run again on
+that circuit.
+
 Before VR the held output moved by 79 to 87 mV per volt of VDD at 2.7 V
 (``make psrr`` at commit 71b61c9), because the input pair's tail source ran
 in triode with its gates at VCM. The ripple bench (``make psrr``) was not
