@@ -640,9 +640,9 @@ toward that level, which droops at its rate from the sampling instant.
 
 The parameters are taken at each corner by the model bench
 (``scripts/model_bench.py``) from simulations of the transistors, as listed
-in the following table. The figures of this section come from the circuit
-before VR (commit 4c09686); with VR the bench takes them again in every CI
-run, and its rows are in section 5.
+in the following table. The figures of this section come from the model
+bench in the clean-clone CI run of commit 0aee931, which takes them again
+in every CI run; its rows are in section 5.
 
 .. list-table::
    :header-rows: 1
@@ -691,8 +691,8 @@ missing, repeated, unknown or non-numeric entry. ``scripts/model_run.py``
 runs the model's own testbench (``model/dolhold_tb.sv``) for a list of
 levels or a sine.
 
-The parameters at each corner, from ``make model-records`` at commit
-479ae2d (model bench at reltol 1e-5, extracted core, no mismatch), are given
+The parameters at each corner, from the model bench in the clean-clone CI
+run of commit 0aee931 (reltol 1e-5, extracted core, no mismatch), are given
 in the following table.
 
 .. list-table::
@@ -705,69 +705,68 @@ in the following table.
      - ff_cold
      - ff_hot
    * - offset per code (mV)
-     - 0.666
-     - 0.744
-     - 0.779
-     - 0.612
-     - 0.642
+     - 0.600
+     - 0.622
+     - 0.687
+     - 0.529
+     - 0.597
    * - offset at code 16, pedestal excluded (mV)
-     - -0.160
-     - 0.001
-     - -0.567
-     - -0.226
-     - -0.615
+     - 0.452
+     - 0.050
+     - -0.849
+     - 1.114
+     - -0.054
    * - pedestal (mV)
-     - -0.033
-     - -0.060
-     - 0.504
-     - -0.033
-     - 0.318
+     - -0.601
+     - -0.170
+     - 0.731
+     - -1.298
+     - -0.147
    * - offset gain
-     - 1.247
-     - 1.260
-     - 1.260
-     - 1.282
-     - 1.279
+     - 1.246
+     - 1.221
+     - 1.219
+     - 1.280
+     - 1.276
    * - sampling delay (ns)
-     - 0.79
      - 0.91
-     - 1.11
-     - 0.68
-     - 0.79
+     - 1.08
+     - 1.31
+     - 0.78
+     - 0.91
    * - hold delay (ns)
-     - 8.9
-     - 10.6
-     - 12.3
-     - 6.9
-     - 7.9
+     - 8.91
+     - 10.67
+     - 12.35
+     - 6.99
+     - 7.95
    * - slew rate, rising and falling (V/us)
-     - 9.55, 8.86
-     - 9.37, 4.95
-     - 8.72, 4.48
-     - 9.82, 9.37
-     - 9.49, 8.83
+     - 8.61, 9.45
+     - 8.49, 9.70
+     - 7.20, 8.99
+     - 9.37, 9.63
+     - 8.39, 9.20
    * - settling time constant, rising and falling (ns)
-     - 21.3, 21.6
-     - 23.6, 33.3
-     - 22.8, 28.1
-     - 21.3, 19.9
-     - 28.9, 19.1
-   * - droop at mid-scale (uV/us)
-     - 8.5
-     - 6.3
-     - -50.1
-     - 10.0
-     - -100.8
+     - 25.4, 16.3
+     - 27.0, 20.1
+     - 26.0, 22.9
+     - 25.2, 15.1
+     - 27.4, 22.1
+   * - droop at 0.2 V and VDD - 0.2 V (uV/us)
+     - -2.0, -2.0
+     - -2.2, -2.2
+     - 2.9, 2.9
+     - -2.1, -2.1
+     - 7.2, 7.2
    * - lowest gain, 0.2 V from a rail (dB)
-     - 101.2
-     - 105.0
-     - 95.4
-     - 106.9
-     - 82.1
+     - 93.7
+     - 94.0
+     - 84.7
+     - 95.2
+     - 80.5
 
-At the hot corners the top plate's step at the sampling instant varies with
-the input level by up to 0.23 mV (ff_hot), so the pedestal is the mean of
-three levels. The split between pedestal and offset does not move the
+The pedestal is the mean of the top plate's step at the sampling instant
+over three levels. The split between pedestal and offset does not move the
 held value, whose sum the model takes from the same transient.
 
 The model's agreement with the transistors is given in the following
@@ -783,39 +782,40 @@ table: the held error 400 ns into hold at code 16, in mV, at mid-scale and
      - Largest difference
      - Model SFDR, 64 samples
    * - tt
-     - -0.178 / -0.190 / -0.192
-     - -0.185 / -0.189 / -0.191
-     - 0.007
-     - 124.1 dB
+     - -0.144 / -0.147 / -0.148
+     - -0.141 / -0.150 / -0.158
+     - 0.010
+     - 118.4 dB
    * - ss_cold
-     - 0.472 / -0.066 / -0.068
-     - 0.495 / -0.057 / -0.059
-     - 0.023
-     - 79.3 dB
+     - -0.122 / -0.120 / -0.122
+     - -0.117 / -0.122 / -0.127
+     - 0.005
+     - 120.1 dB
    * - ss_hot
-     - 0.380 / -0.092 / -0.063
-     - 0.372 / -0.082 / -0.087
-     - 0.023
-     - 81.6 dB
+     - -0.097 / -0.116 / -0.122
+     - -0.097 / -0.117 / -0.128
+     - 0.006
+     - 109.0 dB
    * - ff_cold
-     - -0.222 / -0.256 / -0.260
-     - -0.252 / -0.255 / -0.258
-     - 0.030
-     - 127.0 dB
+     - -0.163 / -0.179 / -0.183
+     - -0.177 / -0.184 / -0.193
+     - 0.014
+     - 120.9 dB
    * - ff_hot
-     - -0.271 / -0.338 / -0.436
-     - -0.324 / -0.335 / -0.397
-     - 0.053
-     - 102.7 dB
+     - -0.042 / -0.195 / -0.227
+     - -0.101 / -0.199 / -0.230
+     - 0.059
+     - 99.1 dB
 
-The largest difference (model_agreement) moved from 0.0234 mV to 0.0231 mV
-at ss_hot and from 0.0529 mV to 0.0529 mV at ff_hot when the transient's reltol was divided
-by ten. At reltol 1e-4 it read 0.067 mV at ss_hot, because the transistors'
+On the circuit before the booster clamps and the larger bias references
+(commit 6efcfe4), the largest difference (model_agreement) moved from
+0.0234 mV to 0.0231 mV at ss_hot and from 0.0529 mV to 0.0529 mV at ff_hot
+when the transient's reltol was divided by ten. At reltol 1e-4 it read 0.067 mV at ss_hot, because the transistors'
 held error at 0.2 V read 60 uV higher than at 1e-5, so the bench runs at
 1e-5.
 
-The long records of ``make model-records`` (same run) are given in the
-following table. The SFDR is that of a 1024-sample coherent record of a
+The long records of ``scripts/model_records.py`` on the parameters of
+the same run are given in the following table. The SFDR is that of a 1024-sample coherent record of a
 full-scale sine at 463/1024 of the sample rate. The held error is taken over
 4096 input levels from 0.2 V to VDD - 0.2 V at code 16, without mismatch.
 
@@ -828,35 +828,35 @@ full-scale sine at 463/1024 of the sample rate. The held error is taken over
      - At input level
      - Spread over the levels
    * - tt
-     - 124.1 dB
-     - -0.191 mV
+     - 118.4 dB
+     - -0.158 mV
      - 3.100 V
-     - 0.007 mV
+     - 0.017 mV
    * - ss_cold
-     - 79.3 dB
-     - +0.495 mV
-     - 0.200 V
-     - 0.553 mV
+     - 120.1 dB
+     - -0.127 mV
+     - 2.500 V
+     - 0.010 mV
    * - ss_hot
-     - 81.6 dB
-     - +0.372 mV
-     - 0.200 V
-     - 0.459 mV
+     - 109.0 dB
+     - -0.128 mV
+     - 2.500 V
+     - 0.031 mV
    * - ff_cold
-     - 127.0 dB
-     - -0.258 mV
+     - 120.9 dB
+     - -0.193 mV
      - 3.400 V
-     - 0.006 mV
+     - 0.016 mV
    * - ff_hot
-     - 102.7 dB
-     - -0.397 mV
+     - 99.1 dB
+     - -0.230 mV
      - 3.400 V
-     - 0.073 mV
+     - 0.129 mV
 
-At the slow corners the falling step from the park level is still 0.45 to
-0.55 mV short of its final value at the read instant, so the error grows
-toward the low end of the range and sets the SFDR. The model's SFDR is
-79.3 dB at the worst corner against the stretch row's 74 dB.
+With VR the falling step settles within its read instant at every corner,
+so the held error no longer grows toward the low end of the range. The
+largest spread over the levels is 0.129 mV at ff_hot, and the model's
+SFDR is 99.1 dB at the worst corner against the stretch row's 74 dB.
 
 11. Layout
 ==========
