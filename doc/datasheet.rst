@@ -346,11 +346,11 @@ converged.
 6. Typical performance curves
 =============================
 
-The curves below come from runs named in each caption. The spectrum and
-the loop gains come from the clean-clone CI run of commit 0aee931; the
-settling waveform, the gain against output level, the model's held error
-and the mid-scale error against temperature were made on the circuit
-before VR, with the OTA's input at VCM, and were not made again. The
+The curves below come from runs named in each caption. The spectrum, the
+loop gains, the gain against output level and the model's held error come
+from the clean-clone CI run of commit 0aee931; the settling waveform and
+the mid-scale error against temperature were made on the circuit before
+VR, with the OTA's input at VCM, and were not made again. The
 settling waveform shows the rising and falling full-scale steps of the settle bench
 at tt, with the read instant 400 ns after the clock edge marked.
 
