@@ -348,9 +348,10 @@ converged.
 
 The curves below come from runs named in each caption. The spectrum, the
 loop gains, the gain against output level and the model's held error come
-from the clean-clone CI run of commit 0aee931; the settling waveform and
-the mid-scale error against temperature were made on the circuit before
-VR, with the OTA's input at VCM, and were not made again. The
+from the clean-clone CI run of commit 0aee931, and the settling waveform
+from ``make settling-plot`` at commit 996c6df (the same circuit). The
+mid-scale error against temperature was made on the circuit before VR,
+with the OTA's input at VCM, and was not made again. The
 settling waveform shows the rising and falling full-scale steps of the settle bench
 at tt, with the read instant 400 ns after the clock edge marked.
 
