@@ -887,8 +887,8 @@ The table below gives the circuit before VR.
      - 160.8
      - 241.4
 
-The table below gives the circuit with VR (this commit's bench, with 100 Gohm
-node shunts).
+The table below gives the circuit with VR (the bench of commit 6efcfe4,
+the follower's switch closed, with 100 Gohm node shunts).
 
 .. list-table::
    :header-rows: 1
@@ -992,8 +992,8 @@ gate area at the same W/L, which halves their flicker noise. The bench now
 holds the follower's gate: its switch is open as in hold, node 0 is lifted
 to the gate's level, and the buffer's junction shot noise counts from
 1 kHz, because phi1r refreshes the gate in every cycle. The table below
-gives the breakdown after both (``make noise-breakdown`` at this commit,
-schematic, the input switch and the clock generator in rows of their own).
+gives the breakdown after both (``make noise-breakdown`` at commit
+c19ec9e, before the booster clamps, schematic, the input switch and the clock generator in rows of their own).
 
 .. list-table::
    :header-rows: 1

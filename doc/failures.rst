@@ -652,7 +652,7 @@ noise into a 1/f2 density (199 uV at ff_hot), which phi1r resets in every
 cycle, so the estimate now counts the buffer's junction shot noise from
 1 kHz, as it does for the hold cell. The table below gives the estimate on
 the extracted core (`signoff sim` of the noise bench, the gate closed at
-commit 0c1cee7 and held at this commit, the same circuit).
+commit 0c1cee7 and held at commit c19ec9e, the same circuit).
 
 .. list-table::
    :header-rows: 1

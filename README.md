@@ -126,7 +126,7 @@ design review document (`doc/design_review.rst`).
 `make trim-sweep` searches the trim code of 100 mismatch samples on the tt
 process at 3.3 V and 27 C and measures each at 2.7 V and -40 C and at
 3.6 V and 125 C in the same ngspice run. With VR it ran at commit 367b1fd
-(the circuit of this commit, extracted buffer core, two clock cycles a
+(the circuit of commit 0aee931, extracted buffer core, two clock cycles a
 code as in CI, about 65 minutes on seven workers). The table gives the
 result beside the two full sweeps of the circuit before VR (commit a6cb666,
 and commit fa29103, before the trim replica's mirror was enlarged; design
