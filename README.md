@@ -242,14 +242,17 @@ clamps hold a mirror node near 0.65 V while the pair steers its whole tail
 to the other side. The mirrors copy one to one into the output branch. The
 mirror devices under the output cascodes run in triode at about 0.1 V, set
 by self-cascode references of the same finger width, and the boosters force
-each triode drain to its reference. Between each boosted cascode and the
+each triode drain to its reference. While the output slews, a clamp at each
+booster's output, set by a replica of its cascode's gate-source voltage,
+keeps the booster within 0.22 to 0.38 V of its level, so that the starved
+side recovers sooner. Between each boosted cascode and the
 output sits a splitting device with a fixed gate, because impact ionisation
 in a cascode holding 3 V bypasses the boosting. The trim DAC sinks 0 to 31
 units from one mirror node against a fixed 16 units on the other; one unit
 comes from a quarter-size replica of the input pair driven by IREF across
 an rppd resistor, so that a code is a fixed input voltage over
-temperature (0.53 to 0.62 mV a code at the output from the model bench at
-four corners, runs C of section 3).
+temperature (0.53 to 0.69 mV a code at the output from the model bench at
+five corners, section 3).
 
 ## 5. Verification
 
