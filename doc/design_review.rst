@@ -446,10 +446,11 @@ minutes is not met.
      - 1e-4
 
 The benches took about 229 minutes in all. The new benches (supply_step,
-noise and the follower's loop) cost about 26 minutes, and the follower's
-nodes and the clamps made every transient of the macro slower: the
-function, stress, settle, stability and trim benches take 11 to 140 %
-longer than before VR, although four settings were made lighter (below). The trim
+noise and the follower's loop) cost about 26 minutes, and the function,
+stress, settle, stability and trim benches take 11 to 140 % longer than
+before VR, although four settings were made lighter (below). How much of
+that comes from the follower's and the clamps' nodes, and how much from
+the load of eight runs on eight cores, was not measured. The trim
 search (78 minutes, 30 runs at the locked six samples a corner), the model
 bench (27 minutes at reltol 1e-5, which its own check requires, section 8)
 and the function and stress benches (48 minutes) are the largest items.
