@@ -86,7 +86,9 @@ and VDD.
    * - vcm
      - analog input
      - VDD/2 reference, decoupled inside by 11.6 pF; draws 10 uA into the
-       VR follower's drop
+       VR follower's drop. It must stay quiet from the sampling instant to
+       the read instant, because the held output follows a change of vcm in
+       hold, so a vcm derived from VDD passes a supply step in hold to vout.
    * - iref
      - current input
      - 10 uA sunk into the pin
@@ -136,10 +138,27 @@ condition on purpose (the supply ramp, the supply ripple, the trim codes).
 
 The held output is read 400 ns after the falling clock edge at the pin.
 
-The DAC load may arrive at the start of hold at any level from 1.3 V up to
-VDD. At the top of the input range the top plate X then stays within
-0.1 V of the supplies. A load reset to VSS takes X to -0.57 V at ss_cold
-and -0.55 V at ff_hot, where the junctions of S2 and S5 on X conduct. The
+The rows of section 5 are given with the fixed 2 pF load of the table
+above. A converter's DAC load, charged in track, must join vout at the
+falling clock edge at the pin, before the sampling instant, as the
+load_arrival bench joins it. A load that joins after S3 has closed puts
+its charge on the closed loop through Cs, so X takes the kick. X then goes
+beyond the 0.1 V bound, and the settling row fails at ff_hot.
+
+Joined at the falling clock edge, the load may arrive at any level from
+1.3 V up to VDD at ss_cold and ff_hot, and at the top of the input range
+the top plate X then stays within 0.1 V of the supplies. This window does
+not hold at 3.6 V. A load arriving at VDD lifts vout above the park level
+before S3 closes, so the falling full-scale step is longer, and at 3.6 V
+and 125 C it fails the settling row at the typical and the slow process.
+A load arriving at 1.3 V takes X more than 0.1 V below VSS at the slow
+process, 3.6 V and -40 C. The load_arrival bench reads X alone, and only
+at ss_cold and ff_hot, so no settling figure with a charged load is given.
+No narrower window is given either, because the project has no run of its
+own at these crossings.
+
+A load reset to VSS takes X to -0.57 V at ss_cold and -0.55 V at ff_hot,
+where the junctions of S2 and S5 on X conduct. The
 lowest arrival level that keeps X above -0.1 V is 1.04 V at ss_cold and
 1.19 V at ff_hot (``signoff sim`` of the load_arrival bench,
 ``benches/load_arrival.toml``, at ss_cold and ff_hot at commit 6efcfe4,
@@ -538,9 +557,14 @@ buffer's flicker below about 10 Hz, so the estimate overstates that part.
 The supply_step bench (``benches/supply_step.sp``, a row of the project's
 own) runs two copies of the whole macro side by side, one on a quiet
 supply and one whose supply steps up 100 ns into each of three holds
-(0.2 V, VDD/2 and VDD - 0.2 V) and back after the read instant. VCM, the
-reference supply and the input stay quiet, and the high trim pin follows
-each copy's own supply as it would from logic. The difference of the two
+(0.2 V, VDD/2 and VDD - 0.2 V) and back after the read instant. VCM must
+stay quiet from the sampling instant to the read instant in operation.
+The VR follower's gate keeps its sample on a capacitor to vcm, so the held
+output follows a change of VCM in hold, and a VCM derived from VDD passes
+a supply step in hold to the output. The bench therefore holds VCM, the
+reference supply and the input quiet, so that the macro's own rejection is
+seen, and the high trim pin follows each copy's own supply as it would
+from logic. The difference of the two
 held outputs at the read instant, 300 ns after the step, is the change,
 and its largest value after the step is the peak. The row
 supply_step_change bounds the change for a 10 mV step to 0.1 mV.

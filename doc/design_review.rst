@@ -217,6 +217,13 @@ The findings are listed in the order they were raised.
        a full-scale lift.
      - supply_step bench at every corner (row supply_step_change, at most
        0.1 mV for a 10 mV step, with the peak beside it).
+   * - R17
+     - At 3.6 V a DAC load arriving at VDD fails settling, one at 1.3 V
+       or joining late takes X past 0.1 V, and VCM moving in hold moves
+       vout.
+     - Misleads users
+     - Datasheet states them.
+     - load_arrival bench, X only.
 
 2. Stability record
 ===================
