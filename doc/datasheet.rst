@@ -87,8 +87,8 @@ and VDD.
      - analog input
      - VDD/2 reference, decoupled inside by 11.6 pF; draws 10 uA into the
        VR follower's drop. It must stay quiet from the sampling instant to
-       the read instant, because the held output follows a change of vcm in
-       hold, so a vcm derived from VDD passes a supply step in hold to vout.
+       the read instant, because the held output follows vcm in hold. A vcm
+       derived from VDD therefore passes a supply step in hold to vout.
    * - iref
      - current input
      - 10 uA sunk into the pin
@@ -147,10 +147,11 @@ beyond the 0.1 V bound, and the settling row fails at ff_hot.
 
 Joined at the falling clock edge, the load may arrive at any level from
 1.3 V up to VDD at ss_cold and ff_hot, and at the top of the input range
-the top plate X then stays within 0.1 V of the supplies. This window does
-not hold at 3.6 V. A load arriving at VDD lifts vout above the park level
-before S3 closes, so the falling full-scale step is longer, and at 3.6 V
-and 125 C it fails the settling row at the typical and the slow process.
+the top plate X then stays within 0.1 V of the supplies. At 3.6 V the
+window does not hold with the typical or the slow process. A load arriving
+at VDD lifts vout above the park level before S3 closes, which lengthens
+the falling full-scale step, and at 3.6 V and 125 C it fails the settling
+row at the typical and the slow process.
 A load arriving at 1.3 V takes X more than 0.1 V below VSS at the slow
 process, 3.6 V and -40 C. The load_arrival bench reads X alone, and only
 at ss_cold and ff_hot, so no settling figure with a charged load is given.

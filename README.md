@@ -51,7 +51,7 @@ and VDD.
 |---|---|---|
 | vin | analog in | signal, 0.2 V to VDD - 0.2 V, from a 500 ohm source |
 | vout | analog out | held output into the 2 pF DAC load |
-| vcm | analog in | VDD/2 reference, decoupled inside by 11.6 pF (10.5 pF at the low-capacitance corner); the VR follower's drop draws 10 uA from it. It must stay quiet from the sampling instant to the read instant, because the held output follows a change of vcm in hold, so a vcm derived from VDD passes a supply step in hold to vout. |
+| vcm | analog in | VDD/2 reference, decoupled inside by 11.6 pF (10.5 pF at the low-capacitance corner); the VR follower's drop draws 10 uA from it. It must stay quiet from the sampling instant to the read instant, because the held output follows vcm in hold. A vcm derived from VDD therefore passes a supply step in hold to vout. |
 | iref | current in | 10 uA sunk into the pin, flat over temperature |
 | clk | digital in | 1 MHz, high = track, low = hold |
 | trim4..trim0 | digital in | trim code, 16 = no correction |
